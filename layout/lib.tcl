@@ -1,0 +1,88 @@
+# ------------------------------------------------------------------
+# lib.tcl   Shared geometry helpers for leaves and tilers
+# ------------------------------------------------------------------
+
+namespace eval mt {
+
+    # ------------------------------------------------------------------
+    # Front-end rules used by every leaf (um)
+    # ------------------------------------------------------------------
+    variable grid          0.005
+    variable cont          0.16
+    variable cont_encl     0.07
+    variable cont_to_gate  0.11
+    variable endcap        0.18
+    variable column_width  0.30
+    variable m1_half       0.105
+    variable via_half      0.10
+
+    # Gate strap and bus heights above the active edge
+    variable strap_low     0.36
+    variable strap_high    0.66
+    variable gate_bus      {0.80 1.30}
+    variable drain_bus     {1.60 2.10}
+    variable ring_row      {2.40 2.90}
+
+    # Gate centre to contact column centre, set by Cnt.f
+    proc half_pitch {length} {
+        variable cont
+        variable cont_to_gate
+        return [snap [expr {$length / 2.0 + $cont_to_gate + $cont / 2.0}]]
+    }
+
+    proc pitch {length} {
+        return [snap [expr {2.0 * [half_pitch $length]}]]
+    }
+
+    proc snap {value} {
+        variable grid
+        return [format %.3f [expr {round($value / $grid) * $grid}]]
+    }
+
+    proc tag {value} {
+        return [string map {. p - m} [format %.2f $value]]
+    }
+
+    # ------------------------------------------------------------------
+    # Paint and place
+    # ------------------------------------------------------------------
+    proc rect {layer x1 y1 x2 y2} {
+        box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+        paint $layer
+    }
+
+    proc pin {name layer x1 y1 x2 y2} {
+        box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+        label $name c $layer
+        port make
+    }
+
+    # Leaves are made on first use, often while a tiler is drawing, so
+    # the cell being drawn is kept on a stack and loaded again after.
+    variable open_cells {}
+
+    proc start_cell {name} {
+        variable open_cells
+        lappend open_cells $name
+        load $name -silent
+        box values 0 0 0 0
+    }
+
+    proc place {cell x y {orientation 0}} {
+        if {$orientation eq "0"} {
+            getcell $cell child 0 0 parent [snap $x] [snap $y]
+        } else {
+            getcell $cell $orientation child 0 0 parent [snap $x] [snap $y]
+        }
+        select clear
+    }
+
+    proc finish_cell {name} {
+        variable open_cells
+        save $name
+        set open_cells [lrange $open_cells 0 end-1]
+        if {[llength $open_cells] > 0} {
+            load [lindex $open_cells end] -silent
+        }
+    }
+}

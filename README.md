@@ -1,0 +1,54 @@
+# mektank-tiles
+
+mektank-tiles is a library of layout primitives for LC oscillators on the IHP SG13G2 process, and a trimmable 10 GHz LC VCO built from them for a half-rate wireline clock-recovery loop. Every layout is drawn by Magic Tcl tilers from hand-drawn leaf cells. The spiral will be the kit's inductor PCell, made by `klayout -zz` and read into Magic as a leaf.
+
+## 1. Status
+
+The first primitive is built. The table below lists the signed-off test instances.
+
+| Cell       | Primitive | Size                              | Sign-off                                |
+|------------|-----------|-----------------------------------|-----------------------------------------|
+| xpair_2x8  | xpair     | 2 x 8 fingers, W = 1 um, L = 0.13 um  | `signoff run signoff/primitives.toml` |
+| xpair_2x16 | xpair     | 2 x 16 fingers, W = 1 um, L = 0.13 um | `signoff run signoff/primitives.toml` |
+
+The VCO, the other primitives, calibration, faults, corners and hand-over views are not built yet. Each of them stands as a row in `signoff/pending`, which CI prints, so `signoff run signoff/vco.toml` ends in SIGNOFF OPEN. No release is cut while that list holds a row.
+
+## 2. Commands
+
+Two commands are used, from the project root.
+
+| Command     | What it does |
+|-------------|--------------|
+| `make`      | Builds every layout and netlist from source into `build/`, then runs `signoff run` on `signoff/primitives.toml` and `signoff/vco.toml`. It fails when either run ends in SIGNOFF FAIL or SIGNOFF ERROR. |
+| `make test` | Runs the unit tests, which need no built file, and ends with a line `N passed, N failed`. |
+
+`make layout` builds the GDS and Magic views alone. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`.
+
+The project's own checks that need built files run inside `signoff run` as command benches (the crossing symmetry of the pair), so a failing own check fails `make`.
+
+## 3. Tools
+
+The project needs the tools below on the PATH, with the kit under `$PDK_ROOT`.
+
+| Tool      | Used for |
+|-----------|----------|
+| `signoff` | Sign-off: the kit's KLayout DRC, LVS with Netgen, Magic extraction, the benches on the extracted netlists at every corner, and the specification table. |
+| Magic     | Leaf cells, tilers and GDS output, with the kit's `ihp-sg13g2.magicrc` |
+| ngspice   | Benches, with the kit's compiled models |
+| tclsh 8.6 | Own checks, sizing and the unit tests (tcltest) |
+| KLayout   | Run by `signoff` for DRC, and later for the spiral PCell and the layout checks |
+
+Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that everything which failed is on the pending list. Every tool the requirements name is served on this machine, so no substitute is used.
+
+## 4. Layout
+
+| Folder          | Contents |
+|-----------------|----------|
+| layout/leaves   | Hand-drawn leaf cells, painted with box and paint commands |
+| layout/tilers   | Tilers, with `layout/lib.tcl` for shared rules and helpers |
+| cells           | Hand-written SPICE schematics of every signed-off cell |
+| benches         | ngspice decks |
+| checks          | The project's own checks |
+| signoff         | Configurations, the locked limits and the pending list |
+| tests           | Unit tests, with `tests/cases` for inputs written here |
+| docs, doc       | Budget, review tables and the design review |
