@@ -5,7 +5,7 @@
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-PRIMITIVES     := xpair_2x8 xpair_2x16
+PRIMITIVES     := xpair_2x8 xpair_2x16 xpair_2x8_w2 xpair_2x8_l20
 PRIMITIVE_GDS  := $(PRIMITIVES:%=build/gds/%.gds)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/leaves/*.tcl layout/tilers/*.tcl)
 CONFIGS        := primitives vco

@@ -14,8 +14,10 @@ namespace eval tiler {}
 # Test instances
 # ------------------------------------------------------------------
 set instances {
-    xpair_2x8  {tiler::xpair -width 1.0 -fingers 8}
-    xpair_2x16 {tiler::xpair -width 1.0 -fingers 16}
+    xpair_2x8     {tiler::xpair -width 1.0 -fingers 8}
+    xpair_2x16    {tiler::xpair -width 1.0 -fingers 16}
+    xpair_2x8_w2  {tiler::xpair -width 2.0 -fingers 8}
+    xpair_2x8_l20 {tiler::xpair -width 1.0 -fingers 8 -length 0.20}
 }
 
 proc build {root instances} {

@@ -1,0 +1,275 @@
+=============
+Design review
+=============
+
+1. Design
+=========
+
+mektank-tiles is a library of Magic Tcl layout primitives for LC oscillators
+on IHP SG13G2 and a trimmable 10 GHz LC VCO built from them, the clock source
+of a half-rate wireline clock-recovery loop. The VCO is an NMOS cross-coupled
+oscillator. Its tank holds a centre-tapped spiral over a patterned ground
+shield, a 4-bit switched MIM capacitor bank and a varactor pair, and a cascode
+CML buffer drives ``outp`` and ``outn``. Layouts are signed off by
+``signoff run`` on the extracted netlist against the locked rows of the
+specification.
+
+At work-plan step 1 only the cross-coupled pair is built. The xpair tiler and
+its four test instances (``xpair_2x8``, ``xpair_2x16``, ``xpair_2x8_w2`` and
+``xpair_2x8_l20``) are clean in DRC, LVS and extraction, and their crossing
+mismatch is 0.0000 % on every instance against a limit of 1 %
+(``signoff run signoff/primitives.toml``). The unit tests run as
+``make test``, and ``.ci/run`` runs them and then ``make`` on a clean clone.
+
+The plan was read by two reviews. The design review of the plan worked
+concrete cases through it and found R1 to R16, and each fix was folded into
+the architecture. The second review, raised as a project issue, read the
+fixed plan and found S1 to S3 by reading alone, with nothing simulated.
+
+2. Design review of the plan
+============================
+
+The table below lists each finding of the design review of the plan
+(sections 1 to 3) with its failing case, the fix and the test or run that covers it. Severity is judged
+from the consequence of the case, not from the effort of the fix. A test is
+named where one exists at work-plan step 1. Otherwise the finding is open
+until the step of the work plan (the architecture, section 13) that builds its
+part, and the test planned for it is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 33 22
+
+   * - ID
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The kit's inductor3 has three pins (LA, LB, LC) but the model was a
+       two-port. Bound to the spiral, it drops the centre tap and leaves the
+       pair without a DC path to vdd, and Y11 from LA with LB grounded sees
+       half the coil.
+     - high
+     - A three-terminal ``inductor3`` subcircuit with two coupled half-coils,
+       given through ``[spice] include``. L and Q are taken on the differential
+       port with LC at AC ground, and ``signoff extract`` runs on spiral_pgs
+       before the VCO uses it.
+     - Open, step 5 (spiral AC bench against the model elements, LVS of
+       spiral_pgs).
+   * - R2
+     - Magic writes each gate of a drawn varactor as a two-terminal device,
+       while the kit's ``sg13_hv_svaricap`` is a four-terminal subcircuit.
+       Neither ngspice nor netgen can match the two.
+     - high
+     - The post-layout netlist groups gates by shared well into G1 and G2,
+       counts Nx and ties bn to vss. ``signoff extract`` runs on varpair
+       before any tiling, with a ``tool:`` row and the kit's KLayout LVS deck
+       where ``signoff`` cannot serve.
+     - Open, step 4 (LVS and a C-V bench of the varpair instances).
+   * - R3
+     - The inductor PCell keeps fill out of an octagon about 30 um beyond the
+       coil. A compact VCO tile reaches about 20 % density on Activ and
+       Metal2 to Metal5 against 35 % minimums and fails DRC as a finished
+       tile.
+     - medium
+     - The VCO is a macro for the top level, density is judged there, and the
+       datasheet says so. A fill study draws fill outside the keep-out and
+       measures the frequency shift it causes.
+     - Open, step 11 (the fill study's run).
+   * - R4
+     - With off bottom plates held at vss, each plate follows about 90 % of
+       the tank swing down to -0.4 V to -0.8 V. The off NMOS conducts and its
+       junction forward-biases. Off capacitance and Q then depend on
+       amplitude.
+     - high
+     - Off plates are pulled to vdd and on plates to vss, with the code
+       complements made inside the block. The worst voltage across an off
+       switch at the fast corner is reported. S3 revises this bias.
+     - Open, step 3 (capbank bench at full swing, large-signal against
+       small-signal off capacitance).
+   * - R5
+     - The MSB is eight slices, and a strap in one slice shorts an eighth of
+       it. Codes 7 and 8 then become equal and their order depends on wiring,
+       and a catch could come from ``signoff`` refusing the netlist instead of
+       from the overlap figure.
+     - medium
+     - All slices of a bit share their bottom-plate nets, and one strap
+       shorts the whole MSB. Before the fault lands, its ``report.json`` must show
+       an overlap of 0 % at the 7/8 pair.
+     - Open, step 10 (the fault run).
+   * - R6
+     - A GDS without the IND layer, an empty ring derivation, a netlist with
+       renamed tank nets or a partial band table each gives zero violations
+       or zero misses, and the check passes.
+     - high
+     - Each tiler states what the checks must find, the assembly writes a
+       manifest, and each check fails when its findings differ from it. The
+       calibration post script needs 16 codes at 5 points.
+     - Open, steps 2, 5 and 7. The netlist case is covered now by tests
+       symmetry-4.x, 12.x and 15.x.
+   * - R7
+     - Holding the tank nets 1 mV apart with ``.ic`` drives about 0.8 mA
+       through the 1.3 ohm DC resistance of the spiral. This rings out as a kick of
+       about 55 mV, shortens start-up by about four time constants and lets
+       the 40 % width fault pass.
+     - high
+     - A charge impulse of C_tank x 1 mV after a plain operating point. The
+       first-cycle amplitude must lie between 0.67 mV and 1.5 mV or a failing
+       start-up time is printed.
+     - Open, step 6 (linear RLC tank of known Q, growth rate by hand).
+   * - R8
+     - At the slow corner the coil resistance is about 1.8 times typical
+       (14.5 against 11 mOhm/sq and 3800 ppm/K at 125 C), and Q falls from
+       about 12 to 7 to 9. Corner ``res`` settings reach only the kit's
+       resistors.
+     - high
+     - The locked corners set ``rs_tm2`` and ``rs_tm1``. The spiral model
+       applies tc1 and computes the skin depth at the corner temperature.
+     - Open, step 5 (the model's element check at 27 C and 125 C).
+   * - R9
+     - A failed measure voids the run and a crash counts as no catch, so the
+       width fault goes uncaught. Without a floor, a dead tank reaches 90 % of
+       its zero swing at t = 0 and passes start-up.
+     - high
+     - Each path prints a number on the failing side (``startup_ns = 1000``,
+       Kvco 0, overlap 0 %), and no locked figure is listed in ``may_fail``.
+     - Open, step 6 (a deck with the pair removed, which must print the
+       failing values).
+   * - R10
+     - One transient per VCTRL point and 16 ns start-up runs cost about
+       14,900 simulated ns for 40 samples, about 340 single-core minutes
+       against a 60-minute CI.
+     - high
+     - A 2 ps maximum step checked once against 0.25 ps, one transient per
+       code with 1.5 ns plateaus, 12 ns start-up runs checked once per corner
+       against 16 ns, and the short form on the four codes the locked rows
+       name. Budgets are counts times the measured cost of the real netlist.
+     - Open, step 6 (the budget record).
+   * - R11
+     - ``signoff`` gives each fault one core and runs its corners in turn, and
+       a run has a 30-minute default time-out that one 512 ns deck could
+       exceed.
+     - medium
+     - One corner's deck takes at most 5 single-core minutes at the slow
+       corner, ``minutes`` is twice the measured run, the simulating faults
+       are listed first and layout faults rebuild the VCO only.
+     - Open, steps 6 and 10 (measured deck times in the budget record, fault
+       order).
+   * - R12
+     - Several thousand floating fill nodes made a run 2.8 times slower and 7
+       times larger, and ngspice keeps every plot of a control block.
+     - medium
+     - Decks save only the tank nets, outputs and supply current and run
+       ``destroy all`` after each analysis. Fill enters only the fill study,
+       with each floating node removed by star-mesh reduction.
+     - Open, step 6 (memory and time of one deck in the budget record).
+   * - R13
+     - The full form, the crossing corners run through ``signoff run`` and a
+       step bundling mismatch, noise, faults and crossings each took longer
+       than one work session or issue allows.
+     - low
+     - The full form fits about an hour on 2 cores after R10, the crossings
+       run as ``signoff sim`` at each crossing corner with no samples, and the
+       bundled step is split in the work plan.
+     - Open, steps 8 and 11 (full-form run time, crossing runs).
+   * - R14
+     - Over every code and corner the bands span about 8.9 GHz to 11.2 GHz, a
+       Kvco ratio of about 2.0 from f^3 alone. That leaves 1.5 for the
+       varactor slope, not 1.7, and 0.2 V chords can hide ripple from
+       segments biased 0.2 V apart.
+     - medium
+     - The sizing targets use 1.5, segment offsets stay off the 0.2 V grid,
+       and the design notes plot f against VCTRL at 0.05 V steps.
+     - Open, step 6 (the full-form tune run).
+   * - R15
+     - The full-form mismatch run gated nothing, so a release could be cut
+       while an inner code pair missed overlap under mismatch. ``.ci/run``
+       failed only on the ``signoff`` verdict.
+     - high
+     - A release needs SIGNOFF PASS of the full form with ``--release``.
+       ``.ci/run`` fails on any failing unit test, own check or ``signoff``
+       FAIL or ERROR.
+     - Open, steps 8 and 12 (release procedure with the full form). The CI
+       part is covered now by ``.ci/run``.
+   * - R16
+     - The calibration tests and several second calculations read the tune
+       table or the extracted netlist, which a fresh clone does not hold when
+       ``make test`` runs.
+     - low
+     - The measured table is committed as a generated test case that names
+       its run, and the netlist-based checks run inside ``make`` after the
+       build.
+     - ``make test`` on a fresh clone inside ``.ci/run``, ahead of ``make``.
+
+One proposal of the design review of the plan was not adopted. It would have
+kept the next-release parts off the pending list so that a release could be
+cut without them. The pending list holds all rows, cells and faults not built
+yet, and the divider, phase detector and CTLE stay on it.
+
+3. Second review
+================
+
+Each case of the second review held on reading the plan. None of the parts
+it concerns (the buffer, the tank leads and bank bus inside the VCO, the
+capacitor bank) is built yet. Each case is therefore recorded as not built
+yet, its rule is carried into the work-plan step that builds the part, and a
+row stands on the pending list until that step meets it. The table below
+lists the three cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 31 22
+
+   * - ID
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - No row reads ``outp`` or ``outn``. A VCO with no usable output
+       signs off, and a buffer with its tail missing in schematic and layout
+       is still LVS clean. At the slow corner a buffer tapped from the tank
+       has its input gates and cascode gate at 1.08 V, which holds the input
+       drains near 0.55 V. Saturation needs about 0.73 V at balance and
+       1.18 V at a 450 mV peak. The input pair works in triode, and gain
+       and isolation fall.
+     - high
+     - Held on reading and recorded as not built yet. The buffer inputs are
+       AC-coupled and biased, and a minimum differential swing and a
+       common-mode range at ``outp`` and ``outn`` with 20 fF loads are
+       measured in tune and tune_mc as project rows that gate CI. Their
+       limits are set with the divider input when the buffer is built.
+     - Open, step 6. Pending row ``vco_own:buffer_swing``.
+   * - S2
+     - The signed-off netlist holds no inductance or resistance for the tank
+       wiring from LA and LB to the pair and along the 15-slice bank. Two
+       5 um leads 20 um apart have about 1 pH/um of loop inductance. A run
+       of 50 um adds 50 pH to a 1.1 nH coil (4.5 %) and lowers the frequency
+       by about 2.2 %. A
+       slow-corner band_high of 10.6 GHz then passes in simulation while
+       silicon reaches about 10.37 GHz. Thin-metal leads also add resistance
+       to a coil of about 7 ohm (Q of 10). The handcalc row uses the same L
+       and agrees with the wrong frequency.
+     - high
+     - Held on reading and recorded as not built yet. The series L and R of
+       the drawn tank leads and the bank bus are computed from the layout
+       and folded into the ``inductor3`` element values of both the
+       schematic and the extracted netlist. Handcalc then sees them too.
+     - Open, step 6. Pending row ``vco_own:tank_lead_lr``.
+   * - S3
+     - At the fast corner (vdd 1.32 V) an off switch has its gate at 0 V and
+       its plates at vdd, following 90 % of the tank swing. A 450 mV swing
+       takes the plate to 1.73 V, and the lower coil resistance makes a
+       swing near 0.8 V likely, which gives 2.04 V drain to gate on an
+       sg13_lv_nmos with 1.2 V oxide. A PMOS pull-up would forward-bias its
+       drain junction above vdd. Amplitude has no upper limit and ngspice
+       does not model oxide wear.
+     - high
+     - Held on reading and recorded as not built yet. Off plates are biased
+       through rppd near vdd/2 instead of vdd, and the peak terminal voltages
+       of the switches, the cross-coupled pair and the buffer inputs are
+       gated against the kit's device ratings at the fast corner. The new
+       bias must still keep the plates from going below ground (R4), and the
+       step 3 capbank bench checks both.
+     - Open, step 3. Pending row ``vco_own:device_voltage``.

@@ -1,0 +1,75 @@
+# xpair: cross-coupled lv NMOS pair
+
+## 1. Design
+
+The xpair tiler draws the negative-resistance cell of the VCO, two sg13_lv_nmos devices whose gates cross to each other's drains. Device A has its drain on tankp and its gate on tankn, device B the reverse, and both sources meet on tail. The presented differential resistance is -2/(gm - gds), close to the -2/gm of the D-band VCO paper (section 3.1).
+
+Both devices are split into units of two fingers around a shared drain, and all sources are shared with the neighbouring unit. The units of the left half are placed in the order ABBA and those of the right half in the order BAAB, which puts the centroids of A and B on the centre column. A dummy finger ends the row on each side. Its gate and both of its diffusions are tied to tail, so LVS drops it as a shorted device.
+
+The gates and drains of A are wired above the row and those of B below it. Each side has a poly strap over the fingers of a unit, contacted over the flanking source columns, a Metal2 gate bus next to the row and a Metal2 drain bus outside it. The drain columns rise in Metal1 under the gate bus to their own bus. The tail is a Metal2 strap over the row with a via strip on every source column, and a ring of p+ substrate tap with Metal1 encloses the whole cell as vss.
+
+The right half is the left half turned by 180 degrees about the centre column, placed as a second instance of the same cell. This turn maps A onto B and tankp onto tankn, so both tank nets carry exactly the same wiring. The two gate crossings are the Metal2 links at the ends of the row: the left one takes the gate bus of A down to the drain bus of B (tankn), and the right one, its turned image, takes the gate bus of B up to the drain bus of A (tankp). A mirror about the centre cannot give this symmetry, because each tank net has to cross the mirror axis, and the mirrored images of the two nets would cross it at the same point on the same layer.
+
+## 2. Parameters
+
+The tiler is called as `tiler::xpair NAME ?-width W? ?-fingers N? ?-length L?` inside Magic, after `layout/lib.tcl` and the leaves are sourced. Its parameters are listed below.
+
+| Parameter  | Default | Range                         | Meaning |
+|------------|---------|-------------------------------|---------|
+| `-width`   | 1.0     | 0.6 um or more                | Finger width in um |
+| `-fingers` | 8       | a multiple of 8               | Fingers of each device |
+| `-length`  | 0.13    | 0.13 um or more               | Gate length in um |
+
+A multiple of 8 fingers is needed because each half must hold a balanced ABBA group of two-finger units. A finger width under 0.6 um leaves no room for the tail via strip between the contacts.
+
+## 3. Pins
+
+Every pin is labelled as a port on metal in the top cell. The tiler returns the same boxes in its result.
+
+| Pin   | Layer  | Net |
+|-------|--------|-----|
+| tankp | Metal2 | Drain bus of A above the row |
+| tankn | Metal2 | Gate bus of A above the row |
+| tail  | Metal2 | Source strap over the row |
+| vss   | Metal1 | Substrate tap ring |
+
+The tiler returns a dictionary with the keys `cell`, `bbox` (um), `pins`, `tank` (the two cross-coupled net names that the symmetry check must find), `devices`, `fingers`, `width` and `length`. `layout/primitives.tcl` writes it to `build/CELL.manifest`, from which the crossing bench takes the net names.
+
+## 4. Test instances
+
+Four instances are signed off by `signoff run signoff/primitives.toml`, each against a hand-written schematic in `cells/`. The areas and wiring capacitances below are from that run at work-plan step 1.
+
+| Cell          | Fingers | W (um) | L (um) | Area (um2) | Wiring (fF) |
+|---------------|---------|--------|--------|------------|-------------|
+| xpair_2x8     | 2 x 8   | 1.0    | 0.13   | 90.8       | 15.25       |
+| xpair_2x16    | 2 x 16  | 1.0    | 0.13   | 146.8      | 27.34       |
+| xpair_2x8_w2  | 2 x 8   | 2.0    | 0.13   | 104.1      | 18.47       |
+| xpair_2x8_l20 | 2 x 8   | 1.0    | 0.20   | 99.5       | 15.81       |
+
+## 5. Figures
+
+The crossing bench reads the extracted netlist, sums the capacitance of each tank net (pieces named `NET__*` added to their net) and prints the difference over the mean as `crossing_mismatch_pct`. Its row is at most 1 %. Every instance measured 0.0000 % in the run of section 4, because the two halves are one cell. The fault `xpair_tankp_tab` adds a 10 um Metal2 tab to tankp alone, and the same run catches it on this row at 3.67 %.
+
+The nres bench biases each instance from ideal chokes and a tail current source of about 0.16 mA per um of finger on each side. It takes the differential resistance at 1 MHz from an AC analysis, and gm and gds from a 1 mV DC step on the gate of A with the tail held at the operating point. The results of the run of section 4 are listed below.
+
+| Cell          | R at tt (ohm) | R at slow (ohm) | R at fast (ohm) | gm at tt (mS) | R over -2/gm   | R over -2/(gm - gds) |
+|---------------|---------------|-----------------|-----------------|---------------|----------------|----------------------|
+| xpair_2x8     | -407.9        | -522.3          | -362.7          | 5.19          | 1.055 to 1.063 | 0.9994 to 0.9997     |
+| xpair_2x16    | -203.9        | -261.1          | -181.4          | 10.37         | 1.055 to 1.063 | 0.9994 to 0.9997     |
+| xpair_2x8_w2  | -198.5        | -254.6          | -176.5          | 10.61         | 1.050 to 1.058 | 0.9994 to 0.9997     |
+| xpair_2x8_l20 | -474.5        | -617.4          | -403.9          | 4.45          | 1.053 to 1.066 | 0.9995 to 0.9998     |
+
+The ratio to -2/gm sits 5 % to 7 % above 1 because of the output conductance, and its row allows 1.0 to 1.25. Once gds from the same step is included, the AC and DC analyses agree within 0.1 %, and that row allows 2 %. Note that gm is only about 4 S/A of tail current per side at this bias, so the VCO pair will be wider or run at a lower current density.
+
+## 6. Crossing corners
+
+The nres bench was run once at each crossing corner of the specification, outside CI, as `signoff sim signoff/primitives_crossings.toml nres --corner NAME --samples 0`. Every row held. The figures of xpair_2x8 are listed below.
+
+| Corner           | R (ohm) | gm (mS) | R over -2/gm | R over -2/(gm - gds) |
+|------------------|---------|---------|--------------|----------------------|
+| slow_cold        | -394.2  | 5.31    | 1.046        | 0.9996               |
+| fast_hot_low     | -462.5  | 4.66    | 1.078        | 0.9996               |
+| slow_mos_fast_rc | -439.3  | 4.79    | 1.052        | 0.9997               |
+| fast_mos_slow_rc | -392.0  | 5.42    | 1.063        | 0.9995               |
+
+The widest ratio over the other instances was 1.084 (xpair_2x8_l20 at fast_hot_low).
