@@ -7,82 +7,88 @@
 * Bias, about 0.16 mA per um of finger on each side
 * ------------------------------------------------------------------
 Vsup  sup 0 {vdd}
-Vstep step sup 0
+Vstep supn sup 0
 
-* Each instance has an AC copy, drains fed through 1 H chokes and the
-* tail from a current source, and a DC copy whose drains sit on sources
-* and whose tail is held at the AC copy's tail voltage.
+* Drains are fed through 1 H chokes and zero-volt ammeters, the tail
+* from a current source. The tail also has a 1 Tohm path to a hold
+* source, which is set to the tail voltage and shorted for the DC step.
 
 * ------------------------------------------------------------------
 * xpair_2x8
 * ------------------------------------------------------------------
-Lp2x8  sup p2x8 1
-Ln2x8  sup n2x8 1
-Xac2x8 p2x8 n2x8 t2x8 0 xpair_2x8
-It2x8  t2x8 0 2.5m
-Iac2x8 n2x8 p2x8 dc 0 ac 1
-
-Vdp2x8 dp2x8 0 {vdd}
-Vdn2x8 step dn2x8 0
-Xdc2x8 dp2x8 dn2x8 s2x8 0 xpair_2x8
-Es2x8  s2x8 0 t2x8 0 1
+Vmp2x8  sup mp2x8 0
+Vmn2x8  supn mn2x8 0
+Lp2x8   mp2x8 p2x8 1
+Ln2x8   mn2x8 n2x8 1
+Xdut2x8 p2x8 n2x8 t2x8 0 xpair_2x8
+It2x8   t2x8 0 2.5m
+Iac2x8  n2x8 p2x8 dc 0 ac 1
+Rh2x8   t2x8 h2x8 1e12
+Vh2x8   h2x8 0 0
 
 * ------------------------------------------------------------------
 * xpair_2x16
 * ------------------------------------------------------------------
-Lp2x16  sup p2x16 1
-Ln2x16  sup n2x16 1
-Xac2x16 p2x16 n2x16 t2x16 0 xpair_2x16
-It2x16  t2x16 0 5m
-Iac2x16 n2x16 p2x16 dc 0 ac 1
-
-Vdp2x16 dp2x16 0 {vdd}
-Vdn2x16 step dn2x16 0
-Xdc2x16 dp2x16 dn2x16 s2x16 0 xpair_2x16
-Es2x16  s2x16 0 t2x16 0 1
+Vmp2x16  sup mp2x16 0
+Vmn2x16  supn mn2x16 0
+Lp2x16   mp2x16 p2x16 1
+Ln2x16   mn2x16 n2x16 1
+Xdut2x16 p2x16 n2x16 t2x16 0 xpair_2x16
+It2x16   t2x16 0 5m
+Iac2x16  n2x16 p2x16 dc 0 ac 1
+Rh2x16   t2x16 h2x16 1e12
+Vh2x16   h2x16 0 0
 
 * ------------------------------------------------------------------
 * xpair_2x8_w2
 * ------------------------------------------------------------------
-Lp2x8_w2  sup p2x8_w2 1
-Ln2x8_w2  sup n2x8_w2 1
-Xac2x8_w2 p2x8_w2 n2x8_w2 t2x8_w2 0 xpair_2x8_w2
-It2x8_w2  t2x8_w2 0 5m
-Iac2x8_w2 n2x8_w2 p2x8_w2 dc 0 ac 1
-
-Vdp2x8_w2 dp2x8_w2 0 {vdd}
-Vdn2x8_w2 step dn2x8_w2 0
-Xdc2x8_w2 dp2x8_w2 dn2x8_w2 s2x8_w2 0 xpair_2x8_w2
-Es2x8_w2  s2x8_w2 0 t2x8_w2 0 1
+Vmp2x8_w2  sup mp2x8_w2 0
+Vmn2x8_w2  supn mn2x8_w2 0
+Lp2x8_w2   mp2x8_w2 p2x8_w2 1
+Ln2x8_w2   mn2x8_w2 n2x8_w2 1
+Xdut2x8_w2 p2x8_w2 n2x8_w2 t2x8_w2 0 xpair_2x8_w2
+It2x8_w2   t2x8_w2 0 5m
+Iac2x8_w2  n2x8_w2 p2x8_w2 dc 0 ac 1
+Rh2x8_w2   t2x8_w2 h2x8_w2 1e12
+Vh2x8_w2   h2x8_w2 0 0
 
 * ------------------------------------------------------------------
 * xpair_2x8_l20
 * ------------------------------------------------------------------
-Lp2x8_l20  sup p2x8_l20 1
-Ln2x8_l20  sup n2x8_l20 1
-Xac2x8_l20 p2x8_l20 n2x8_l20 t2x8_l20 0 xpair_2x8_l20
-It2x8_l20  t2x8_l20 0 2.5m
-Iac2x8_l20 n2x8_l20 p2x8_l20 dc 0 ac 1
-
-Vdp2x8_l20 dp2x8_l20 0 {vdd}
-Vdn2x8_l20 step dn2x8_l20 0
-Xdc2x8_l20 dp2x8_l20 dn2x8_l20 s2x8_l20 0 xpair_2x8_l20
-Es2x8_l20  s2x8_l20 0 t2x8_l20 0 1
+Vmp2x8_l20  sup mp2x8_l20 0
+Vmn2x8_l20  supn mn2x8_l20 0
+Lp2x8_l20   mp2x8_l20 p2x8_l20 1
+Ln2x8_l20   mn2x8_l20 n2x8_l20 1
+Xdut2x8_l20 p2x8_l20 n2x8_l20 t2x8_l20 0 xpair_2x8_l20
+It2x8_l20   t2x8_l20 0 2.5m
+Iac2x8_l20  n2x8_l20 p2x8_l20 dc 0 ac 1
+Rh2x8_l20   t2x8_l20 h2x8_l20 1e12
+Vh2x8_l20   h2x8_l20 0 0
 
 .control
 set num_threads=1
 
+* Operating point and tail voltages
+op
+foreach size 2x8 2x16 2x8_w2 2x8_l20
+  let tail = v(t$size)
+  alter vh$size dc = $&tail
+end
+
 * Differential impedance at 1 MHz
 ac lin 1 1e6 1e6
 
-* A 1 mV step either way on tankn of the DC copies moves only the gate
-* of device A and only the drain of device B, since the tail is held.
+* With the tail held, a 1 mV step either way on tankn moves only the gate
+* of device A and only the drain of device B.
+foreach size 2x8 2x16 2x8_w2 2x8_l20
+  alter rh$size 1e-3
+end
 dc vstep -1m 1m 1m
 
 foreach size 2x8 2x16 2x8_w2 2x8_l20
   let r_ac  = real(ac1.v(p$size) - ac1.v(n$size))
-  let gm    = -(dc1.i(vdp$size)[2] - dc1.i(vdp$size)[0]) / 2m
-  let gds   = (dc1.i(vdn$size)[2] - dc1.i(vdn$size)[0]) / 2m
+  let gm    = (dc1.i(vmp$size)[2] - dc1.i(vmp$size)[0]) / 2m
+  let gds   = (dc1.i(vmn$size)[2] - dc1.i(vmn$size)[0]) / 2m
   let r_gm  = -2 / gm
   let r_gds = -2 / (gm - gds)
   let ratio = r_ac / r_gm

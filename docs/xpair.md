@@ -50,7 +50,7 @@ Four instances are signed off by `signoff run signoff/primitives.toml`, each aga
 
 The crossing bench reads the extracted netlist, sums the capacitance of each tank net (pieces named `NET__*` added to their net) and prints the difference over the mean as `crossing_mismatch_pct`. Its row is at most 1 %. Every instance measured 0.0000 % in the run of section 4, because the two halves are one cell. The fault `xpair_tankp_tab` adds a 10 um Metal2 tab to tankp alone, and the same run catches it on this row at 3.67 %.
 
-The nres bench biases each instance from ideal chokes and a tail current source of about 0.16 mA per um of finger on each side. It takes the differential resistance at 1 MHz from an AC analysis, and gm and gds from a 1 mV DC step on the gate of A with the tail held at the operating point. The results of the run of section 4 are listed below.
+The nres bench biases each instance from ideal chokes and a tail current source of about 0.16 mA per um of finger on each side. It takes the differential resistance at 1 MHz from an AC analysis. Then the tail of the same instance is held at its operating-point voltage, and gm and gds come from a 1 mV DC step on the gate of A. The results of the run of section 4 are listed below.
 
 | Cell          | R at tt (ohm) | R at slow (ohm) | R at fast (ohm) | gm at tt (mS) | R over -2/gm   | R over -2/(gm - gds) |
 |---------------|---------------|-----------------|-----------------|---------------|----------------|----------------------|
