@@ -22,6 +22,9 @@ proc tiler::xpair {name args} {
     if {$width < 0.6} {
         error "xpair: finger width under 0.6 um leaves no room for the tail via"
     }
+    if {$length < 0.13} {
+        error "xpair: gate length under the 0.13 um minimum, got $length"
+    }
 
     # ------------------------------------------------------------------
     # Row plan

@@ -1,0 +1,99 @@
+# ------------------------------------------------------------------
+# xpair.test   Tests of the xpair tiler in Magic
+# ------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set rc   [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] xpair_test_[pid]]
+file mkdir $work
+
+# Draw one pair in a fresh folder, return the tiler's answer and folder
+proc draw {name options} {
+    set folder [file join $::work $name]
+    file mkdir $folder
+    set ::env(XPAIR_ROOT)    $::root
+    set ::env(XPAIR_DIR)     $folder
+    set ::env(XPAIR_NAME)    $name
+    set ::env(XPAIR_OPTIONS) $options
+    exec magic -dnull -noconsole -rcfile $::rc [file join $::here cases xpair draw.tcl] \
+        < /dev/null > [file join $folder magic.out] 2>@1
+    set channel [open [file join $folder result] r]
+    set answer [read $channel]
+    close $channel
+    return [list $answer $folder]
+}
+
+# Transforms of the child uses in a saved .mag file
+proc uses {folder cell} {
+    set channel [open [file join $folder $cell.mag] r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach line [split $text \n] {
+        switch -- [lindex $line 0] {
+            use       { set child [lindex $line 1] }
+            transform { lappend found [list $child [lrange $line 1 end]] }
+        }
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------
+test xpair-1.1 {fingers that are no multiple of 8 are refused} -body {
+    lassign [draw t12 {-fingers 12}] answer
+    list [lindex $answer 0] [string match *multiple* [lindex $answer 1]]
+} -result {error 1}
+
+test xpair-1.2 {fewer than 8 fingers are refused} -body {
+    lassign [draw t4 {-fingers 4}] answer
+    lindex $answer 0
+} -result error
+
+test xpair-1.3 {finger width under 0.6 um is refused} -body {
+    lassign [draw tw {-width 0.5}] answer
+    lindex $answer 0
+} -result error
+
+test xpair-1.4 {gate length under 0.13 um is refused} -body {
+    lassign [draw tl {-length 0.12}] answer
+    lindex $answer 0
+} -result error
+
+# ------------------------------------------------------------------
+# Result and structure
+# ------------------------------------------------------------------
+test xpair-2.1 {result names the tank nets and the pins} -body {
+    lassign [draw t8 {}] answer
+    set result [lindex $answer 1]
+    list [lindex $answer 0] [dict get $result tank] [lsort [dict keys [dict get $result pins]]]
+} -result {result {tankp tankn} {tail tankn tankp vss}}
+
+test xpair-2.2 {bounding box grows with the fingers} -body {
+    lassign [draw t8 {}] small
+    lassign [draw t16 {-fingers 16}] large
+    set small [dict get [lindex $small 1] bbox]
+    set large [dict get [lindex $large 1] bbox]
+    expr {[lindex $large 2] - [lindex $large 0] > [lindex $small 2] - [lindex $small 0]}
+} -result 1
+
+test xpair-2.3 {right half is the left half turned by 180 degrees} -body {
+    lassign [draw tr {}] answer folder
+    set turns {}
+    foreach use [uses $folder tr] {
+        lassign $use child transform
+        if {$child eq "tr_half"} {
+            lappend turns [lrange $transform 0 1] [lrange $transform 3 4]
+        }
+    }
+    lsort $turns
+} -result {{-1 0} {0 -1} {0 1} {1 0}}
+
+file delete -force $work
+cleanupTests

@@ -6,7 +6,7 @@ The times below were measured at work-plan step 1 on an 8-core machine of the pr
 
 | Command                                 | Wall time | What it holds |
 |-----------------------------------------|-----------|---------------|
-| `make test`                             | 0.2 s     | 54 unit tests of the symmetry check |
+| `make test`                             | 3.0 s     | 54 unit tests of the symmetry check, 7 of the tiler in Magic |
 | `make layout`                           | 0.4 s     | Magic build of the four xpair instances |
 | `signoff run signoff/primitives.toml`   | 8.4 s     | DRC, LVS and extraction of four cells, three corners of nres, four crossing benches, one layout fault |
 | `signoff run signoff/vco.toml`          | 0.6 s     | No VCO yet, every row open |
