@@ -4,12 +4,14 @@ mektank-tiles is a library of layout primitives for LC oscillators on the IHP SG
 
 ## 1. Status
 
-The first primitive is built. The table below lists the signed-off test instances.
+The first primitive, the cross-coupled pair, is built and described in `docs/xpair.md`. Its test instances below are signed off by `signoff run signoff/primitives.toml`.
 
-| Cell       | Primitive | Size                              | Sign-off                                |
-|------------|-----------|-----------------------------------|-----------------------------------------|
-| xpair_2x8  | xpair     | 2 x 8 fingers, W = 1 um, L = 0.13 um  | `signoff run signoff/primitives.toml` |
-| xpair_2x16 | xpair     | 2 x 16 fingers, W = 1 um, L = 0.13 um | `signoff run signoff/primitives.toml` |
+| Cell          | Primitive | Fingers | W (um) | L (um) |
+|---------------|-----------|---------|--------|--------|
+| xpair_2x8     | xpair     | 2 x 8   | 1.0    | 0.13   |
+| xpair_2x16    | xpair     | 2 x 16  | 1.0    | 0.13   |
+| xpair_2x8_w2  | xpair     | 2 x 8   | 2.0    | 0.13   |
+| xpair_2x8_l20 | xpair     | 2 x 8   | 1.0    | 0.20   |
 
 The VCO, the other primitives, calibration, faults, corners and hand-over views are not built yet. Each of them stands as a row in `signoff/pending`, which CI prints, so `signoff run signoff/vco.toml` ends in SIGNOFF OPEN. No release is cut while that list holds a row.
 
@@ -22,7 +24,7 @@ Two commands are used, from the project root.
 | `make`      | Builds every layout and netlist from source into `build/`, then runs `signoff run` on `signoff/primitives.toml` and `signoff/vco.toml`. It fails when either run ends in SIGNOFF FAIL or SIGNOFF ERROR. |
 | `make test` | Runs the unit tests, which need no built file, and ends with a line `N passed, N failed`. |
 
-`make layout` builds the GDS and Magic views alone. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`.
+`make layout` builds the GDS and Magic views alone. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`. The crossing corners of the specification are run outside CI, one bench and corner at a time, as `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME --samples 0`.
 
 The project's own checks that need built files run inside `signoff run` as command benches (the crossing symmetry of the pair), so a failing own check fails `make`.
 
