@@ -50,16 +50,16 @@ Four instances are signed off by `signoff run signoff/primitives.toml`, each aga
 
 The crossing bench reads the extracted netlist, sums the capacitance of each tank net (pieces named `NET__*` added to their net) and prints the difference over the mean as `crossing_mismatch_pct`. Its row is at most 1 %. Every instance measured 0.0000 % in the run of section 4, because the two halves are one cell. The fault `xpair_tankp_tab` adds a 10 um Metal2 tab to tankp alone, and the same run catches it on this row at 3.67 %.
 
-The nres bench biases each instance from ideal chokes and a tail current source of about 0.16 mA per um of finger on each side. It takes the differential resistance at 1 MHz from an AC analysis. Then the tail of the same instance is held at its operating-point voltage, and gm and gds come from a 1 mV DC step on the gate of A. The results of the run of section 4 are listed below.
+The nres bench biases each instance from ideal chokes and a tail current source of about 0.16 mA per um of finger on each side. It takes the differential resistance at 1 MHz from an AC analysis. Then the tail of the same instance is held at its operating-point voltage, and gm and gds come from a 1 mV DC step on the gate of A. The results of the run of section 4, on netlists with wiring resistance and capacitance (`parasitics = "rc"`), are listed below.
 
 | Cell          | R at tt (ohm) | R at slow (ohm) | R at fast (ohm) | gm at tt (mS) | R over -2/gm   | R over -2/(gm - gds) |
 |---------------|---------------|-----------------|-----------------|---------------|----------------|----------------------|
-| xpair_2x8     | -407.9        | -522.3          | -362.7          | 5.19          | 1.055 to 1.063 | 0.9994 to 0.9997     |
-| xpair_2x16    | -203.9        | -261.1          | -181.4          | 10.37         | 1.055 to 1.063 | 0.9994 to 0.9997     |
-| xpair_2x8_w2  | -198.5        | -254.6          | -176.5          | 10.61         | 1.050 to 1.058 | 0.9994 to 0.9997     |
-| xpair_2x8_l20 | -474.5        | -617.4          | -403.9          | 4.45          | 1.053 to 1.066 | 0.9995 to 0.9998     |
+| xpair_2x8     | -410.6        | -525.2          | -365.4          | 5.09          | 1.043 to 1.053 | 1.002 to 1.003       |
+| xpair_2x16    | -204.8        | -262.1          | -182.1          | 10.12         | 1.033 to 1.045 | 1.008 to 1.014       |
+| xpair_2x8_w2  | -199.4        | -255.5          | -177.3          | 10.47         | 1.041 to 1.051 | 1.004 to 1.007       |
+| xpair_2x8_l20 | -477.4        | -620.6          | -406.6          | 4.38          | 1.041 to 1.058 | 1.002 to 1.003       |
 
-The ratio to -2/gm sits 5 % to 7 % above 1 because of the output conductance, and its row allows 1.0 to 1.25. Once gds from the same step is included, the AC and DC analyses agree within 0.1 %, and that row allows 2 %. Note that gm is only about 4 S/A of tail current per side at this bias, so the VCO pair will be wider or run at a lower current density.
+The ratio to -2/gm sits 3 % to 6 % above 1 because of the output conductance, and its row allows 1.0 to 1.25. Once gds from the same step is included, the AC and DC analyses agree within 0.1 % on a capacitance-only extraction. With wiring resistance the DC step sees the tail strap between the sources and the held tail pin as source degeneration, which lowers the measured gm most on the longest strap (xpair_2x16), so that row allows 2 %. Note that gm is only about 4 S/A of tail current per side at this bias, so the VCO pair will be wider or run at a lower current density.
 
 ## 6. Crossing corners
 
@@ -67,9 +67,9 @@ The nres bench was run once at each crossing corner of the specification, outsid
 
 | Corner           | R (ohm) | gm (mS) | R over -2/gm | R over -2/(gm - gds) |
 |------------------|---------|---------|--------------|----------------------|
-| slow_cold        | -394.2  | 5.31    | 1.046        | 0.9996               |
-| fast_hot_low     | -462.5  | 4.66    | 1.078        | 0.9996               |
-| slow_mos_fast_rc | -439.3  | 4.79    | 1.052        | 0.9997               |
-| fast_mos_slow_rc | -392.0  | 5.42    | 1.063        | 0.9995               |
+| slow_cold        | -396.8  | 5.22    | 1.035        | 1.002                |
+| fast_hot_low     | -465.8  | 4.58    | 1.068        | 1.002                |
+| slow_mos_fast_rc | -441.9  | 4.71    | 1.041        | 1.002                |
+| fast_mos_slow_rc | -394.9  | 5.32    | 1.051        | 1.003                |
 
-The widest ratio over the other instances was 1.084 (xpair_2x8_l20 at fast_hot_low).
+Over the other instances the widest ratio to -2/gm was 1.075 (xpair_2x8_l20 at fast_hot_low), and the widest gds-corrected ratio 1.012 (xpair_2x16 at fast_mos_slow_rc).
