@@ -43,6 +43,16 @@ namespace eval mt {
         return [string map {. p - m} [format %.2f $value]]
     }
 
+    # Every leaf and tiler, sourced at global level so their qualified
+    # names land in ::leaf and ::tiler
+    proc load_library {root} {
+        namespace eval ::leaf {}
+        namespace eval ::tiler {}
+        foreach file [glob $root/layout/leaves/*.tcl $root/layout/tilers/*.tcl] {
+            uplevel #0 [list source $file]
+        }
+    }
+
     # ------------------------------------------------------------------
     # Paint and place
     # ------------------------------------------------------------------

@@ -7,8 +7,6 @@
 # after a script error, so every error is caught and turned into exit 1.
 
 set root [pwd]
-namespace eval leaf {}
-namespace eval tiler {}
 
 # ------------------------------------------------------------------
 # Test instances
@@ -22,9 +20,7 @@ set instances {
 
 proc build {root instances} {
     source $root/layout/lib.tcl
-    foreach file [glob $root/layout/leaves/*.tcl $root/layout/tilers/*.tcl] {
-        source $file
-    }
+    mt::load_library $root
     file mkdir $root/build/mag $root/build/gds
     cd $root/build/mag
 

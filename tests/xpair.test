@@ -83,17 +83,19 @@ test xpair-2.2 {bounding box grows with the fingers} -body {
     expr {[lindex $large 2] - [lindex $large 0] > [lindex $small 2] - [lindex $small 0]}
 } -result 1
 
+# Each use's rotation part (a b d e), so an h flip paired with a v flip
+# cannot pass for the identity and a turn
 test xpair-2.3 {right half is the left half turned by 180 degrees} -body {
     lassign [draw tr {}] answer folder
     set turns {}
     foreach use [uses $folder tr] {
         lassign $use child transform
         if {$child eq "tr_half"} {
-            lappend turns [lrange $transform 0 1] [lrange $transform 3 4]
+            lappend turns [concat [lrange $transform 0 1] [lrange $transform 3 4]]
         }
     }
     lsort $turns
-} -result {{-1 0} {0 -1} {0 1} {1 0}}
+} -result {{-1 0 0 -1} {1 0 0 1}}
 
 file delete -force $work
 cleanupTests

@@ -12,12 +12,8 @@ set folder  $env(XPAIR_DIR)
 set name    $env(XPAIR_NAME)
 set options $env(XPAIR_OPTIONS)
 
-namespace eval leaf {}
-namespace eval tiler {}
 source $root/layout/lib.tcl
-foreach file [glob $root/layout/leaves/*.tcl $root/layout/tilers/*.tcl] {
-    source $file
-}
+mt::load_library $root
 
 cd $folder
 set channel [open result w]
