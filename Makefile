@@ -5,7 +5,12 @@
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-PRIMITIVES     := xpair_2x8 xpair_2x16 xpair_2x8_w2 xpair_2x8_l20
+# KLayout's Python for the own layout checks, also read by signoff's benches
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
+PRIMITIVES     := xpair_2x8 xpair_2x16 xpair_2x8_w2 xpair_2x8_l20 \
+                  mirror_1x8 mirror_2x48 guardring_w05 guardring_w10
 PRIMITIVE_GDS  := $(PRIMITIVES:%=build/gds/%.gds)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/leaves/*.tcl layout/tilers/*.tcl)
 CONFIGS        := primitives vco

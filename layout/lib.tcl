@@ -15,6 +15,8 @@ namespace eval mt {
     variable column_width  0.30
     variable m1_half       0.105
     variable via_half      0.10
+    variable well_encl     0.24
+    variable ring_min      0.40
 
     # Gate strap and bus heights above the active edge
     variable strap_low     0.36
@@ -39,8 +41,8 @@ namespace eval mt {
         return [format %.3f [expr {round($value / $grid) * $grid}]]
     }
 
-    proc tag {value} {
-        return [string map {. p - m} [format %.2f $value]]
+    proc tag {value {digits 2}} {
+        return [string map {. p - m} [format %.${digits}f $value]]
     }
 
     # Every leaf and tiler, sourced at global level so their qualified

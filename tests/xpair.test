@@ -8,24 +8,11 @@ configure {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set rc   [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] xpair_test_[pid]]
-file mkdir $work
+source [file join $here draw.tcl]
 
-# Draw one pair in a fresh folder, return the tiler's answer and folder
-proc draw {name options} {
-    set folder [file join $::work $name]
-    file mkdir $folder
-    set ::env(XPAIR_ROOT)    $::root
-    set ::env(XPAIR_DIR)     $folder
-    set ::env(XPAIR_NAME)    $name
-    set ::env(XPAIR_OPTIONS) $options
-    exec magic -dnull -noconsole -rcfile $::rc [file join $::here cases xpair draw.tcl] \
-        < /dev/null > [file join $folder magic.out] 2>@1
-    set channel [open [file join $folder result] r]
-    set answer [read $channel]
-    close $channel
-    return [list $answer $folder]
+# Draw one pair
+proc draw_pair {name options} {
+    return [draw $name [concat [list tiler::xpair $name] $options]]
 }
 
 # Transforms of the child uses in a saved .mag file
@@ -47,22 +34,22 @@ proc uses {folder cell} {
 # Parameters
 # ------------------------------------------------------------------
 test xpair-1.1 {fingers that are no multiple of 8 are refused} -body {
-    lassign [draw t12 {-fingers 12}] answer
+    lassign [draw_pair t12 {-fingers 12}] answer
     list [lindex $answer 0] [string match *multiple* [lindex $answer 1]]
 } -result {error 1}
 
 test xpair-1.2 {fewer than 8 fingers are refused} -body {
-    lassign [draw t4 {-fingers 4}] answer
+    lassign [draw_pair t4 {-fingers 4}] answer
     lindex $answer 0
 } -result error
 
 test xpair-1.3 {finger width under 0.6 um is refused} -body {
-    lassign [draw tw {-width 0.5}] answer
+    lassign [draw_pair tw {-width 0.5}] answer
     lindex $answer 0
 } -result error
 
 test xpair-1.4 {gate length under 0.13 um is refused} -body {
-    lassign [draw tl {-length 0.12}] answer
+    lassign [draw_pair tl {-length 0.12}] answer
     lindex $answer 0
 } -result error
 
@@ -70,14 +57,14 @@ test xpair-1.4 {gate length under 0.13 um is refused} -body {
 # Result and structure
 # ------------------------------------------------------------------
 test xpair-2.1 {result names the tank nets and the pins} -body {
-    lassign [draw t8 {}] answer
+    lassign [draw_pair t8 {}] answer
     set result [lindex $answer 1]
     list [lindex $answer 0] [dict get $result tank] [lsort [dict keys [dict get $result pins]]]
 } -result {result {tankp tankn} {tail tankn tankp vss}}
 
 test xpair-2.2 {bounding box grows with the fingers} -body {
-    lassign [draw t8 {}] small
-    lassign [draw t16 {-fingers 16}] large
+    lassign [draw_pair t8 {}] small
+    lassign [draw_pair t16 {-fingers 16}] large
     set small [dict get [lindex $small 1] bbox]
     set large [dict get [lindex $large 1] bbox]
     expr {[lindex $large 2] - [lindex $large 0] > [lindex $small 2] - [lindex $small 0]}
@@ -86,7 +73,7 @@ test xpair-2.2 {bounding box grows with the fingers} -body {
 # Each use's rotation part (a b d e), so an h flip paired with a v flip
 # cannot pass for the identity and a turn
 test xpair-2.3 {right half is the left half turned by 180 degrees} -body {
-    lassign [draw tr {}] answer folder
+    lassign [draw_pair tr {}] answer folder
     set turns {}
     foreach use [uses $folder tr] {
         lassign $use child transform

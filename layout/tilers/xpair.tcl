@@ -137,14 +137,6 @@ proc tiler::xpair {name args} {
     # crossing from the upper gate bus to the lower drain bus
     mt::rect m2 $link_left -$drain_high $link_right [expr {$width + $gate_high}]
 
-    # substrate ring, left side and half of each row
-    set thickness [expr {$ring_high - $ring_low}]
-    set row_length [expr {$centre_x - $ring_outer}]
-    set side_length [expr {$width + 2.0 * $ring_low}]
-    mt::place [leaf::ptapbar $row_length $thickness horizontal] $ring_outer [expr {$width + $ring_low}]
-    mt::place [leaf::ptapbar $row_length $thickness horizontal] $ring_outer -$ring_high
-    mt::place [leaf::ptapbar $side_length $thickness vertical] $ring_outer -$ring_low
-
     mt::finish_cell $half_cell
 
     # ------------------------------------------------------------------
@@ -153,6 +145,11 @@ proc tiler::xpair {name args} {
     mt::start_cell $name
     mt::place $half_cell 0 0
     mt::place $half_cell [expr {2.0 * $centre_x}] $width 180
+
+    # substrate ring, centred on the pair so the turn maps it onto itself
+    set right_inner [expr {2.0 * $centre_x - $ring_inner}]
+    set ring [tiler::guardring [list $ring_inner -$ring_low $right_inner [expr {$width + $ring_low}]] \
+        -width [expr {$ring_high - $ring_low}] -type p -net vss]
 
     set right [expr {2.0 * $centre_x - $ring_outer}]
     set top   [expr {$width + $ring_high}]
@@ -171,6 +168,7 @@ proc tiler::xpair {name args} {
         bbox     [list [mt::snap $ring_outer] [mt::snap -$ring_high] [mt::snap $right] [mt::snap $top]] \
         pins     $pins \
         tank     {tankp tankn} \
+        rings    [list $ring] \
         devices  [dict create A [list tankp tankn tail] B [list tankn tankp tail]] \
         fingers  $fingers \
         width    $width \
