@@ -1,0 +1,2 @@
+* a netlist with no statement at all
+* .subckt guard_case vss
