@@ -133,14 +133,18 @@ def read_ring(text, where):
             "outer": outer, "inner": inner, "guards": guards}
 
 
-def read_manifest(path):
+def read_lines(path, what):
     if not os.path.isfile(path):
-        raise CheckError(f"no manifest at {path}")
+        raise CheckError(f"no {what} at {path}")
     try:
         with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"cannot read manifest {path}: {error}") from None
+        raise CheckError(f"cannot read {what} {path}: {error}") from None
+
+
+def read_manifest(path):
+    lines = read_lines(path, "manifest")
 
     entries = {}
     for number, line in enumerate(lines, 1):
@@ -174,13 +178,7 @@ def read_manifest(path):
 # Extracted netlist
 # ------------------------------------------------------------------
 def subckt_ports(path, cell):
-    if not os.path.isfile(path):
-        raise CheckError(f"no netlist at {path}")
-    try:
-        with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"cannot read netlist {path}: {error}") from None
+    lines = read_lines(path, "netlist")
 
     # Join continuation lines before looking for the header
     statements = []

@@ -89,6 +89,20 @@ namespace eval mt {
         select clear
     }
 
+    # Contact columns 0 to last and a gate finger between each pair,
+    # origin at column 0 on the lower active edge
+    proc finger_row {width length last} {
+        set pitch  [pitch $length]
+        set column [leaf::sdcolumn $width]
+        set finger [leaf::nfinger $width $length]
+        for {set index 0} {$index <= $last} {incr index} {
+            place $column [expr {$index * $pitch}] 0
+        }
+        for {set index 0} {$index < $last} {incr index} {
+            place $finger [expr {$index * $pitch + [half_pitch $length]}] 0
+        }
+    }
+
     proc finish_cell {name} {
         variable open_cells
         save $name

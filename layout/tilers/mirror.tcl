@@ -83,21 +83,14 @@ proc tiler::mirror {name args} {
 
     mt::start_cell $name
 
-    set finger_cell [leaf::nfinger $width $length]
-    set column_cell [leaf::sdcolumn $width]
-    set head_cell   [leaf::gatehead]
-    set riser_cell  [leaf::drainriser]
-    set tie_cell    [leaf::dummytie $length]
+    set head_cell  [leaf::gatehead]
+    set riser_cell [leaf::drainriser]
+    set tie_cell   [leaf::dummytie $length]
 
     # ------------------------------------------------------------------
     # Columns, fingers and dummies
     # ------------------------------------------------------------------
-    for {set column 0} {$column <= $last} {incr column} {
-        mt::place $column_cell [expr {$column * $pitch}] 0
-    }
-    for {set gate 0} {$gate < $last} {incr gate} {
-        mt::place $finger_cell [expr {$gate * $pitch + $half}] 0
-    }
+    mt::finger_row $width $length $last
 
     # Dummy gates are tied above the row, where no gate strap runs
     mt::place $tie_cell $half $width v

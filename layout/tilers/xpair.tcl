@@ -55,18 +55,11 @@ proc tiler::xpair {name args} {
     set half_cell "${name}_half"
     mt::start_cell $half_cell
 
-    set finger_cell [leaf::nfinger $width $length]
-    set column_cell [leaf::sdcolumn $width]
-    set head_cell   [leaf::gatehead]
-    set riser_cell  [leaf::drainriser]
-    set tie_cell    [leaf::dummytie $length]
+    set head_cell  [leaf::gatehead]
+    set riser_cell [leaf::drainriser]
+    set tie_cell   [leaf::dummytie $length]
 
-    for {set column 0} {$column <= $centre_column} {incr column} {
-        mt::place $column_cell [expr {$column * $pitch}] 0
-    }
-    for {set gate 0} {$gate < $centre_column} {incr gate} {
-        mt::place $finger_cell [expr {$gate * $pitch + $half}] 0
-    }
+    mt::finger_row $width $length $centre_column
     mt::place $tie_cell $half 0
 
     # units, A wired above and B below
