@@ -81,6 +81,12 @@ proc tiler::mirror {name args} {
     lassign $mt::ring_row  ring_low ring_high
     set clearance 0.60
 
+    # The output bus carries the whole output current to a pin at the
+    # centre, so it is three times the usual bus width to keep the drop
+    # off the output devices' drain voltage.
+    set out_high [expr {$drain_low + 1.50}]
+    set ring_top [expr {$out_high + 0.30}]
+
     mt::start_cell $name
 
     set head_cell  [leaf::gatehead]
@@ -125,7 +131,7 @@ proc tiler::mirror {name args} {
 
     # ref plate takes the gate heads and the reference drains
     mt::rect m2 0 -$drain_high $right_x -$gate_low
-    mt::rect m2 0 [expr {$width + $drain_low}] $right_x [expr {$width + $drain_high}]
+    mt::rect m2 0 [expr {$width + $drain_low}] $right_x [expr {$width + $out_high}]
 
     # ------------------------------------------------------------------
     # Sources and outer columns up into the ring
@@ -137,22 +143,24 @@ proc tiler::mirror {name args} {
     foreach column $source_columns {
         set x [expr {$column * $pitch}]
         mt::rect m1 [expr {$x - $mt::m1_half}] [expr {$width - 0.10}] \
-            [expr {$x + $mt::m1_half}] [expr {$width + $ring_low + 0.10}]
+            [expr {$x + $mt::m1_half}] [expr {$width + $ring_top + 0.10}]
     }
 
     # ------------------------------------------------------------------
     # Ring and pins
     # ------------------------------------------------------------------
     set box [list [expr {-$pad - $clearance}] -$ring_low \
-        [expr {$right_x + $pad + $clearance}] [expr {$width + $ring_low}]]
+        [expr {$right_x + $pad + $clearance}] [expr {$width + $ring_top}]]
     set ring [tiler::guardring $box -width $ring_width -type p -net vss]
     lassign [dict get $ring outer] outer_left outer_bottom outer_right outer_top
 
+    set middle [expr {$right_x / 2.0}]
     set pins [dict create \
-        ref [list m2 0 -$drain_high 0.5 -$gate_low] \
-        out [list m2 0 [expr {$width + $drain_low}] 0.5 [expr {$width + $drain_high}]] \
-        vss [list m1 [expr {$right_x / 2.0 - 0.25}] [expr {$width + $ring_low}] \
-            [expr {$right_x / 2.0 + 0.25}] $outer_top]]
+        ref [list m2 [expr {$middle - 0.25}] -$drain_high [expr {$middle + 0.25}] -$gate_low] \
+        out [list m2 [expr {$middle - 0.25}] [expr {$width + $drain_low}] \
+            [expr {$middle + 0.25}] [expr {$width + $out_high}]] \
+        vss [list m1 [expr {$middle - 0.25}] [expr {$width + $ring_top}] \
+            [expr {$middle + 0.25}] $outer_top]]
     foreach pin {ref out vss} {
         mt::pin $pin {*}[dict get $pins $pin]
     }

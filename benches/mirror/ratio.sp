@@ -1,0 +1,80 @@
+* mirror current ratio and output conductance of the tail mirrors
+* ------------------------------------------------------------------
+* ratio.sp   Current ratio and output resistance of the mirrors
+* ------------------------------------------------------------------
+
+* ------------------------------------------------------------------
+* Supply
+* ------------------------------------------------------------------
+Vsup sup 0 {vdd}
+
+* Each reference takes 100 uA from the supply. Each output is held by a
+* source that is set to the reference's own drain voltage after the
+* operating point, so the two devices see the same drain voltage and
+* only layout and wiring are left in the ratio.
+
+* ------------------------------------------------------------------
+* mirror_1x8, ratio 8
+* ------------------------------------------------------------------
+Iref1x8  sup ref1x8 100u
+Xdut1x8  ref1x8 out1x8 0 mirror_1x8
+Vout1x8  out1x8 0 0.4
+
+* ------------------------------------------------------------------
+* mirror_2x48, ratio 24
+* ------------------------------------------------------------------
+Iref2x48 sup ref2x48 100u
+Xdut2x48 ref2x48 out2x48 0 mirror_2x48
+Vout2x48 out2x48 0 0.4
+
+.control
+set num_threads=1
+set iref   = 100e-6
+set ratios = ( 8 24 )
+
+* Quoted, as set reads an unquoted 1x8 as the number 1
+set sizes = ( "1x8" "2x48" )
+
+* Reference drain voltages
+op
+foreach size $sizes
+  let vref = v(ref$size)
+  alter vout$size dc = $&vref
+end
+destroy all
+
+foreach k 1 2
+  set size = "$sizes[$k]"
+
+  * Ratio at the reference's own drain voltage
+  op
+  let vref    = v(ref$size)
+  let iout    = -i(vout$size)
+  let error   = 100 * (iout / ($ratios[$k] * $iref) - 1)
+  set iout_at_vref = $&iout
+  echo "vref_mirror_$size = $&vref"
+  echo "ratio_err_pct_mirror_$size = $&error"
+  destroy all
+
+  * gm/Id of the output device from a 2 uA step of the reference
+  dc iref$size 99u 101u 1u
+  let iout  = -i(vout$size)
+  let gm    = (iout[2] - iout[0]) / (v(ref$size)[2] - v(ref$size)[0])
+  let gm_id = gm / iout[1]
+  echo "gm_id_mirror_$size = $&gm_id"
+  destroy all
+
+  * Output current over 0.2 V to 0.6 V
+  dc vout$size 0.2 0.6 0.01
+  let iout   = -i(vout$size)
+  let last   = length(iout) - 1
+  let change = 100 * (iout[last] - iout[0]) / $iout_at_vref
+  let low    = 1000 * iout[0]
+  let high   = 1000 * iout[last]
+  echo "iout_change_pct_mirror_$size = $&change"
+  echo "iout_low_ma_mirror_$size = $&low"
+  echo "iout_high_ma_mirror_$size = $&high"
+  destroy all
+end
+.endc
+.end
