@@ -14,27 +14,44 @@ CML buffer drives ``outp`` and ``outn``. Layouts are signed off by
 ``signoff run`` on the extracted netlist against the locked rows of the
 specification.
 
-At work-plan step 1 only the cross-coupled pair is built. The xpair tiler and
-its four test instances (``xpair_2x8``, ``xpair_2x16``, ``xpair_2x8_w2`` and
-``xpair_2x8_l20``) are clean in DRC, LVS and extraction, and their crossing
-mismatch is 0.0000 % on every instance against a limit of 1 %
-(``signoff run signoff/primitives.toml``). The unit tests run as
-``make test``, and ``.ci/run`` runs them and then ``make`` on a clean clone.
+At work-plan step 2 three primitives are built. The xpair tiler draws the
+cross-coupled pair, with four test instances (``xpair_2x8``, ``xpair_2x16``,
+``xpair_2x8_w2`` and ``xpair_2x8_l20``). The tail mirror is built in two
+sizes, ``mirror_1x8`` and ``mirror_2x48``. The guard-ring generator draws a
+closed p+ or n+ tap ring around a box, and its test instances
+``guardring_w05`` and ``guardring_w10`` each guard one lv NMOS finger whose
+terminals are ports. Every instance is signed off in DRC, LVS and extraction
+by ``signoff run signoff/primitives.toml``.
 
-The plan was read by two reviews. The design review of the plan worked
-concrete cases through it and found R1 to R16, and each fix was folded into
-the architecture. The second review, raised as a project issue, read the
-fixed plan and found S1 to S3 by reading alone, with nothing simulated.
+The guard-ring check (``checks/guard_ring.py``) derives each ring from the tap
+layers that Magic writes and reports a break where a ring has no hole around
+the box it guards. It fails when it finds fewer rings than the manifest lists.
+The fault ``ring_broken_prim`` leaves one segment out of a ring instance, and
+the guard-ring row must fail on it. The unit tests of the symmetry check, the
+xpair tiler and the guard-ring check run as ``make test``. ``.ci/run`` runs
+them and then ``make`` on a clean clone, prints the pending list, and fails on
+a failing unit test, a failing own check or a ``signoff`` FAIL or ERROR.
+
+A finding is covered only where a test or run that exists now does its whole
+job. A finding covered in part names the tests that cover it and the cases
+still open. Any other finding is open until the step of the work plan (the
+architecture, section 13) that builds its part, and the test planned for it
+is given in parentheses.
+
+The plan and its work orders were read in three reviews. The design review of
+the plan worked concrete cases through it and found R1 to R16, and each fix
+was folded into the architecture. The second review, raised as a project
+issue, read the fixed plan and found S1 to S3 by reading alone, with nothing
+simulated. The review of the work orders for steps 2 to 5 found T1 to T5,
+whose fixes were folded into the plan and the work orders.
 
 2. Design review of the plan
 ============================
 
 The table below lists each finding of the design review of the plan
-(sections 1 to 3) with its failing case, the fix and the test or run that covers it. Severity is judged
-from the consequence of the case, not from the effort of the fix. A test is
-named where one exists at work-plan step 1. Otherwise the finding is open
-until the step of the work plan (the architecture, section 13) that builds its
-part, and the test planned for it is given in parentheses.
+(sections 1 to 3) with its failing case, the fix and the test or run that
+covers it. Severity is judged from the consequence of the case, not from the
+effort of the fix.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +93,7 @@ part, and the test planned for it is given in parentheses.
      - The VCO is a macro for the top level, density is judged there, and the
        datasheet says so. A fill study draws fill outside the keep-out and
        measures the frequency shift it causes.
-     - Open, step 11 (the fill study's run).
+     - Open, step 11 (the fill study's run with its frequency shift).
    * - R4
      - With off bottom plates held at vss, each plate follows about 90 % of
        the tank swing down to -0.4 V to -0.8 V. The off NMOS conducts and its
@@ -97,7 +114,8 @@ part, and the test planned for it is given in parentheses.
      - All slices of a bit share their bottom-plate nets, and one strap
        shorts the whole MSB. Before the fault lands, its ``report.json`` must show
        an overlap of 0 % at the 7/8 pair.
-     - Open, step 10 (the fault run).
+     - Open, step 10 (the MSB-short fault run, with an overlap of 0 % at the
+       7/8 pair in its ``report.json``).
    * - R6
      - A GDS without the IND layer, an empty ring derivation, a netlist with
        renamed tank nets or a partial band table each gives zero violations
@@ -106,8 +124,14 @@ part, and the test planned for it is given in parentheses.
      - Each tiler states what the checks must find, the assembly writes a
        manifest, and each check fails when its findings differ from it. The
        calibration post script needs 16 codes at 5 points.
-     - Open, steps 2, 5 and 7. The netlist case is covered now by tests
-       symmetry-4.x, 12.x and 15.x.
+     - Covered in part. The netlist case is covered by the symmetry-check
+       tests symmetry-4.x, 5.x, 6.x, 7.x, 12.x and 15.x (a missing tank net,
+       an empty, garbled or missing netlist, zero capacitance and a manifest
+       without tank nets). The ring case is covered by the guard-ring tests
+       guard_ring-4.1 (a GDS with no ring fails) and guard_ring-4.6 (fewer
+       rings found than the manifest lists fails). The IND case is open until
+       step 5 (a GDS without IND) and the band-table case until step 7 (a
+       15-code table).
    * - R7
      - Holding the tank nets 1 mV apart with ``.ic`` drives about 0.8 mA
        through the 1.3 ohm DC resistance of the spiral. This rings out as a kick of
@@ -145,7 +169,8 @@ part, and the test planned for it is given in parentheses.
        code with 1.5 ns plateaus, 12 ns start-up runs checked once per corner
        against 16 ns, and the short form on the four codes the locked rows
        name. Budgets are counts times the measured cost of the real netlist.
-     - Open, step 6 (the budget record).
+     - Open, step 6 (the budget record with the measured cost of the real
+       netlist).
    * - R11
      - ``signoff`` gives each fault one core and runs its corners in turn, and
        a run has a 30-minute default time-out that one 512 ns deck could
@@ -155,7 +180,7 @@ part, and the test planned for it is given in parentheses.
        corner, ``minutes`` is twice the measured run, the simulating faults
        are listed first and layout faults rebuild the VCO only.
      - Open, steps 6 and 10 (measured deck times in the budget record, fault
-       order).
+       order in the configuration).
    * - R12
      - Several thousand floating fill nodes made a run 2.8 times slower and 7
        times larger, and ngspice keeps every plot of a control block.
@@ -172,7 +197,8 @@ part, and the test planned for it is given in parentheses.
      - The full form fits about an hour on 2 cores after R10, the crossings
        run as ``signoff sim`` at each crossing corner with no samples, and the
        bundled step is split in the work plan.
-     - Open, steps 8 and 11 (full-form run time, crossing runs).
+     - Open, steps 8 and 11 (full-form run time, crossing corners run as
+       ``signoff sim``).
    * - R14
      - Over every code and corner the bands span about 8.9 GHz to 11.2 GHz, a
        Kvco ratio of about 2.0 from f^3 alone. That leaves 1.5 for the
@@ -181,7 +207,8 @@ part, and the test planned for it is given in parentheses.
      - medium
      - The sizing targets use 1.5, segment offsets stay off the 0.2 V grid,
        and the design notes plot f against VCTRL at 0.05 V steps.
-     - Open, step 6 (the full-form tune run).
+     - Open, step 6 (the full-form tune run, f against VCTRL at 0.05 V
+       steps).
    * - R15
      - The full-form mismatch run gated nothing, so a release could be cut
        while an inner code pair missed overlap under mismatch. ``.ci/run``
@@ -190,8 +217,9 @@ part, and the test planned for it is given in parentheses.
      - A release needs SIGNOFF PASS of the full form with ``--release``.
        ``.ci/run`` fails on any failing unit test, own check or ``signoff``
        FAIL or ERROR.
-     - Open, steps 8 and 12 (release procedure with the full form). The CI
-       part is covered now by ``.ci/run``.
+     - Covered in part. The CI part is covered by ``.ci/run`` as described
+       in section 1. The release part is open until steps 8 and 12 (the
+       release procedure with the full form).
    * - R16
      - The calibration tests and several second calculations read the tune
        table or the extracted netlist, which a fresh clone does not hold when
@@ -200,7 +228,9 @@ part, and the test planned for it is given in parentheses.
      - The measured table is committed as a generated test case that names
        its run, and the netlist-based checks run inside ``make`` after the
        build.
-     - ``make test`` on a fresh clone inside ``.ci/run``, ahead of ``make``.
+     - Covered by ``make test`` on a fresh clone inside ``.ci/run``, ahead of
+       ``make``. The unit tests read only ``tests/cases`` and files they make
+       themselves.
 
 One proposal of the design review of the plan was not adopted. It would have
 kept the next-release parts off the pending list so that a release could be
@@ -240,7 +270,9 @@ lists the three cases.
        common-mode range at ``outp`` and ``outn`` with 20 fF loads are
        measured in tune and tune_mc as project rows that gate CI. Their
        limits are set with the divider input when the buffer is built.
-     - Open, step 6. Pending row ``vco_own:buffer_swing``.
+     - Open, step 6 (differential swing and common-mode range at ``outp``
+       and ``outn`` with 20 fF loads, in tune and tune_mc). Pending row
+       ``vco_own:buffer_swing``.
    * - S2
      - The signed-off netlist holds no inductance or resistance for the tank
        wiring from LA and LB to the pair and along the 15-slice bank. Two
@@ -256,7 +288,9 @@ lists the three cases.
        the drawn tank leads and the bank bus are computed from the layout
        and folded into the ``inductor3`` element values of both the
        schematic and the extracted netlist. Handcalc then sees them too.
-     - Open, step 6. Pending row ``vco_own:tank_lead_lr``.
+     - Open, step 6 (series L and R of the drawn leads and bus in the
+       ``inductor3`` values of schematic and extracted netlist). Pending row
+       ``vco_own:tank_lead_lr``.
    * - S3
      - At the fast corner (vdd 1.32 V) an off switch has its gate at 0 V and
        its plates at vdd, following 90 % of the tank swing. A 450 mV swing
@@ -272,4 +306,88 @@ lists the three cases.
        gated against the kit's device ratings at the fast corner. The new
        bias must still keep the plates from going below ground (R4), and the
        step 3 capbank bench checks both.
-     - Open, step 3. Pending row ``vco_own:device_voltage``.
+     - Open, step 3 (peak terminal voltages of switches, pair and buffer
+       inputs against the kit's device ratings at the fast corner). Pending
+       row ``vco_own:device_voltage``.
+
+4. Review of the work orders
+============================
+
+The review of the work orders (the design review of the plan, section 5) read
+the orders for the mirror and guard ring, the capacitor bank, the varicap pair
+with its tuning study, and the spiral with its shield and model. The table
+below lists its five findings with the failing case, its severity, the fix
+and the test or run that covers each. T1 and T2 concern the guard ring of work-plan step 2,
+and T3 to T5 stay open until steps 4 and 5 build their parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 33 22
+
+   * - ID
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - The kit's ptap1 and ntap1 are wires to LVS, so the schematic of a ring
+       around an empty box holds no device. ``signoff`` fails an analog cell
+       whose schematic holds none, and such a ring instance cannot pass LVS.
+     - medium
+     - Every ring test instance guards a real device, one lv NMOS finger
+       whose terminals are ports and are not shorted.
+     - Covered by the LVS of the ring test instances ``guardring_w05`` and
+       ``guardring_w10`` in ``signoff run signoff/primitives.toml``.
+   * - T2
+     - The check would look for nSD on n+ taps, but this kit permits nSD only
+       within rhigh resistors and Magic writes it nowhere else. A correct n+
+       ring would never be found and the check would fail, and test cases
+       drawn with nSD would hide this. A vss strap from the ring into the
+       guarded box also merges with the ring's Metal1 and removes the hole.
+     - high
+     - An n+ tap is Activ inside NWell outside pSD. Both tap layers and
+       Metal1 are clipped to the ring band of the manifest before they are
+       merged, and the test cases use the layers Magic writes.
+     - Covered by the unit tests of the guard-ring check in ``make test``,
+       guard_ring-2.1 (a closed ring with a vss strap into the box, 0 breaks)
+       and guard_ring-2.2 (an n+ ring in an n-well with no nSD, 0 breaks).
+       Beside them, guard_ring-2.3 (an n+ ring that carries pSD) must find no
+       ring and fail.
+   * - T3
+     - The tuning study would use the small-signal C-V. At the VCO's swing
+       the svaricap's slope is much flatter. The ratio of the steepest to the
+       shallowest 0.2 V segment is about 2.95 in small signal, 2.2 at 0.45 V,
+       1.5 at 0.8 V and 1.25 at 1.1 V zero-to-peak (Nx 10, w 3.74 um,
+       l 0.3 um, tt). A bias scheme chosen on the wrong curve is fixed into
+       the VCO. The planned cross-check used a lossless inductor, whose swing
+       is set by the supply, and had no failing tolerance.
+     - high
+     - The study works from the large-signal capacitance at the swing of
+       each corner. Its cross-check oscillator has the planned tail current
+       and a loss resistor for the target tank Q, and it fails beyond 3 % in
+       frequency, beyond 15 % in Kvco or on a wrong sign of Kvco.
+     - Open, step 4 (the tuning study from the large-signal C-V at all seven
+       corners, with cross-check cases just past each tolerance).
+   * - T4
+     - The worst Kvco sits at a crossing corner. fast_hot_low has fast
+       devices and best-case capacitors with a hot coil (about 1.84 times the
+       DC resistance) at 1.08 V. Its swing is about 0.6 to 0.75 of the fast
+       corner's and the peak slope rises by about 20 %. A scheme chosen on
+       three corners could miss kvco_max there and show the miss only after
+       the VCO is drawn.
+     - medium
+     - The C-V bench and the tuning study run at all seven corners.
+     - Open, step 4 (the tuning study from the large-signal C-V at all seven
+       corners).
+   * - T5
+     - A 1,000 um by 10 um TopMetal2 coil has about 95 fF in Magic's
+       extraction. With the coil as a black box the own netlist holds a few
+       fF and ``signoff`` refuses it for holding under half of Magic's. An
+       area-only Cox gives about 32 fF, and Magic's coil capacitance beside
+       the model's Cox counts it twice.
+     - high
+     - Cox has area and edge terms and is written with Rsi and Csi as plain
+       elements in place of Magic's coil capacitance. ``inductor3`` holds
+       only the coupled half-coils with their R and Cs.
+     - Open, step 5 (Cox against Magic's capacitance of the same coil within
+       10 %).

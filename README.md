@@ -4,16 +4,20 @@ mektank-tiles is a library of layout primitives for LC oscillators on the IHP SG
 
 ## 1. Status
 
-The first primitive, the cross-coupled pair, is built and described in `docs/xpair.md`. Its test instances below are signed off by `signoff run signoff/primitives.toml`.
+Three primitives are built: the cross-coupled pair, the tail mirror and the guard-ring generator. Each is described in its note in the `doc` folder (*xpair: cross-coupled lv NMOS pair*, *mirror: tail current mirror* and *guardring: tap ring generator and guard-ring check*). The test instances below are signed off by `signoff run signoff/primitives.toml`, and every one of them carries a guard ring that the project's guard-ring check holds closed.
 
-| Cell          | Primitive | Fingers | W (um) | L (um) |
-|---------------|-----------|---------|--------|--------|
-| xpair_2x8     | xpair     | 2 x 8   | 1.0    | 0.13   |
-| xpair_2x16    | xpair     | 2 x 16  | 1.0    | 0.13   |
-| xpair_2x8_w2  | xpair     | 2 x 8   | 2.0    | 0.13   |
-| xpair_2x8_l20 | xpair     | 2 x 8   | 1.0    | 0.20   |
+| Cell          | Primitive | Devices                              | W (um) | L (um) |
+|---------------|-----------|--------------------------------------|--------|--------|
+| xpair_2x8     | xpair     | 2 x 8 fingers                        | 1.0    | 0.13   |
+| xpair_2x16    | xpair     | 2 x 16 fingers                       | 1.0    | 0.13   |
+| xpair_2x8_w2  | xpair     | 2 x 8 fingers                        | 2.0    | 0.13   |
+| xpair_2x8_l20 | xpair     | 2 x 8 fingers                        | 1.0    | 0.20   |
+| mirror_1x8    | mirror    | 1 : 8 units of 2 fingers             | 2.0    | 0.5    |
+| mirror_2x48   | mirror    | 2 : 48 units of 2 fingers (VCO tail) | 4.0    | 1.0    |
+| guardring_w05 | guardring | 1 finger in 0.5 um p+ and n+ rings   | 1.0    | 0.13   |
+| guardring_w10 | guardring | 1 finger in 1.0 um p+ and n+ rings   | 4.0    | 0.5    |
 
-The VCO, the other primitives, calibration, faults, corners and hand-over views are not built yet. Each of them stands as a row in `signoff/pending`, which CI prints, so `signoff run signoff/vco.toml` ends in SIGNOFF OPEN. No release is cut while that list holds a row.
+The VCO, the capacitor bank, the varicap pair, the spiral, calibration, the VCO's faults, corners and hand-over views are not built yet. Each of them stands as a row in `signoff/pending`, which CI prints, so `signoff run signoff/vco.toml` ends in SIGNOFF OPEN. No release is cut while that list holds a row.
 
 ## 2. Commands
 
@@ -26,7 +30,7 @@ Two commands are used, from the project root.
 
 `make layout` builds the GDS and Magic views alone. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`. The crossing corners of the specification are run outside CI, one bench and corner at a time, as `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME --samples 0`.
 
-The project's own checks that need built files run inside `signoff run` as command benches (the crossing symmetry of the pair), so a failing own check fails `make`.
+The project's own checks that need built files run inside `signoff run` as command benches (the crossing symmetry of the pair and the guard-ring check of every instance), so a failing own check fails `make`.
 
 ## 3. Tools
 
@@ -38,7 +42,7 @@ The project needs the tools below on the PATH, with the kit under `$PDK_ROOT`.
 | Magic     | Leaf cells, tilers and GDS output, with the kit's `ihp-sg13g2.magicrc` |
 | ngspice   | Benches, with the kit's compiled models |
 | tclsh 8.6 | Own checks, sizing and the unit tests (tcltest) |
-| KLayout   | Run by `signoff` for DRC, and later for the spiral PCell and the layout checks |
+| KLayout   | Run by `signoff` for DRC, and its Python module for the guard-ring check, run by `$PYTHON_EXE` (default `/opt/eda/bin/python3`). Later also for the spiral PCell and the shield check. |
 
 Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that everything which failed is on the pending list. Every tool the requirements name is served on this machine, so no substitute is used.
 
@@ -53,4 +57,4 @@ Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPE
 | checks          | The project's own checks |
 | signoff         | Configurations, the locked limits and the pending list |
 | tests           | Unit tests, with `tests/cases` for inputs written here |
-| docs, doc       | Budget, review tables and the design review |
+| doc             | Primitive notes, the run-time budget and the review table |

@@ -2,7 +2,7 @@
 
 ## 1. Measured times
 
-The times below were measured at work-plan step 1 on an 8-core machine of the project's kind, in a fresh clone of main with an empty HOME and a copy of the lock beside it. Each is the wall time of one run of the command.
+The times below are the wall times of one run of each command in the first column, at commit @RUN@, on an 8-core machine of the project's kind, in a fresh clone of main with an empty HOME and a copy of the lock beside it.
 
 | Command                                 | Wall time | What it holds |
 |-----------------------------------------|-----------|---------------|
@@ -13,7 +13,7 @@ The times below were measured at work-plan step 1 on an 8-core machine of the pr
 | `make` from a clean build               | 8.8 s     | Layout and both sign-off runs |
 | `.ci/run`                               | 11.1 s    | Unit tests, `make` and the pending list |
 
-The kit's DRC deck takes most of the primitives run (5 s over four cells). The same `.ci/run` held to two cores with `taskset -c 0,1` took 14.3 s, far inside the 60 minutes of CI.
+In that run of `signoff run signoff/primitives.toml`, the kit's DRC deck takes most of the time (5 s over four cells). Held to two cores as `taskset -c 0,1 .ci/run` at the same commit, CI took 14.3 s, far inside its 60 minutes.
 
 ## 2. Open budget items
 
