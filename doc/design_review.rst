@@ -27,8 +27,11 @@ The guard-ring check (``checks/guard_ring.py``) derives each ring from the tap
 layers that Magic writes and reports a break where a ring has no hole around
 the box it guards. It fails when it finds fewer rings than the manifest lists.
 The fault ``ring_broken_prim`` leaves one segment out of a ring instance, and
-the guard-ring row must fail on it. The unit tests of the symmetry check, the
-xpair tiler and the guard-ring check run as ``make test``. ``.ci/run`` runs
+the guard-ring row must fail on it, and in ``signoff run
+signoff/primitives.toml`` at commit 87bc0ca it failed with one break. The
+unit tests of the symmetry check, the guard-ring check, the Pelgrom estimate
+of the mirror and the xpair, mirror and guard-ring tilers run as
+``make test``. ``.ci/run`` runs
 them and then ``make`` on a clean clone, prints the pending list, and fails on
 a failing unit test, a failing own check or a ``signoff`` FAIL or ERROR.
 
@@ -337,7 +340,8 @@ and T3 to T5 stay open until steps 4 and 5 build their parts.
      - Every ring test instance guards a real device, one lv NMOS finger
        whose terminals are ports and are not shorted.
      - Covered by the LVS of the ring test instances ``guardring_w05`` and
-       ``guardring_w10`` in ``signoff run signoff/primitives.toml``.
+       ``guardring_w10`` in ``signoff run signoff/primitives.toml``, which
+       passed at commit 87bc0ca.
    * - T2
      - The check would look for nSD on n+ taps, but this kit permits nSD only
        within rhigh resistors and Magic writes it nowhere else. A correct n+

@@ -41,7 +41,7 @@ It returns a dictionary that the calling tiler puts in its own result under `rin
 
 ## 4. Test instances
 
-Each ring instance holds one lv NMOS finger inside a p+ ring on vss, with an n+ ring on vdd outside it. The finger's drain, gate and source are ports, because LVS drops a device that is shorted on every terminal and refuses a schematic that holds none. The vdd ring holds no device, and its schematic names vdd as a port only. The instances are listed below. The areas are from `signoff run signoff/primitives.toml` at commit @RUN@.
+Each ring instance holds one lv NMOS finger inside a p+ ring on vss, with an n+ ring on vdd outside it. The finger's drain, gate and source are ports, because LVS drops a device that is shorted on every terminal and refuses a schematic that holds none. The vdd ring holds no device, and its schematic names vdd as a port only. The instances are listed below. The areas are from `signoff run signoff/primitives.toml` at commit 87bc0ca.
 
 | Cell          | Finger W (um) | L (um) | Ring width (um) | Clearance (um) | Area (um2) |
 |---------------|---------------|--------|-----------------|----------------|------------|
@@ -72,4 +72,4 @@ The unit tests draw their layouts at test time with the layers that Magic writes
 
 ## 6. Figures
 
-Every primitive instance has a command bench that runs the check on its GDS, manifest and extracted netlist, and a row `guard_ring_breaks` of at most 0. In `signoff run signoff/primitives.toml` at commit @RUN@ every one of the eight instances measured 0 breaks. The fault `ring_broken_prim` leaves the top bar out of the p+ ring of guardring_w05. The same run caught it on the row of guardring_w05 with 1 break, and the fault run's report shows the p+ ring's tap and Metal1 open and the n+ ring closed.
+Every primitive instance has a command bench that runs the check on its GDS, manifest and extracted netlist, and a row `guard_ring_breaks` of at most 0. In `signoff run signoff/primitives.toml` at commit 87bc0ca every one of the eight instances measured 0 breaks. The fault `ring_broken_prim` leaves the top bar out of the p+ ring of guardring_w05. The same run caught it on the row of guardring_w05 with 1 break, and the fault run's report shows the p+ ring's tap and Metal1 open and the n+ ring closed.

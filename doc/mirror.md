@@ -23,7 +23,7 @@ The tiler `tiler::mirror NAME ?-width W? ?-length L? ?-reference R? ?-output O? 
 
 All gates sit on one poly strap below the row, contacted over every source column into a Metal2 plate. The reference drains drop in Metal1 to the same plate, which makes the diode connection. The output drains rise to a Metal2 bus above the row. Every source column and both outer columns run up in Metal1 into the top of a 0.5 um p+ substrate ring from the guard-ring generator, which carries vss. All three pins sit at the centre of the row.
 
-The output bus is 1.5 um wide, three times the other buses. It carries the whole output current to its pin, and a 0.5 um bus fed from one end put 20 mV to 30 mV of drop on the far output drains of mirror_2x48, which the output conductance turned into a ratio error of -0.66 %. The tiler's parameters are listed below.
+The output bus is 1.5 um wide, three times the other buses, because it carries the whole output current to its pin. The drop along it lowers the drain voltage of the far output devices, and a 0.5 um bus fed from one end gave mirror_2x48 a ratio error of -0.66 % at the fast corner (section 3.1). The instances measure 178.6 um2 (mirror_1x8) and 1556.5 um2 (mirror_2x48) in `signoff run signoff/primitives.toml` at commit 87bc0ca. The tiler's parameters are listed below.
 
 | Parameter    | Default | Range           | Meaning |
 |--------------|---------|-----------------|---------|
@@ -39,7 +39,7 @@ The tiler returns `cell`, `bbox`, `pins`, `rings`, `order` (the unit order as R 
 
 The tail must hold its current with its drain as low as 0.2 V, because the tail node sits at vdd less the Vgs of the pair. It must also keep its output current nearly constant as that node moves between corners and over the oscillation cycle. Both aims favour a low reference current density, which lowers Vgs and the saturation voltage, and a long channel, which raises the output resistance. A length well above 1 um defeats the first aim, since the larger Vgs then pushes the output toward triode at 0.2 V.
 
-The two instances bracket the choice. mirror_1x8 runs its reference at 25 uA per um of width at L = 0.5 um, and mirror_2x48 at 6.25 uA per um at L = 1 um. The table below gives the schematic figures of both at every corner, from `signoff sim signoff/primitives.toml ratio --schematic --corner NAME` at commit a93e249. The drop at 0.2 V is the output current at 0.2 V against its value at the reference's own drain voltage.
+The two instances bracket the choice. mirror_1x8 runs its reference at 25 uA per um of width at L = 0.5 um, and mirror_2x48 at 6.25 uA per um at L = 1 um. The table below gives the schematic figures of both at every corner, from `signoff sim signoff/primitives.toml ratio --schematic --corner NAME` at commit 87bc0ca. The drop at 0.2 V is the output current at 0.2 V against its value at the reference's own drain voltage.
 
 | Cell        | Corner | Vref (V) | Drop at 0.2 V (%) | Change 0.2 V to 0.6 V (%) | gm/Id (1/V) |
 |-------------|--------|----------|-------------------|---------------------------|-------------|
@@ -56,7 +56,7 @@ The tail's sizing keeps more than 87 % of its current at 0.2 V at every corner a
 
 The ratio bench feeds each instance 100 uA from vdd into ref and holds out with a voltage source. An operating point gives the reference's drain voltage, the hold source is set to it, and a second operating point gives the ratio error, (Iout / (N x 100 uA) - 1) x 100. A 2 uA step of the reference current gives gm/Id of the output device. A DC sweep of the hold source from 0.2 V to 0.6 V gives the change of the output current, over its value at the reference's drain voltage.
 
-Every figure below is from commit a93e249, with the ratio bench and the rows of this note in the working tree. The schematic figures are from `signoff sim signoff/primitives.toml ratio --schematic --corner NAME`, and the extracted ones from `signoff sim signoff/primitives.toml ratio --corner NAME`, which simulates Magic's extraction of the layout with wiring resistance and capacitance.
+Every figure below is from commit 87bc0ca. The schematic figures are from `signoff sim signoff/primitives.toml ratio --schematic --corner NAME`, and the extracted ones from `signoff sim signoff/primitives.toml ratio --corner NAME`, which simulates Magic's extraction of the layout with wiring resistance and capacitance.
 
 ### 3.1 Ratio error
 
@@ -64,12 +64,12 @@ The ratio error at the reference's own drain voltage is listed below with its ro
 
 | Cell        | Netlist   | tt (%)   | slow (%) | fast (%) | Row (%)      |
 |-------------|-----------|----------|----------|----------|--------------|
-| mirror_1x8  | schematic | -8.4e-5  | -4.2e-5  | -1.2e-4  | -1 to 1      |
-| mirror_1x8  | extracted | -0.119   | -0.093   | -0.142   | -1 to 1      |
-| mirror_2x48 | schematic | -4.5e-4  | -2.5e-4  | -8.0e-4  | -1 to 1      |
-| mirror_2x48 | extracted | -0.569   | -0.480   | -0.661   | -1 to 1      |
+| mirror_1x8  | schematic | -8.4e-5  | -4.2e-5  | -1.2e-4  | -0.5 to 0.5  |
+| mirror_1x8  | extracted | -0.097   | -0.075   | -0.116   | -0.5 to 0.5  |
+| mirror_2x48 | schematic | -4.5e-4  | -2.5e-4  | -8.0e-4  | -0.5 to 0.5  |
+| mirror_2x48 | extracted | 0.074    | 0.052    | 0.094    | -0.5 to 0.5  |
 
-With both drains at one voltage the schematic leaves no error. The extracted error comes from the source wiring. The output current returns through the source columns and the substrate ring's Metal1 to the vss pin, and its larger current raises the output's sources more than the reference's, so the output runs low. The 2.4 mA of mirror_2x48 shows it most.
+With both drains at one voltage the schematic leaves no error. The extracted error comes from the wiring, chiefly the drop along the output bus, which lowers the drain voltage of the output devices far from the pin. With the 1.5 um bus and the pin at the centre it stays under 0.12 % at every corner. The first layout of mirror_2x48, with a 0.5 um bus fed from its left end, measured -0.57 % at tt and -0.66 % at fast in the same bench.
 
 ### 3.2 Output current change
 
@@ -80,17 +80,17 @@ The output current at both ends of the sweep, and its change over the sweep, are
 | mirror_1x8  | schematic | tt     | 0.6655             | 0.8080             | 17.81      | 25 or less |
 | mirror_1x8  | schematic | slow   | 0.6135             | 0.7957             | 22.77      | 25 or less |
 | mirror_1x8  | schematic | fast   | 0.6888             | 0.8214             | 16.59      | 25 or less |
-| mirror_1x8  | extracted | tt     | 0.6630             | 0.8069             | 18.01      | 25 or less |
-| mirror_1x8  | extracted | slow   | 0.6103             | 0.7948             | 23.08      | 25 or less |
-| mirror_1x8  | extracted | fast   | 0.6868             | 0.8201             | 16.69      | 25 or less |
+| mirror_1x8  | extracted | tt     | 0.6636             | 0.8071             | 17.95      | 25 or less |
+| mirror_1x8  | extracted | slow   | 0.6111             | 0.7950             | 23.00      | 25 or less |
+| mirror_1x8  | extracted | fast   | 0.6873             | 0.8203             | 16.65      | 25 or less |
 | mirror_2x48 | schematic | tt     | 2.1624             | 2.5318             | 15.39      | 20 or less |
 | mirror_2x48 | schematic | slow   | 2.0936             | 2.4894             | 16.49      | 20 or less |
 | mirror_2x48 | schematic | fast   | 2.1788             | 2.5830             | 16.84      | 20 or less |
-| mirror_2x48 | extracted | tt     | 2.1269             | 2.5185             | 16.41      | 20 or less |
-| mirror_2x48 | extracted | slow   | 2.0255             | 2.4783             | 18.96      | 20 or less |
-| mirror_2x48 | extracted | fast   | 2.1543             | 2.5677             | 17.34      | 20 or less |
+| mirror_2x48 | extracted | tt     | 2.1599             | 2.5325             | 15.52      | 20 or less |
+| mirror_2x48 | extracted | slow   | 2.0850             | 2.4898             | 16.86      | 20 or less |
+| mirror_2x48 | extracted | fast   | 2.1782             | 2.5841             | 16.90      | 20 or less |
 
-The wiring resistance of the extracted netlist lowers the current most at 0.2 V, where the output is close to triode, so the extracted change is up to 2.5 points above the schematic's, most for the tail at slow. The tail's worst case is 18.96 % at the slow corner, 1 point under its row. The VCO's own current and amplitude rows judge the effect of this change at each corner.
+The extracted change lies within 0.4 points of the schematic's. The tail's worst case is 16.90 % at the fast corner, 3.1 points under its row. The VCO's own current and amplitude rows judge the effect of this change at each corner.
 
 ### 3.3 Operating point
 
@@ -99,15 +99,15 @@ The reference's drain voltage and gm/Id of the output device are listed below. T
 | Cell        | Netlist   | Vref tt (V) | Vref slow (V) | Vref fast (V) | gm/Id tt (1/V) | gm/Id slow (1/V) | gm/Id fast (1/V) |
 |-------------|-----------|-------------|---------------|---------------|----------------|------------------|------------------|
 | mirror_1x8  | schematic | 0.5641      | 0.6226        | 0.5145        | 6.699          | 5.110            | 8.107            |
-| mirror_1x8  | extracted | 0.5647      | 0.6232        | 0.5151        | 6.663          | 5.089            | 8.055            |
+| mirror_1x8  | extracted | 0.5647      | 0.6232        | 0.5151        | 6.664          | 5.089            | 8.056            |
 | mirror_2x48 | schematic | 0.4308      | 0.4613        | 0.3982        | 9.349          | 6.989            | 11.594           |
-| mirror_2x48 | extracted | 0.4326      | 0.4631        | 0.4000        | 9.151          | 6.874            | 11.295           |
+| mirror_2x48 | extracted | 0.4326      | 0.4631        | 0.3999        | 9.196          | 6.903            | 11.361           |
 
 ## 4. Mismatch
 
 The mismatch rows run the ratio bench at tt with the kit's mismatch models and 40 fixed seeds. Each row judges the mean of the ratio error plus and minus three sigma, so the systematic error of section 3.1 is inside it.
 
-The estimate is computed by `tclsh sizing/mirror_pelgrom.tcl` (commit a93e249), which reads the kit's lv NMOS mismatch parameters and the device sizes of the schematics, and takes gm/Id at tt from section 3.3. The kit gives every device instance its own threshold shift and mobility factor, each with a sigma that scales as 1/sqrt(W L), and its own width and length errors, which do not scale with area. The parameters are listed below.
+The estimate is computed by `tclsh sizing/mirror_pelgrom.tcl` (commit 87bc0ca), which reads the kit's lv NMOS mismatch parameters and the device sizes of the schematics, and takes gm/Id at tt from section 3.3. The kit gives every device instance its own threshold shift and mobility factor, each with a sigma that scales as 1/sqrt(W L), and its own width and length errors, which do not scale with area. The parameters are listed below.
 
 | Parameter                 | Value  | Use |
 |---------------------------|--------|-----|
@@ -118,15 +118,28 @@ The estimate is computed by `tclsh sizing/mirror_pelgrom.tcl` (commit a93e249), 
 
 The reference and the output are independent, so sigma(dI/I)^2 = (gm/Id)^2 (sigma(Vt,ref)^2 + sigma(Vt,out)^2) plus the beta terms of both devices, each (factuo / sqrt(W L))^2 + (dw / W)^2 + (dl / L)^2. The global process spreads of the kit's statistical library move both devices together and drop out of the ratio.
 
-The estimate and the simulated figures are listed below as 3-sigma spreads, the half-width of the band that the row judges. The schematic and extracted figures at 40 seeds are from `signoff sim signoff/primitives.toml ratio --samples 40`, with and without `--schematic`, and those at 200 seeds from the same commands with `--samples 200`, all at commit a93e249.
+The estimate and the simulated figures are listed below as 3-sigma spreads, the half-width of the band that the row judges. The extracted figure at 40 seeds is the row's own, from `signoff run signoff/primitives.toml`. The schematic figure at 40 seeds is from `signoff sim signoff/primitives.toml ratio --schematic --samples 40`, and those at 200 seeds from `signoff sim signoff/primitives.toml ratio --samples 200`, with and without `--schematic`. All are at commit 87bc0ca.
 
 | Cell        | Estimate (%) | Schematic, 40 seeds (%) | Extracted, 40 seeds (%) | Schematic, 200 seeds (%) | Extracted, 200 seeds (%) | Row band (%) |
 |-------------|--------------|-------------------------|-------------------------|--------------------------|--------------------------|--------------|
-| mirror_1x8  | 6.23         | 5.19                    | 4.40                    | 5.96                     | 5.81                     | -8 to 8      |
-| mirror_2x48 | 2.94         | 2.83                    | 3.19                    | 3.03                     | 2.90                     | -4.5 to 4.5  |
+| mirror_1x8  | 6.23         | 5.19                    | 4.40                    | 5.96                     | 5.82                     | -8 to 8      |
+| mirror_2x48 | 2.94         | 2.83                    | 3.23                    | 3.03                     | 2.92                     | -4.5 to 4.5  |
 
-The row's own figures, the mean minus and plus three sigma on the extracted netlists at 40 seeds, are -4.84 % and 3.97 % for mirror_1x8 and -3.58 % and 2.81 % for mirror_2x48.
+The row's own figures, the mean minus and plus three sigma on the extracted netlists at 40 seeds, are -4.81 % and 3.99 % for mirror_1x8 and -2.97 % and 3.48 % for mirror_2x48.
 
-The threshold term is most of the spread. Alone it gives a sigma of 1.96 % for mirror_1x8, against 2.08 % with the beta terms, and 0.93 % for mirror_2x48, against 0.98 %. The tolerance between the estimate and a simulated spread is 30 %, which catches a factor of 2 and a factor of sqrt 2. At 40 seeds mirror_2x48 agrees within 8 % on both netlists. mirror_1x8 is 20 % above the schematic figure and 42 % above the extracted figure at 40 seeds. That figure is low by chance. A spread measured on 40 samples is uncertain by about 11 % of itself at one sigma, and the 200-seed figures of the same netlists agree with the estimate within 7 %.
+The threshold term is most of the spread. Alone it gives a sigma of 1.96 % for mirror_1x8, against 2.08 % with the beta terms, and 0.93 % for mirror_2x48, against 0.98 %. The tolerance between the estimate and a simulated spread is 30 %, which catches a factor of 2 and a factor of sqrt 2. At 40 seeds mirror_2x48 agrees within 10 % on both netlists. mirror_1x8 is 20 % above the schematic figure and 42 % above the extracted figure at 40 seeds. That figure is low by chance. A spread measured on 40 samples is uncertain by about 11 % of itself at one sigma, and the 200-seed figures of the same netlists agree with the estimate within 7 %.
 
 The extracted netlist has one device per finger, so its width and length errors average over the fingers and its spread is a little lower than the schematic's. The estimate in that form is 6.07 % for mirror_1x8 and 2.84 % for mirror_2x48.
+
+## 5. Crossing corners
+
+The ratio bench was run once at each crossing corner of the specification, outside CI, as `signoff sim signoff/primitives_crossings.toml ratio --corner NAME --samples 0` at commit 87bc0ca. Every row held. The extracted figures are listed below.
+
+| Corner           | Ratio error 1x8 (%) | Ratio error 2x48 (%) | Change 1x8 (%) | Change 2x48 (%) | Vref 2x48 (V) |
+|------------------|---------------------|----------------------|----------------|-----------------|---------------|
+| slow_cold        | -0.110              | 0.094                | 15.91          | 16.37           | 0.489         |
+| fast_hot_low     | -0.078              | 0.047                | 23.56          | 17.05           | 0.372         |
+| slow_mos_fast_rc | -0.095              | 0.074                | 17.60          | 15.32           | 0.478         |
+| fast_mos_slow_rc | -0.098              | 0.072                | 18.23          | 15.69           | 0.389         |
+
+The widest output current change of the tail, 17.05 %, is at fast_hot_low, where the low supply and the high temperature meet. mirror_1x8 comes closest to its row there, at 23.56 % against 25 %.

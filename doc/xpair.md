@@ -37,7 +37,7 @@ The tiler returns a dictionary with the keys `cell`, `bbox` (um), `pins`, `tank`
 
 ## 4. Test instances
 
-Four instances are signed off, each against a hand-written schematic in `cells/`. Their areas and wiring capacitances below are from `signoff run signoff/primitives.toml` at commit @RUN@.
+Four instances are signed off, each against a hand-written schematic in `cells/`. Their areas and wiring capacitances below are from `signoff run signoff/primitives.toml` at commit 87bc0ca.
 
 | Cell          | Fingers | W (um) | L (um) | Area (um2) | Wiring (fF) |
 |---------------|---------|--------|--------|------------|-------------|
@@ -48,9 +48,9 @@ Four instances are signed off, each against a hand-written schematic in `cells/`
 
 ## 5. Figures
 
-The crossing bench reads the extracted netlist, sums the capacitance of each tank net (pieces named `NET__*` added to their net) and prints the difference over the mean as `crossing_mismatch_pct`. Its row is at most 1 %. Every instance measured 0.0000 % in `signoff run signoff/primitives.toml` at commit @RUN@, because the two halves are one cell. The fault `xpair_tankp_tab` adds a 10 um Metal2 tab to tankp alone, and the same run catches it on this row at 3.67 %.
+The crossing bench reads the extracted netlist, sums the capacitance of each tank net (pieces named `NET__*` added to their net) and prints the difference over the mean as `crossing_mismatch_pct`. Its row is at most 1 %. Every instance measured 0.0000 % in `signoff run signoff/primitives.toml` at commit 87bc0ca, because the two halves are one cell. The fault `xpair_tankp_tab` adds a 10 um Metal2 tab to tankp alone, and the same run catches it on this row at 3.67 %.
 
-The nres bench biases each instance from ideal chokes and a tail current source of about 0.16 mA per um of finger on each side. It takes the differential resistance at 1 MHz from an AC analysis. Then the tail of the same instance is held at its operating-point voltage, and gm and gds come from a 1 mV DC step on the gate of A. The results below are from `signoff run signoff/primitives.toml` at commit @RUN@, on netlists with wiring resistance and capacitance (`parasitics = "rc"`).
+The nres bench biases each instance from ideal chokes and a tail current source of about 0.16 mA per um of finger on each side. It takes the differential resistance at 1 MHz from an AC analysis. Then the tail of the same instance is held at its operating-point voltage, and gm and gds come from a 1 mV DC step on the gate of A. The results below are from `signoff run signoff/primitives.toml` at commit 87bc0ca, on netlists with wiring resistance and capacitance (`parasitics = "rc"`).
 
 | Cell          | R at tt (ohm) | R at slow (ohm) | R at fast (ohm) | gm at tt (mS) | R over -2/gm   | R over -2/(gm - gds) |
 |---------------|---------------|-----------------|-----------------|---------------|----------------|----------------------|
@@ -63,7 +63,7 @@ The ratio to -2/gm sits 3 % to 6 % above 1 because of the output conductance, an
 
 ## 6. Crossing corners
 
-The nres bench was run once at each crossing corner of the specification, outside CI, as `signoff sim signoff/primitives_crossings.toml nres --corner NAME --samples 0` at commit @RUN@. Every row held. The figures of xpair_2x8 from these runs are listed below.
+The nres bench was run once at each crossing corner of the specification, outside CI, as `signoff sim signoff/primitives_crossings.toml nres --corner NAME --samples 0` at commit 87bc0ca. Every row held. The figures of xpair_2x8 from these runs are listed below.
 
 | Corner           | R (ohm) | gm (mS) | R over -2/gm | R over -2/(gm - gds) |
 |------------------|---------|---------|--------------|----------------------|
