@@ -2,18 +2,18 @@
 
 ## 1. Measured times
 
-The times below are the wall times of one run of each command in the first column, at commit @RUN@, on an 8-core machine of the project's kind, in a fresh clone of main with an empty HOME and a copy of the lock beside it.
+The times below are the wall times of one run of each command in the first column, at commit d4f37ad, on an 8-core machine of the project's kind, in a fresh clone of main with an empty HOME and a copy of the lock beside it.
 
 | Command                                 | Wall time | What it holds |
 |-----------------------------------------|-----------|---------------|
-| `make test`                             | 3.0 s     | 54 unit tests of the symmetry check, 7 of the tiler in Magic |
-| `make layout`                           | 0.4 s     | Magic build of the four xpair instances |
-| `signoff run signoff/primitives.toml`   | 8.0 s     | DRC, LVS and RC extraction of four cells, three corners of nres, four crossing benches, one layout fault |
-| `signoff run signoff/vco.toml`          | 0.6 s     | No VCO yet, every row open |
-| `make` from a clean build               | 8.8 s     | Layout and both sign-off runs |
-| `.ci/run`                               | 11.1 s    | Unit tests, `make` and the pending list |
+| `make test`                             | 24.6 s    | 131 unit tests: 54 of the symmetry check, 37 of the guard-ring check, 14 of the mirror's Pelgrom estimate, and 26 of the xpair, mirror and guard-ring tilers, most of them in Magic |
+| `make layout`                           | 2.0 s     | Magic build of the eight primitive instances |
+| `signoff run signoff/primitives.toml`   | 32.6 s    | DRC, LVS and RC extraction of eight cells, nres and the mirror's ratio bench at three corners, 40 mismatch samples of the ratio bench, four crossing and eight guard-ring benches, two layout faults |
+| `signoff run signoff/vco.toml`          | 1.2 s     | No VCO yet, every row open |
+| `make` from a clean build               | 31.5 s    | Layout and both sign-off runs |
+| `.ci/run`                               | 49.9 s    | Unit tests, `make` and the pending list |
 
-In that run of `signoff run signoff/primitives.toml`, the kit's DRC deck takes most of the time (5 s over four cells). Held to two cores as `taskset -c 0,1 .ci/run` at the same commit, CI took 14.3 s, far inside its 60 minutes.
+In the `.ci/run` of that clone, the spec check of the primitives took 23 s and the kit's DRC deck 15 s. Held to two cores as `taskset -c 0,1 .ci/run` in a second fresh clone at the same commit, CI took 106 s, of which the spec check took 79 s, far inside its 60 minutes. Most of the spec check is the mirror's ratio bench with its 40 mismatch samples: without it, at commit fbf4961, the same check took 4 s on eight cores.
 
 ## 2. Open budget items
 
