@@ -38,17 +38,23 @@ proc mirror_pelgrom::parse_value {text} {
     error "cannot read value \"$text\""
 }
 
+# Whole text of an input file
+proc mirror_pelgrom::read_text {path what} {
+    if {![file isfile $path]} {
+        error "no $what at $path"
+    }
+    set channel [open $path r]
+    set text    [read $channel]
+    close $channel
+    return $text
+}
+
 # Mismatch parameters of sg13_lv_nmos
 # The kit scales delvto and factuo by 1/sqrt(W L) in um2 and applies dw
 # and dl unscaled, once for each device instance.
 proc mirror_pelgrom::read_kit {path} {
     variable kit_names
-    if {![file isfile $path]} {
-        error "no kit mismatch file at $path"
-    }
-    set channel [open $path r]
-    set text    [read $channel]
-    close $channel
+    set text [read_text $path "kit mismatch file"]
 
     set found {}
     set number 0
@@ -80,12 +86,7 @@ proc mirror_pelgrom::read_kit {path} {
 
 # Reference and output devices of a mirror schematic
 proc mirror_pelgrom::read_cell {path} {
-    if {![file isfile $path]} {
-        error "no schematic at $path"
-    }
-    set channel [open $path r]
-    set text    [read $channel]
-    close $channel
+    set text [read_text $path schematic]
 
     set devices {}
     foreach line [split $text \n] {
