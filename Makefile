@@ -15,7 +15,7 @@ PRIMITIVE_GDS  := $(PRIMITIVES:%=build/gds/%.gds)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/leaves/*.tcl layout/tilers/*.tcl)
 CONFIGS        := primitives vco
 
-.PHONY: all layout test signoff clean
+.PHONY: all layout test signoff sizing clean
 
 all: signoff
 
@@ -45,6 +45,23 @@ signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------
+# Sizing sweeps, outside CI
+# ------------------------------------------------------------------
+SWEEP_CORNERS := tt:mos_tt:27 slow:mos_ss:125 fast:mos_ff:-40
+
+sizing:
+	mkdir -p build/sizing
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
+	@for entry in $(SWEEP_CORNERS); do \
+		name=$${entry%%:*}; rest=$${entry#*:}; section=$${rest%%:*}; temp=$${rest#*:}; \
+		sed -e "s/@SECTION@/$$section/" -e "s/@TEMP@/$$temp/" sizing/mirror_sweep.sp \
+			> build/sizing/mirror_sweep_$$name.sp; \
+		echo "mirror_sweep at $$name"; \
+		( cd build/sizing && PDK=ihp-sg13g2 ngspice -b mirror_sweep_$$name.sp 2>&1 ) \
+			| grep '^L ' || exit 1; \
+	done
 
 clean:
 	rm -rf build
