@@ -37,7 +37,17 @@ The tiler returns `cell`, `bbox`, `pins`, `rings`, `order` (the unit order as R 
 
 ## 2. Sizing
 
-The tail must hold its current with its drain as low as 0.2 V, because the tail node sits at vdd less the Vgs of the pair. It must also keep its output current nearly constant as that node moves between corners and over the oscillation cycle. Both aims favour a low reference current density, which lowers Vgs and the saturation voltage, and a long channel, which raises the output resistance. A length well above 1 um defeats the first aim, since the larger Vgs then pushes the output toward triode at 0.2 V.
+The tail must hold its current with its drain as low as 0.2 V, because the tail node sits at vdd less the Vgs of the pair. It must also keep its output current nearly constant as that node moves between corners and over the oscillation cycle. Both aims favour a low reference current density, which lowers Vgs and the saturation voltage, and a long channel, which raises the output resistance. At a fixed finger width a longer channel defeats the first aim, since the larger Vgs then pushes the output toward triode at 0.2 V.
+
+The sweep `sizing/mirror_sweep.sp`, run by `make sizing` at commit 6a8d380 on the schematic devices of a 2:48 mirror, gives the worst change over 0.2 V to 0.6 V (over the nominal 2.4 mA) of the three corners below.
+
+| L (um) | Finger 2 um (%) | Finger 4 um (%) | Finger 8 um (%) |
+|--------|-----------------|-----------------|-----------------|
+| 0.5    | 19.3            | 24.5            | 31.1            |
+| 1      | 21.4            | 16.8            | 21.5            |
+| 2      | 31.8            | 20.6            | 14.5            |
+
+L = 1 um with 4 um fingers is chosen for the tail. Only L = 2 um with 8 um fingers does better, at four times the gate area and the gate capacitance on the bias node.
 
 The two instances bracket the choice. mirror_1x8 runs its reference at 25 uA per um of width at L = 0.5 um, and mirror_2x48 at 6.25 uA per um at L = 1 um. The table below gives the schematic figures of both at every corner, from `signoff sim signoff/primitives.toml ratio --schematic --corner NAME` at commit 87bc0ca. The drop at 0.2 V is the output current at 0.2 V against its value at the reference's own drain voltage.
 
