@@ -291,7 +291,7 @@ lists the three cases.
        the drawn tank leads and the bank bus are computed from the layout
        and folded into the ``inductor3`` element values of both the
        schematic and the extracted netlist. Handcalc then sees them too.
-     - Open, step 6 (series L and R of the drawn leads and bus in the
+     - Open, steps 5 and 6 (series L and R of the drawn leads and bus in the
        ``inductor3`` values of schematic and extracted netlist). Pending row
        ``vco_own:tank_lead_lr``.
    * - S3
@@ -309,7 +309,7 @@ lists the three cases.
        gated against the kit's device ratings at the fast corner. The new
        bias must still keep the plates from going below ground (R4), and the
        step 3 capbank bench checks both.
-     - Open, step 3 (peak terminal voltages of switches, pair and buffer
+     - Open, steps 3 and 6 (peak terminal voltages of switches, pair and buffer
        inputs against the kit's device ratings at the fast corner). Pending
        row ``vco_own:device_voltage``.
 
