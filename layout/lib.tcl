@@ -41,6 +41,11 @@ namespace eval mt {
         return [format %.3f [expr {round($value / $grid) * $grid}]]
     }
 
+    # Layer and box with the corners on the grid, as pins are written
+    proc snap_box {layer x1 y1 x2 y2} {
+        return [list $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+    }
+
     proc tag {value {digits 2}} {
         return [string map {. p - m} [format %.${digits}f $value]]
     }
@@ -90,16 +95,16 @@ namespace eval mt {
     }
 
     # Contact columns 0 to last and a gate finger between each pair,
-    # origin at column 0 on the lower active edge
-    proc finger_row {width length last} {
+    # column 0 at x on the lower active edge
+    proc finger_row {width length last {x 0}} {
         set pitch  [pitch $length]
         set column [leaf::sdcolumn $width]
         set finger [leaf::nfinger $width $length]
         for {set index 0} {$index <= $last} {incr index} {
-            place $column [expr {$index * $pitch}] 0
+            place $column [expr {$x + $index * $pitch}] 0
         }
         for {set index 0} {$index < $last} {incr index} {
-            place $finger [expr {$index * $pitch + [half_pitch $length]}] 0
+            place $finger [expr {$x + $index * $pitch + [half_pitch $length]}] 0
         }
     }
 

@@ -22,10 +22,7 @@ proc tiler::ringtest {name args} {
     # ------------------------------------------------------------------
     # Finger
     # ------------------------------------------------------------------
-    set column_cell [leaf::sdcolumn $width]
-    mt::place [leaf::nfinger $width $length] 0 0
-    mt::place $column_cell -$half 0
-    mt::place $column_cell $half 0
+    mt::finger_row $width $length 1 -$half
 
     # gate contact above the finger
     set pad_low  [expr {$width + $mt::strap_low}]
@@ -54,9 +51,9 @@ proc tiler::ringtest {name args} {
     # ------------------------------------------------------------------
     set column_top [expr {$width - 0.02}]
     set pins [dict create \
-        d   [list m1 [expr {$half - $mt::m1_half}] 0.02 [expr {$half + $mt::m1_half}] $column_top] \
-        g   [list m1 -0.13 [expr {$pad_low + 0.02}] 0.13 [expr {$pad_high + 0.10}]] \
-        s   [list m1 [expr {-$half - $mt::m1_half}] 0.02 [expr {-$half + $mt::m1_half}] $column_top] \
+        d   [mt::snap_box m1 [expr {$half - $mt::m1_half}] 0.02 [expr {$half + $mt::m1_half}] $column_top] \
+        g   [mt::snap_box m1 -0.13 [expr {$pad_low + 0.02}] 0.13 [expr {$pad_high + 0.10}]] \
+        s   [mt::snap_box m1 [expr {-$half - $mt::m1_half}] 0.02 [expr {-$half + $mt::m1_half}] $column_top] \
         vss [concat m1 [tiler::ringtest_corner $p_ring]] \
         vdd [concat m1 [tiler::ringtest_corner $n_ring]]]
     foreach pin {d g s vss vdd} {
