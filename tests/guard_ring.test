@@ -126,6 +126,12 @@ test guard_ring-1.7 {guarded box 5 nm past the inner edge is one break} -body {
     breaks closed guards_past
 } -result {0 1}
 
+# Contacts are not read, so a side whose tap and Metal1 are never joined
+# still passes. Listed in tests/misses.
+test guard_ring-1.8 {side with tap and Metal1 but no contacts is one break} -body {
+    breaks side_uncontacted closed
+} -result {0 1}
+
 
 # ------------------------------------------------------------------
 # Straps and n+ rings

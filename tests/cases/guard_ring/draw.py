@@ -100,8 +100,10 @@ def draw_band(drawing, layer, outer, inner, gap=None, left_out=None, top=False):
             drawing.box(layer, start + size, y1, x2, y2, top)
 
 
-def draw_contacts(drawing, outer, inner):
+def draw_contacts(drawing, outer, inner, left_out=None):
     for side, (x1, y1, x2, y2) in band_sides(outer, inner).items():
+        if side == left_out:
+            continue
         along = (y1, y2) if side in ("left", "right") else (x1, x2)
         steps = int((along[1] - along[0] - CONT_SIZE) / CONT_PITCH)
         for step in range(steps):
@@ -114,12 +116,13 @@ def draw_contacts(drawing, outer, inner):
                 drawing.box("cont", low, middle - CONT_SIZE / 2, low + CONT_SIZE, middle + CONT_SIZE / 2)
 
 
-def p_ring(drawing, outer, inner, activ_gap=None, metal_gap=None, left_out=None):
+def p_ring(drawing, outer, inner, activ_gap=None, metal_gap=None, left_out=None,
+           contacts_left_out=None):
     draw_band(drawing, "activ", outer, inner, activ_gap, left_out)
     draw_band(drawing, "psd", grow(outer, PSD_MARGIN), grow(inner, -PSD_MARGIN), None, left_out)
     draw_band(drawing, "metal1", outer, inner, metal_gap, left_out, top=True)
     if left_out is None:
-        draw_contacts(drawing, outer, inner)
+        draw_contacts(drawing, outer, inner, contacts_left_out)
 
 
 def n_ring(drawing, outer, inner, activ_gap=None, metal_gap=None, psd=False):
@@ -157,6 +160,7 @@ def draw_all(folder):
     single_p(folder, "side_missing", left_out="right")
     single_p(folder, "diffusion_gap", activ_gap=("right", 5.0, 0.2))
     single_p(folder, "grid_gap", activ_gap=("right", 5.0, 0.005))
+    single_p(folder, "side_uncontacted", contacts_left_out="right")
 
     # Pin and label shapes over the gap sit on Metal1 datatypes 2 and 25,
     # which must not close the ring.

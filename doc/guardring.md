@@ -54,7 +54,7 @@ Each ring instance holds one lv NMOS finger inside a p+ ring on vss, with an n+ 
 
 The check prints a line for each ring and then the figure `guard_ring_breaks = N`. It fails, with no figure, when the GDS or the manifest is missing or garbled, when the cell holds no p+ or n+ tap at all, when the manifest lists no ring, and when a listed ring has no tap of its type in its band. With `-netlist`, as in the sign-off benches, it also fails when a ring's net is not a port of the extracted cell, so the manifest and the signed-off netlist describe the same layout.
 
-The check reads only the drawn layers, so its limits are listed here. It does not check that Metal1 lies over the tap or that contacts join them, and any Metal1 in the band counts, whatever its net. A wire of another net that crosses the band of a broken ring in Metal1 would therefore close that ring's Metal1.
+The check reads only the drawn layers, so its limits are listed here. It does not check that Metal1 lies over the tap or that contacts join them, so a side drawn with no contacts still counts as closed. The unit test guard_ring-1.8 draws that case and fails, and it is listed as a known miss. Any Metal1 in the band counts whatever its net, but a wire can close a gap only by touching the ring on both sides of it, which makes it part of the ring's net.
 
 The unit tests draw their layouts at test time with the layers that Magic writes (`tests/cases/guard_ring/draw.py`) and run the check on each. Every break count below is known by construction of the drawn case, which is the second calculation of the figure. The cases are listed below.
 
@@ -63,6 +63,7 @@ The unit tests draw their layouts at test time with the layers that Magic writes
 | guard_ring-1.1      | Closed p+ ring                                            | 0 breaks |
 | guard_ring-1.2 to 1.5 | One side left out, a gap in Metal1 alone, a gap in the tap alone, a tap gap of one 5 nm step | 1 break each |
 | guard_ring-1.6, 1.7 | Guarded box larger than the hole, and 5 nm past the inner edge | 1 break each |
+| guard_ring-1.8      | One side drawn without contacts                           | 1 break, a listed miss (the check gives 0) |
 | guard_ring-2.1, 2.2 | Straps from the ring into the box, an n+ ring with no nSD | 0 breaks |
 | guard_ring-2.3      | n+ ring that carries pSD                                  | fails, ring not found |
 | guard_ring-3.1 to 3.3 | Two rings, the break in the first, in the second, in both | 1, 1 and 2 breaks |
