@@ -10,9 +10,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
 PRIMITIVES     := xpair_2x8 xpair_2x16 xpair_2x8_w2 xpair_2x8_l20 \
-                  mirror_1x8 mirror_2x48 guardring_w05 guardring_w10
+                  mirror_1x8 mirror_2x48 guardring_w05 guardring_w10 \
+                  capbank_4b capbank_3b
 PRIMITIVE_GDS  := $(PRIMITIVES:%=build/gds/%.gds)
-LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/leaves/*.tcl layout/tilers/*.tcl)
+LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/*.py layout/leaves/*.tcl layout/tilers/*.tcl)
 CONFIGS        := primitives vco
 
 .PHONY: all layout test signoff sizing clean
@@ -28,6 +29,7 @@ $(PRIMITIVE_GDS) &: $(LAYOUT_SOURCES)
 	rm -rf build/mag && mkdir -p build
 	$(MAGIC) layout/primitives.tcl < /dev/null > build/primitives.log 2>&1 \
 		|| { tail -n 30 build/primitives.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(PRIMITIVE_GDS) > build/extblock.log
 	@for gds in $(PRIMITIVE_GDS); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
 
 # ------------------------------------------------------------------

@@ -17,6 +17,9 @@ namespace eval mt {
     variable via_half      0.10
     variable well_encl     0.24
     variable ring_min      0.40
+    variable rppd_half     0.25
+    variable rppd_head     0.45
+    variable m1_head       0.13
 
     # Gate strap and bus heights above the active edge
     variable strap_low     0.36
@@ -95,16 +98,16 @@ namespace eval mt {
     }
 
     # Contact columns 0 to last and a gate finger between each pair,
-    # column 0 at x on the lower active edge
-    proc finger_row {width length last {x 0}} {
+    # column 0 at x with the lower active edge at y
+    proc finger_row {width length last {x 0} {y 0} {type n}} {
         set pitch  [pitch $length]
-        set column [leaf::sdcolumn $width]
-        set finger [leaf::nfinger $width $length]
+        set column [leaf::sdcolumn $width $type]
+        set finger [leaf::nfinger $width $length $type]
         for {set index 0} {$index <= $last} {incr index} {
-            place $column [expr {$x + $index * $pitch}] 0
+            place $column [expr {$x + $index * $pitch}] $y
         }
         for {set index 0} {$index < $last} {incr index} {
-            place $finger [expr {$x + $index * $pitch + [half_pitch $length]}] 0
+            place $finger [expr {$x + $index * $pitch + [half_pitch $length]}] $y
         }
     }
 
