@@ -20,6 +20,8 @@ namespace eval mt {
     variable rppd_half     0.25
     variable rppd_head     0.45
     variable m1_head       0.13
+    variable strip_in      0.55
+    variable strip_out     0.95
 
     # Gate strap and bus heights above the active edge
     variable strap_low     0.36

@@ -45,45 +45,52 @@ proc tiler::capbank_spans {order} {
 # Geometry
 # ------------------------------------------------------------------
 
-# Distances from the mirror axis on the tankp side, in um. Tracks are
-# 0.3 um Metal3 at a 0.7 um pitch: code tracks, then plate tracks, then
-# the bias resistor bars, then bias tracks, the bottom-plate via stack
-# and the MIM, whose via keeps 0.9 um off it (MIM.i).
+# Distances from the mirror axis on the tankp side, in um. The bottom
+# plate drops to the switch drain through a via strip as tall as the
+# switch, with the MIM 0.85 um past its Via4 (MIM.i), so the plate
+# current meets no single via. Outside the MIM come the code tracks, then
+# the plate tracks, each between two vss shield tracks so that every one
+# sees the same neighbours over its whole length, then the bias resistor
+# bars and the bias tracks. Tracks are 0.3 um Metal3.
 proc tiler::capbank_geometry {bits width mim bars} {
     set g [dict create bits $bits width $width mim $mim bars $bars]
     dict set g pitch  [expr {$width + 2.6}]
     dict set g mid    [mt::snap [expr {$width / 2.0}]]
     dict set g bar    [expr {$width - 0.2}]
+    set mim_in  1.7
+    set mim_out [expr {$mim_in + $mim}]
     set code {}
+    set shield {}
     set plate {}
     set bias {}
     for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend code [expr {1.0 + 0.7 * $bit}]
+        lappend code [expr {$mim_out + 1.0 + 0.7 * $bit}]
     }
-    set last_code [lindex $code end]
+    set first_shield [expr {[lindex $code end] + 0.9}]
+    for {set bit 0} {$bit <= $bits} {incr bit} {
+        lappend shield [expr {$first_shield + 1.8 * $bit}]
+    }
     for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend plate [expr {$last_code + 0.85 + 0.7 * $bit}]
+        lappend plate [expr {$first_shield + 0.9 + 1.8 * $bit}]
     }
-    set first_bar [expr {[lindex $plate end] + 1.1}]
+    set first_bar [expr {[lindex $shield end] + 1.1}]
     set last_bar  [expr {$first_bar + 0.9 * ($bars - 1)}]
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend bias [expr {$last_bar + 0.85 + 0.7 * $bit}]
     }
-    set stack [expr {[lindex $bias end] + 0.75}]
-    set mim_in [expr {$stack + 1.0}]
     dict set g code      $code
+    dict set g shield    $shield
     dict set g plate     $plate
     dict set g bias      $bias
-    dict set g code_end  [expr {$last_code + 0.2}]
+    dict set g code_end  [expr {[lindex $code end] + 0.2}]
     dict set g first_bar $first_bar
     dict set g last_bar  $last_bar
     dict set g bias_end  [expr {[lindex $bias end] + 0.2}]
-    dict set g stack     $stack
     dict set g mim_in    $mim_in
-    dict set g mim_out   [expr {$mim_in + $mim}]
-    # dummy top-plate tie, TopVia1 1.17 um off the contact
-    dict set g tie_in    [expr {$mim_in + $mim - 0.2 + 1.2}]
-    dict set g edge      [expr {$mim_in + $mim - 0.2 + 1.2 + 0.62 + 0.32}]
+    dict set g mim_out   $mim_out
+    # dummy top-plate tie, TopVia1 1.2 um off the top-plate contact
+    dict set g tie_in    [expr {$mim_out + 1.0}]
+    dict set g edge      [expr {max([lindex $bias end] + 0.2, $mim_out + 1.94)}]
     return $g
 }
 
@@ -120,10 +127,27 @@ proc tiler::capbank_half {g name} {
 
     # switch drain column
     mt::place [leaf::sdcolumn $width] -$half 0
-    mt::rect v1 [expr {-$half - 0.1}] [expr {$mid - 0.1}] [expr {-$half + 0.1}] [expr {$mid + 0.1}]
 
-    # plate strap to the via stack
-    mt::rect m2 [expr {-$stack - 0.2}] [expr {$mid - 0.15}] [expr {-$half + 0.15}] [expr {$mid + 0.15}]
+    # plate strap out to the tracks and the bias resistor
+    mt::rect m2 [expr {-$first_bar - 0.15}] [expr {$mid - 0.15}] -$mt::strip_in [expr {$mid + 0.15}]
+
+    # Metal1 out from the drain column, then a via strip up to the bottom
+    # plate. Keeping Metal2 to Metal5 0.55 um off the axis holds the
+    # plate-to-plate coupling, which bridges an off switch, to the facing
+    # drain and source columns.
+    set strip_low  0.1
+    set strip_high [expr {$width - 0.1}]
+    mt::rect m1 -$mt::strip_out $strip_low [expr {-$half + 0.1}] $strip_high
+    foreach layer {m2 m3 m4} {
+        mt::rect $layer -$mt::strip_out $strip_low -$mt::strip_in $strip_high
+    }
+    mt::rect m5 -$mim_in $strip_low -$mt::strip_in $strip_high
+    set via_x [expr {($mt::strip_in + $mt::strip_out) / 2.0}]
+    foreach layer {v1 v2 v3 v4} offset {0.0 0.25 0.0 0.25} {
+        for {set y [expr {$strip_low + 0.15 + $offset}]} {$y + 0.25 <= $strip_high} {set y [expr {$y + 0.5}]} {
+            mt::rect $layer [expr {-$via_x - 0.1}] $y [expr {-$via_x + 0.1}] [expr {$y + 0.2}]
+        }
+    }
 
     # code strap to the gate
     mt::rect m2 -$code_end $code_low 0 $code_high
@@ -145,12 +169,6 @@ proc tiler::capbank_half {g name} {
     mt::rect m2 [expr {-$first_bar - 0.15}] [expr {$low - 0.15}] [expr {-$first_bar + 0.15}] [expr {$mid + 0.15}]
     mt::rect v1 [expr {-$last_bar - 0.1}] [expr {$high - 0.1}] [expr {-$last_bar + 0.1}] [expr {$high + 0.1}]
     mt::rect m2 -$bias_end $bias_low [expr {-$last_bar + 0.15}] $bias_high
-
-    # bottom-plate via stack
-    foreach layer {v2 v3 v4} {
-        tiler::capbank_via $layer -$stack $mid
-    }
-    mt::rect m5 [expr {-$mim_in}] [expr {$mid - 0.3}] [expr {-$stack + 0.2}] [expr {$mid + 0.3}]
 
     # MIM
     mt::place [leaf::mimunit $mim $mim] [expr {-$mim_in - $mim / 2.0}] $mid
@@ -298,6 +316,17 @@ proc tiler::capbank {name args} {
             tiler::capbank_hrect m3 $s [expr {$p - 0.15}] [expr {$p + 0.15}] \
                 [expr {$from * $pitch - 0.5}] [expr {$to * $pitch - 0.5}]
         }
+
+        # shields, tied to vss at every tap bar
+        foreach track $shield {
+            tiler::capbank_hrect m3 $s [expr {$track - 0.15}] [expr {$track + 0.15}] -0.5 [expr {$block - 0.5}]
+            for {set position 0} {$position <= $count + 1} {incr position} {
+                set y [expr {$position * $pitch + $width + 1.45}]
+                tiler::capbank_via v1 [expr {$s * $track}] $y
+                tiler::capbank_via v2 [expr {$s * $track}] $y
+            }
+        }
+
         for {set position 1} {$position <= $count} {incr position} {
             set bit [lindex $order [expr {$position - 1}]]
             set y [expr {$position * $pitch}]
@@ -381,7 +410,7 @@ proc tiler::capbank_block {g block ring_x} {
     # inverters
     set nmos_y [expr {$block + 4.0 + 0.6 * $bits}]
     set pmos_y [expr {$nmos_y + 2.7}]
-    set start  [expr {[lindex $plate end] + 1.0}]
+    set start  [expr {[lindex $shield end] + 1.0}]
     set vss_y  [expr {$nmos_y + 0.5}]
     set vmid_y [expr {$pmos_y + 0.5}]
     set xs {}
