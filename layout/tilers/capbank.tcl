@@ -336,9 +336,11 @@ proc tiler::capbank {name args} {
         }
     }
 
-    # tank buses over the top-plate contacts
-    set bus_low  [expr {$pitch + $mid - $mim / 2.0 + 0.2}]
-    set bus_high [expr {$count * $pitch + $mid + $mim / 2.0 - 0.2}]
+    # Tank buses over the top-plate contacts. They run 2.6 um past the
+    # end MIMs, so the end slices see the bus over their bottom plates as
+    # the inner ones do.
+    set bus_low  [expr {$pitch + $mid - $mim / 2.0 - 2.6}]
+    set bus_high [expr {$count * $pitch + $mid + $mim / 2.0 + 2.6}]
     tiler::capbank_hrect m6 -1.0 [expr {$mim_in + 0.2}] [expr {$mim_out - 0.2}] $bus_low $bus_high
     tiler::capbank_hrect m6 1.0 [expr {$mim_in + 0.2}] [expr {$mim_out - 0.2}] $bus_low $bus_high
 
