@@ -23,6 +23,12 @@ closed p+ or n+ tap ring around a box, and its test instances
 terminals are ports. Every instance is signed off in DRC, LVS and extraction
 by ``signoff run signoff/primitives.toml``.
 
+At work-plan step 3 the capacitor bank is built, in two instances
+(``capbank_4b``, the VCO's bank, and ``capbank_3b``). Bit k owns 2^k unit
+slices that share its plate nets, the off plates are biased at half rail,
+and the bank's benches hold its weights, Q, device voltages and off
+capacitance under full swing.
+
 The guard-ring check (``checks/guard_ring.py``) derives each ring from the tap
 layers that Magic writes and reports a break where a ring has no hole around
 the box it guards. It fails when it finds fewer rings than the manifest lists.
@@ -106,8 +112,12 @@ effort of the fix.
      - Off plates are pulled to vdd and on plates to vss, with the code
        complements made inside the block. The worst voltage across an off
        switch at the fast corner is reported. S3 revises this bias.
-     - Open, step 3 (capbank bench at full swing, large-signal against
-       small-signal off capacitance).
+     - Covered for the bank by the capbank_swing rows of
+       ``signoff/primitives.toml`` on both bank instances at every corner:
+       ``off_swing_*`` (large-signal plate capacitance within 2 % of the
+       small-signal one, every bit) and ``off_switch_*`` (the off switch at
+       least 0.2 V under its threshold), with 0.8 V zero-to-peak on each tank
+       node.
    * - R5
      - The MSB is eight slices, and a strap in one slice shorts an eighth of
        it. Codes 7 and 8 then become equal and their order depends on wiring,
@@ -117,8 +127,11 @@ effort of the fix.
      - All slices of a bit share their bottom-plate nets, and one strap
        shorts the whole MSB. Before the fault lands, its ``report.json`` must show
        an overlap of 0 % at the 7/8 pair.
-     - Open, step 10 (the MSB-short fault run, with an overlap of 0 % at the
-       7/8 pair in its ``report.json``).
+     - Covered in part. The bank shares each bit's plate nets over all its
+       slices, and the fault ``msb_short_lvs`` (one strap across one MSB
+       switch) must fail LVS in ``signoff run signoff/primitives.toml``.
+       Open, step 10 (the same short on the VCO, with an overlap of 0 % at
+       the 7/8 pair in its ``report.json``).
    * - R6
      - A GDS without the IND layer, an empty ring derivation, a netlist with
        renamed tank nets or a partial band table each gives zero violations
@@ -309,9 +322,12 @@ lists the three cases.
        gated against the kit's device ratings at the fast corner. The new
        bias must still keep the plates from going below ground (R4), and the
        step 3 capbank bench checks both.
-     - Open, steps 3 and 6 (peak terminal voltages of switches, pair and buffer
-       inputs against the kit's device ratings at the fast corner). Pending
-       row ``vco_own:device_voltage``.
+     - Covered in part. Off plates are biased at vmid through rppd, and the
+       ``device_voltage_*`` rows of ``signoff/primitives.toml`` hold every lv
+       device of both bank instances at 1.65 V at every corner, with 0.8 V
+       zero-to-peak on each tank node. Open, step 6 (the pair and the buffer
+       inputs on the VCO's tune bench). Pending row
+       ``vco_own:device_voltage``.
 
 4. Review of the work orders
 ============================

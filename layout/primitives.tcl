@@ -20,7 +20,7 @@ set instances {
     mirror_2x48   {tiler::mirror -width 4.0 -length 1.0 -reference 2 -output 48}
     guardring_w05 {tiler::ringtest -width 1.0 -length 0.13 -ring 0.5}
     guardring_w10 {tiler::ringtest -width 4.0 -length 0.5 -ring 1.0 -clearance 1.5}
-    capbank_4b    {tiler::capbank -bits 4 -mim 3.5 -switch 12.0 -bars 9}
+    capbank_4b    {tiler::capbank -bits 4 -mim 3.5 -switch 14.0 -bars 9}
     capbank_3b    {tiler::capbank -bits 3 -mim 2.5 -switch 8.0 -bars 13}
 }
 

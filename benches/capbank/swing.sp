@@ -27,7 +27,7 @@ Xdut4 tankp4 tankn4 c40 c41 c42 c43 sup 0 capbank_4b
 Vref4 ref4 0 dc 0 ac 1
 Xref4 ref4 0 cap_cmim w=3.5u l=3.5u
 Vd4   d4 0 0.1
-Xsw4  d4 gate 0 0 sg13_lv_nmos w=12u l=0.13u ng=1
+Xsw4  d4 gate 0 0 sg13_lv_nmos w=14u l=0.13u ng=1
 
 * ------------------------------------------------------------------
 * capbank_3b
@@ -58,7 +58,7 @@ Vgate gate 0 0
 set num_threads=1
 set cells  = ( capbank_4b capbank_3b )
 set sizes  = ( 4 3 )
-set widths = ( 12 8 )
+set widths = ( 14 8 )
 set tops   = ( 15 7 )
 
 * ngspice ends a variable's name at a dot and drops the rest of the

@@ -252,7 +252,7 @@ proc tiler::capbank_hrect {layer sign d1 d2 y1 y2} {
 # Bank
 # ------------------------------------------------------------------
 proc tiler::capbank {name args} {
-    set options [dict merge {-bits 4 -mim 3.5 -switch 12.0 -bars 9 -ring 0.5} $args]
+    set options [dict merge {-bits 4 -mim 3.5 -switch 14.0 -bars 9 -ring 0.5} $args]
     set bits   [dict get $options -bits]
     set mim    [dict get $options -mim]
     set switch [dict get $options -switch]
@@ -315,6 +315,15 @@ proc tiler::capbank {name args} {
             tiler::capbank_hrect m3 $s [expr {$b - 0.15}] [expr {$b + 0.15}] $track_low [expr {$strap_y + 0.2}]
             tiler::capbank_hrect m3 $s [expr {$p - 0.15}] [expr {$p + 0.15}] \
                 [expr {$from * $pitch - 0.5}] [expr {$to * $pitch - 0.5}]
+
+            # The label names the plate net at the track's centre, which
+            # the rc extraction then keeps as the piece that benches probe.
+            # Unlabelled, the name fell on one end slice's bottom plate.
+            set centre [expr {($from + $to) / 2.0 * $pitch - 0.5}]
+            set x [expr {$s * $p}]
+            box values [mt::snap [expr {$x - 0.15}]] [mt::snap [expr {$centre - 0.15}]] \
+                [mt::snap [expr {$x + 0.15}]] [mt::snap [expr {$centre + 0.15}]]
+            label [expr {$sign < 0 ? "pp$bit" : "pn$bit"}] c m3
         }
 
         # shields, tied to vss at every tap bar

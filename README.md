@@ -4,7 +4,7 @@ mektank-tiles is a library of layout primitives for LC oscillators on the IHP SG
 
 ## 1. Status
 
-Three primitives are built: the cross-coupled pair, the tail mirror and the guard-ring generator. Each is described in its note in the `doc` folder (*xpair: cross-coupled lv NMOS pair*, *mirror: tail current mirror* and *guardring: tap ring generator and guard-ring check*). The test instances below are signed off by `signoff run signoff/primitives.toml`, and every one of them carries a guard ring that the project's guard-ring check holds closed.
+Four primitives are built: the cross-coupled pair, the tail mirror, the guard-ring generator and the binary capacitor bank. Each is described in its note in the `doc` folder (*xpair: cross-coupled lv NMOS pair*, *mirror: tail current mirror*, *guardring: tap ring generator and guard-ring check* and *capbank: binary MIM capacitor bank*). The test instances below are signed off by `signoff run signoff/primitives.toml`, and every one of them carries a guard ring that the project's guard-ring check holds closed.
 
 | Cell          | Primitive | Devices                              | W (um) | L (um) |
 |---------------|-----------|--------------------------------------|--------|--------|
@@ -16,8 +16,10 @@ Three primitives are built: the cross-coupled pair, the tail mirror and the guar
 | mirror_2x48   | mirror    | 2 : 48 units of 2 fingers (VCO tail) | 4.0    | 1.0    |
 | guardring_w05 | guardring | 1 finger in 0.5 um p+ and n+ rings   | 1.0    | 0.13   |
 | guardring_w10 | guardring | 1 finger in 1.0 um p+ and n+ rings   | 4.0    | 0.5    |
+| capbank_4b    | capbank   | 4 bits, 15 slices, 3.5 um MIM units (VCO bank) | 12.0 | 0.13 |
+| capbank_3b    | capbank   | 3 bits, 7 slices, 2.5 um MIM units   | 8.0    | 0.13   |
 
-The VCO, the capacitor bank, the varicap pair, the spiral, calibration, the VCO's faults, corners and hand-over views are not built yet. Each of them stands as a row in `signoff/pending`, which CI prints, so `signoff run signoff/vco.toml` ends in SIGNOFF OPEN. No release is cut while that list holds a row.
+The VCO, the varicap pair, the spiral, calibration, the VCO's faults, corners and hand-over views are not built yet. Each of them stands as a row in `signoff/pending`, which CI prints, so `signoff run signoff/vco.toml` ends in SIGNOFF OPEN. No release is cut while that list holds a row.
 
 ## 2. Commands
 
@@ -30,7 +32,7 @@ Two commands are used, from the project root.
 
 `make layout` builds the GDS and Magic views alone, and `make sizing` runs the sizing sweeps on schematic devices, outside CI. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`. The crossing corners of the specification are run outside CI, one bench and corner at a time, as `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME --samples 0`.
 
-The project's own checks that need built files run inside `signoff run` as command benches (the crossing symmetry of the pair and the guard-ring check of every instance), so a failing own check fails `make`.
+The project's own checks that need built files run inside `signoff run` as command benches (the crossing symmetry of the pair and the bank, and the guard-ring check of every instance), so a failing own check fails `make`.
 
 ## 3. Tools
 
@@ -42,7 +44,7 @@ The project needs the tools below on the PATH, with the kit under `$PDK_ROOT`.
 | Magic     | Leaf cells, tilers and GDS output, with the kit's `ihp-sg13g2.magicrc` |
 | ngspice   | Benches, with the kit's compiled models |
 | tclsh 8.6 | Own checks, sizing and the unit tests (tcltest) |
-| KLayout   | Run by `signoff` for DRC, and its Python module for the guard-ring check, run by `$PYTHON_EXE` (default `/opt/eda/bin/python3`). Later also for the spiral PCell and the shield check. |
+| KLayout   | Run by `signoff` for DRC, and its Python module for the guard-ring check and for `layout/extblock.py`, which adds the EXTBlock layer that Magic leaves out of rppd resistors, run by `$PYTHON_EXE` (default `/opt/eda/bin/python3`). Later also for the spiral PCell and the shield check. |
 
 Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that everything which failed is on the pending list. Every tool the requirements name is served on this machine, so no substitute is used.
 
