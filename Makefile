@@ -52,6 +52,8 @@ signoff: layout
 # Sizing sweeps, outside CI
 # ------------------------------------------------------------------
 SWEEP_CORNERS := tt:mos_tt:27 slow:mos_ss:125 fast:mos_ff:-40
+SLICE_CORNERS := tt:mos_tt:cap_typ:res_typ:27:1.2 slow:mos_ss:cap_wcs:res_wcs:125:1.08 \
+                 fast:mos_ff:cap_bcs:res_bcs:-40:1.32
 
 sizing:
 	mkdir -p build/sizing
@@ -63,6 +65,14 @@ sizing:
 		echo "mirror_sweep at $$name"; \
 		( cd build/sizing && PDK=ihp-sg13g2 ngspice -b mirror_sweep_$$name.sp 2>&1 ) \
 			| grep '^L ' || exit 1; \
+	done
+	@for entry in $(SLICE_CORNERS); do \
+		set -- $$(echo $$entry | tr ':' ' '); \
+		sed -e "s/@MOS@/$$2/" -e "s/@CAP@/$$3/" -e "s/@RES@/$$4/" -e "s/@TEMP@/$$5/" -e "s/@VDD@/$$6/" \
+			sizing/capbank_slice.sp > build/sizing/capbank_slice_$$1.sp; \
+		echo "capbank_slice at $$1"; \
+		( cd build/sizing && PDK=ihp-sg13g2 ngspice -b capbank_slice_$$1.sp 2>&1 ) \
+			| grep '^body ' || exit 1; \
 	done
 
 clean:
