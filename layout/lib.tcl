@@ -113,6 +113,24 @@ namespace eval mt {
         }
     }
 
+    # Gate contact of a finger at x = 0 whose active ends at width,
+    # contacted above the active
+    proc top_gate_contact {width length} {
+        variable strap_low
+        variable strap_high
+        variable column_width
+        variable cont
+        set gate [expr {$length / 2.0}]
+        set pad  [expr {$column_width / 2.0}]
+        set cut  [expr {$cont / 2.0}]
+        set pad_low  [expr {$width + $strap_low}]
+        set pad_high [expr {$width + $strap_high}]
+        rect poly -$gate $width $gate $pad_low
+        rect poly -$pad $pad_low $pad $pad_high
+        rect pc -$cut [expr {$pad_low + 0.07}] $cut [expr {$pad_low + 0.23}]
+        rect m1 -0.13 [expr {$pad_low + 0.02}] 0.13 [expr {$pad_high + 0.10}]
+    }
+
     proc finish_cell {name} {
         variable open_cells
         save $name

@@ -107,6 +107,21 @@ test capbank-3.1 {a code below its neighbour gives a negative least step} -body 
     list [dict get $run code] [lindex $lines 2] {*}[lrange $lines end-2 end]
 } -result {0 {weight_err_pct_capbank_4b_b3 = -12.5125} {step_min_ff_capbank_4b = -0.0100} {step_max_ff_capbank_4b = 10.0000} {step_ratio_capbank_4b = -1000.00000}}
 
+# Bit 1 steps 20.502 fF and bit 2 38.996 fF on a 10 fF unit, worked by
+# hand, each 2.51 % off its weight, just past the 2.5 % of the rows, and
+# plates of 1.031 and 0.969 times their weight, past 0.97 to 1.03
+test capbank-3.3 {weights and off ratios just past their rows, both signs} -body {
+    set run [run_case just_past]
+    list [dict get $run code] {*}[lrange [split [dict get $run output] \n] 0 3]
+} -result {0 {weight_err_pct_capbank_3b_b1 = 2.5100} {weight_err_pct_capbank_3b_b2 = -2.5100} {off_ratio_capbank_3b_b1 = 1.03100} {off_ratio_capbank_3b_b2 = 0.96900}}
+
+# The step from code 3 to 4 is 7.1378 fF against 10 fF elsewhere, so the
+# ratio is 1.40099, just past the 1.4 of the row.
+test capbank-3.4 {step ratio just past its row} -body {
+    set run [run_case ratio_past]
+    list [dict get $run code] {*}[lrange [split [dict get $run output] \n] end-2 end]
+} -result {0 {step_min_ff_capbank_3b = 7.1378} {step_max_ff_capbank_3b = 10.0000} {step_ratio_capbank_3b = 1.40099}}
+
 test capbank-3.2 {a value rounding to zero is printed without its sign} -body {
     weights::figure weight_err_pct_case %.4f -1e-9
 } -result {weight_err_pct_case = 0.0000}

@@ -183,22 +183,14 @@ proc tiler::capbank_half {g name} {
 proc tiler::capbank_slice {g name} {
     dict with g {}
     set half_cell [tiler::capbank_half $g ${name}_half]
-    set gate [expr {0.13 / 2.0}]
-    set pad  [expr {$mt::column_width / 2.0}]
-    set cut  [expr {$mt::cont / 2.0}]
 
     mt::start_cell $name
     mt::place $half_cell 0 0
     mt::place $half_cell 0 0 h
     mt::place [leaf::nfinger $width 0.13] 0 0
 
-    # gate contact above the active
-    set pad_low  [expr {$width + $mt::strap_low}]
-    set pad_high [expr {$width + $mt::strap_high}]
-    mt::rect poly -$gate $width $gate $pad_low
-    mt::rect poly -$pad $pad_low $pad $pad_high
-    mt::rect pc -$cut [expr {$pad_low + 0.07}] $cut [expr {$pad_low + 0.23}]
-    mt::rect m1 -0.13 [expr {$pad_low + 0.02}] 0.13 [expr {$pad_high + 0.10}]
+    # gate contact above the active, with its via to the code strap
+    mt::top_gate_contact $width 0.13
     mt::rect v1 -0.1 [expr {$width + 0.47}] 0.1 [expr {$width + 0.67}]
 
     mt::finish_cell $name

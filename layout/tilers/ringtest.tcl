@@ -14,8 +14,6 @@ proc tiler::ringtest {name args} {
 
     set half [mt::half_pitch $length]
     set pad  [expr {$mt::column_width / 2.0}]
-    set cut  [expr {$mt::cont / 2.0}]
-    set gate [expr {$length / 2.0}]
 
     mt::start_cell $name
 
@@ -25,12 +23,9 @@ proc tiler::ringtest {name args} {
     mt::finger_row $width $length 1 -$half
 
     # gate contact above the finger
+    mt::top_gate_contact $width $length
     set pad_low  [expr {$width + $mt::strap_low}]
     set pad_high [expr {$width + $mt::strap_high}]
-    mt::rect poly -$gate $width $gate $pad_low
-    mt::rect poly -$pad $pad_low $pad $pad_high
-    mt::rect pc -$cut [expr {$pad_low + 0.07}] $cut [expr {$pad_low + 0.23}]
-    mt::rect m1 -0.13 [expr {$pad_low + 0.02}] 0.13 [expr {$pad_high + 0.10}]
 
     # ------------------------------------------------------------------
     # Rings, p+ on vss inside n+ on vdd
