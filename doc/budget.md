@@ -2,18 +2,17 @@
 
 ## 1. Measured times
 
-The times below are the wall times of one run of each command in the first column, at commit d4f37ad, on an 8-core machine of the project's kind, in a fresh clone of main with an empty HOME and a copy of the lock beside it.
+The times below are the wall times of one run of each command in the first column, at commit d243c93, on an 8-core machine of the project's kind. `.ci/run` ran in a fresh clone of main with an empty HOME and a copy of the lock beside it, and the other two commands in the working tree at the same commit.
 
 | Command                                 | Wall time | What it holds |
 |-----------------------------------------|-----------|---------------|
-| `make test`                             | 24.6 s    | 131 unit tests: 54 of the symmetry check, 37 of the guard-ring check, 14 of the mirror's Pelgrom estimate, and 26 of the xpair, mirror and guard-ring tilers, most of them in Magic |
-| `make layout`                           | 2.0 s     | Magic build of the eight primitive instances |
-| `signoff run signoff/primitives.toml`   | 32.6 s    | DRC, LVS and RC extraction of eight cells, nres and the mirror's ratio bench at three corners, 40 mismatch samples of the ratio bench, four crossing and eight guard-ring benches, two layout faults |
-| `signoff run signoff/vco.toml`          | 1.2 s     | No VCO yet, every row open |
-| `make` from a clean build               | 31.5 s    | Layout and both sign-off runs |
-| `.ci/run`                               | 49.9 s    | Unit tests, `make` and the pending list |
+| `make test`                             | 22.0 s    | 169 unit tests: the symmetry check, the guard-ring check, the mirror's Pelgrom estimate, the bank's weight post script, and the xpair, mirror, guard-ring and bank tilers, most of the tiler tests in Magic |
+| `make layout`                           | 2.9 s     | Magic build of the ten primitive instances and the EXTBlock pass over their GDS |
+| `.ci/run`                               | 6 min 28 s | Unit tests, `make` (layout, `signoff run` on `signoff/primitives.toml` and `signoff/vco.toml`) and the pending list |
 
-In the `.ci/run` of that clone, the spec check of the primitives took 23 s and the kit's DRC deck 15 s. Held to two cores as `taskset -c 0,1 .ci/run` in a second fresh clone at the same commit, CI took 106 s, of which the spec check took 79 s, far inside its 60 minutes. Most of the spec check is the mirror's ratio bench with its 40 mismatch samples: without it, at commit fbf4961, the same check took 4 s on eight cores.
+In that `.ci/run` the sign-off of the primitives spent 346 s in its spec check, 98 s in RC extraction, 22 s in the four faults and 14 s in the kit's DRC deck. Most of the spec check is the bank's swing bench, a 4 ns transient of both extracted banks at each corner (about 4.5 minutes a corner, run side by side), and the bank's AC bench with its 40 mismatch samples. Both benches use KLU, without which the AC bench took about 20 times as long. `signoff run signoff/vco.toml` takes about a second, since the VCO is not built.
+
+At commit d4f37ad, before the bank, `.ci/run` took 50 s on eight cores and 106 s held to two cores with `taskset -c 0,1`. The two-core run was not repeated with the bank. Its benches run one corner a core, so held to two cores the swing bench alone would take about 14 minutes, still far inside the 60 minutes of CI.
 
 ## 2. Open budget items
 
