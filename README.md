@@ -16,7 +16,7 @@ Four primitives are built: the cross-coupled pair, the tail mirror, the guard-ri
 | mirror_2x48   | mirror    | 2 : 48 units of 2 fingers (VCO tail) | 4.0    | 1.0    |
 | guardring_w05 | guardring | 1 finger in 0.5 um p+ and n+ rings   | 1.0    | 0.13   |
 | guardring_w10 | guardring | 1 finger in 1.0 um p+ and n+ rings   | 4.0    | 0.5    |
-| capbank_4b    | capbank   | 4 bits, 15 slices, 3.5 um MIM units (VCO bank) | 12.0 | 0.13 |
+| capbank_4b    | capbank   | 4 bits, 15 slices, 3.5 um MIM units (VCO bank) | 14.0 | 0.13 |
 | capbank_3b    | capbank   | 3 bits, 7 slices, 2.5 um MIM units   | 8.0    | 0.13   |
 
 The VCO, the varicap pair, the spiral, calibration, the VCO's faults, corners and hand-over views are not built yet. Each of them stands as a row in `signoff/pending`, which CI prints, so `signoff run signoff/vco.toml` ends in SIGNOFF OPEN. No release is cut while that list holds a row.
