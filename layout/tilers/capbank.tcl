@@ -110,6 +110,31 @@ proc tiler::capbank_via {layer x y} {
     mt::rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Height of the Metal4 strap that joins both copies of a bit's bias
+# track above the slices
+proc tiler::capbank_join {block bit} {
+    return [expr {$block + 0.6 + 0.8 * $bit}]
+}
+
+# Rppd bars side by side from x, step apart, bodies from y up, joined in
+# series on Metal1 at the top after an even bar and at the bottom after
+# an odd one
+proc tiler::capbank_serpentine {bar x y step count} {
+    set bar_cell [leaf::rppdbar $bar]
+    set low  [expr {$y - 0.27}]
+    set high [expr {$y + $bar + 0.27}]
+    for {set index 0} {$index < $count} {incr index} {
+        set here [expr {$x + $step * $index}]
+        mt::place $bar_cell $here $y
+        if {$index < $count - 1} {
+            set join_y [expr {$index % 2 == 0 ? $high : $low}]
+            set next   [expr {$here + $step}]
+            mt::rect m1 [expr {min($here, $next) - $mt::m1_head}] [expr {$join_y - 0.18}] \
+                [expr {max($here, $next) + $mt::m1_head}] [expr {$join_y + 0.18}]
+        }
+    }
+}
+
 # ------------------------------------------------------------------
 # Half slice, tankp side
 # ------------------------------------------------------------------
@@ -153,18 +178,9 @@ proc tiler::capbank_half {g name} {
     mt::rect m2 -$code_end $code_low 0 $code_high
 
     # bias resistor, a serpentine from the plate to the bias strap
-    set bar_cell [leaf::rppdbar $bar]
+    tiler::capbank_serpentine $bar -$first_bar 0.1 -0.9 $bars
     set low  [expr {0.1 - 0.27}]
     set high [expr {0.1 + $bar + 0.27}]
-    for {set index 0} {$index < $bars} {incr index} {
-        set x [expr {-$first_bar - 0.9 * $index}]
-        mt::place $bar_cell $x 0.1
-        if {$index < $bars - 1} {
-            set y [expr {$index % 2 == 0 ? $high : $low}]
-            mt::rect m1 [expr {$x - 0.9 - $mt::m1_head}] [expr {$y - 0.18}] \
-                [expr {$x + $mt::m1_head}] [expr {$y + 0.18}]
-        }
-    }
     mt::rect v1 [expr {-$first_bar - 0.1}] [expr {$low - 0.1}] [expr {-$first_bar + 0.1}] [expr {$low + 0.1}]
     mt::rect m2 [expr {-$first_bar - 0.15}] [expr {$low - 0.15}] [expr {-$first_bar + 0.15}] [expr {$mid + 0.15}]
     mt::rect v1 [expr {-$last_bar - 0.1}] [expr {$high - 0.1}] [expr {-$last_bar + 0.1}] [expr {$high + 0.1}]
@@ -302,9 +318,9 @@ proc tiler::capbank {name args} {
             set b [lindex $bias $bit]
             set p [lindex $plate $bit]
             lassign [dict get $spans $bit] from to
-            set strap_y [expr {$block + 0.6 + 0.8 * $bit}]
             tiler::capbank_hrect m3 $s [expr {$c - 0.15}] [expr {$c + 0.15}] $track_low $top
-            tiler::capbank_hrect m3 $s [expr {$b - 0.15}] [expr {$b + 0.15}] $track_low [expr {$strap_y + 0.2}]
+            tiler::capbank_hrect m3 $s [expr {$b - 0.15}] [expr {$b + 0.15}] $track_low \
+                [expr {[tiler::capbank_join $block $bit] + 0.2}]
             tiler::capbank_hrect m3 $s [expr {$p - 0.15}] [expr {$p + 0.15}] \
                 [expr {$from * $pitch - 0.5}] [expr {$to * $pitch - 0.5}]
 
@@ -376,10 +392,9 @@ proc tiler::capbank {name args} {
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend slices $bit [lsearch -exact -all $order $bit]
     }
-    lassign [dict get $p_ring outer] x1 y1 x2 y2
     return [dict create \
         cell   $name \
-        bbox   [list $x1 $y1 $x2 $y2] \
+        bbox   [dict get $p_ring outer] \
         pins   $pins \
         rings  [list $p_ring] \
         order  $order \
@@ -391,9 +406,9 @@ proc tiler::capbank {name args} {
 # Bias block: half-rail inverters and the divider
 # ------------------------------------------------------------------
 
-# Inverters on the tankp side between the code and bias tracks, their
-# outputs joined to both copies of each bias track on Metal4. The
-# divider is one serpentine on the tankn side, tapped at its middle.
+# Inverters on the tankp side between the shields and the bias tracks,
+# their outputs joined to both copies of each bias track on Metal4. The
+# divider is two serpentines on the tankn side, joined at vmid.
 proc tiler::capbank_block {g block ring_x} {
     dict with g {}
     set half [mt::half_pitch 0.13]
@@ -404,7 +419,7 @@ proc tiler::capbank_block {g block ring_x} {
     # bias joins on Metal4
     for {set bit 0} {$bit < $bits} {incr bit} {
         set b [lindex $bias $bit]
-        set y [expr {$block + 0.6 + 0.8 * $bit}]
+        set y [tiler::capbank_join $block $bit]
         mt::rect m4 [expr {-$b - 0.2}] [expr {$y - 0.15}] [expr {$b + 0.2}] [expr {$y + 0.15}]
         tiler::capbank_via v3 -$b $y
         tiler::capbank_via v3 $b $y
@@ -442,7 +457,7 @@ proc tiler::capbank_block {g block ring_x} {
         set riser_y [expr {$nmos_y + 1.6}]
         mt::rect v1 [expr {$drain - 0.1}] [expr {$riser_y - 0.1}] [expr {$drain + 0.1}] [expr {$riser_y + 0.1}]
         tiler::capbank_via v2 $drain $riser_y
-        set join_y [expr {$block + 0.6 + 0.8 * $bit}]
+        set join_y [tiler::capbank_join $block $bit]
         mt::rect m3 [expr {$drain - 0.15}] [expr {$join_y - 0.15}] [expr {$drain + 0.15}] $riser_y
         tiler::capbank_via v3 $drain $join_y
 
@@ -468,24 +483,11 @@ proc tiler::capbank_block {g block ring_x} {
 
     # divider on the tankn side, vdd to vmid in the lower row and vmid
     # to vss in the upper row, which runs back from right to left
-    set bar_cell [leaf::rppdbar $bar]
     set first [expr {[lindex $code end] + 1.2}]
     set last  [expr {$first + 0.9 * ($bars - 1)}]
     set rows  [list [expr {$tap_y + 2.0}] [expr {$tap_y + 2.0 + $bar + 1.2}]]
-    foreach row_y $rows direction {1 -1} start [list $first $last] {
-        set low  [expr {$row_y - 0.27}]
-        set high [expr {$row_y + $bar + 0.27}]
-        for {set index 0} {$index < $bars} {incr index} {
-            set x [expr {$start + $direction * 0.9 * $index}]
-            mt::place $bar_cell $x $row_y
-            if {$index < $bars - 1} {
-                set y [expr {$index % 2 == 0 ? $high : $low}]
-                set next [expr {$x + $direction * 0.9}]
-                mt::rect m1 [expr {min($x, $next) - $mt::m1_head}] [expr {$y - 0.18}] \
-                    [expr {max($x, $next) + $mt::m1_head}] [expr {$y + 0.18}]
-            }
-        }
-    }
+    tiler::capbank_serpentine $bar $first [lindex $rows 0] 0.9 $bars
+    tiler::capbank_serpentine $bar $last [lindex $rows 1] -0.9 $bars
     lassign $rows lower upper
     set vdd_y   [expr {$lower - 0.27}]
     set join_y  [expr {$lower + $bar + 0.27}]
