@@ -11,8 +11,10 @@ export PYTHON_EXE
 
 PRIMITIVES     := xpair_2x8 xpair_2x16 xpair_2x8_w2 xpair_2x8_l20 \
                   mirror_1x8 mirror_2x48 guardring_w05 guardring_w10 \
-                  capbank_4b capbank_3b
+                  capbank_4b capbank_3b varpair_s1_n8 varpair_s3_n10
 PRIMITIVE_GDS  := $(PRIMITIVES:%=build/gds/%.gds)
+VARICAP_CELLS  := varpair_s1_n8 varpair_s3_n10
+OWN_NETLISTS   := $(VARICAP_CELLS:%=build/own/%.spice)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/*.py layout/leaves/*.tcl layout/tilers/*.tcl)
 CONFIGS        := primitives vco
 
@@ -23,14 +25,20 @@ all: signoff
 # ------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------
-layout: $(PRIMITIVE_GDS)
+layout: $(PRIMITIVE_GDS) $(OWN_NETLISTS)
 
 $(PRIMITIVE_GDS) &: $(LAYOUT_SOURCES)
 	rm -rf build/mag && mkdir -p build
 	$(MAGIC) layout/primitives.tcl < /dev/null > build/primitives.log 2>&1 \
 		|| { tail -n 30 build/primitives.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $(PRIMITIVE_GDS) > build/extblock.log
+	$(PYTHON_EXE) layout/marks.py $(PRIMITIVE_GDS) > build/marks.log
 	@for gds in $(PRIMITIVE_GDS); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
+
+# Magic writes no four-terminal svaricap, so these cells are signed off
+# on their own netlists (layout/ownnet.py)
+build/own/%.spice: build/gds/%.gds cells/%.spice layout/ownnet.py
+	mkdir -p build/own
+	$(PYTHON_EXE) layout/ownnet.py build $* build/gds/$*.gds cells/$*.spice $@
 
 # ------------------------------------------------------------------
 # Unit tests

@@ -131,6 +131,15 @@ namespace eval mt {
         rect m1 -0.13 [expr {$pad_low + 0.02}] 0.13 [expr {$pad_high + 0.10}]
     }
 
+    # Via from Metal n to Metal n+1 with 0.4 um pads, centred on x y
+    proc via {layer x y} {
+        set lower [dict get {v1 m1 v2 m2 v3 m3 v4 m4} $layer]
+        set upper [dict get {v1 m2 v2 m3 v3 m4 v4 m5} $layer]
+        rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+
     proc finish_cell {name} {
         variable open_cells
         save $name

@@ -22,6 +22,8 @@ set instances {
     guardring_w10 {tiler::ringtest -width 4.0 -length 0.5 -ring 1.0 -clearance 1.5}
     capbank_4b    {tiler::capbank -bits 4 -mim 3.5 -switch 14.0 -bars 9}
     capbank_3b    {tiler::capbank -bits 3 -mim 2.5 -switch 8.0 -bars 13}
+    varpair_s1_n8  {tiler::varpair -gates 8}
+    varpair_s3_n10 {tiler::varpair -gates 10 -segments 3}
 }
 
 proc build {root instances} {

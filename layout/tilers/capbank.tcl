@@ -101,15 +101,6 @@ proc tiler::capbank_bands {width} {
         bias [list [expr {$width + 0.02}] [expr {$width + 0.32}]]]
 }
 
-# Via from Metal n to Metal n+1 with 0.4 um pads, centred on x y
-proc tiler::capbank_via {layer x y} {
-    set lower [dict get {v1 m1 v2 m2 v3 m3 v4 m4} $layer]
-    set upper [dict get {v1 m2 v2 m3 v3 m4 v4 m5} $layer]
-    mt::rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    mt::rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    mt::rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # Height of the Metal4 strap that joins both copies of a bit's bias
 # track above the slices
 proc tiler::capbank_join {block bit} {
@@ -339,17 +330,17 @@ proc tiler::capbank {name args} {
             tiler::capbank_hrect m3 $s [expr {$track - 0.15}] [expr {$track + 0.15}] -0.5 [expr {$block - 0.5}]
             for {set position 0} {$position <= $count + 1} {incr position} {
                 set y [expr {$position * $pitch + $width + 1.45}]
-                tiler::capbank_via v1 [expr {$s * $track}] $y
-                tiler::capbank_via v2 [expr {$s * $track}] $y
+                mt::via v1 [expr {$s * $track}] $y
+                mt::via v2 [expr {$s * $track}] $y
             }
         }
 
         for {set position 1} {$position <= $count} {incr position} {
             set bit [lindex $order [expr {$position - 1}]]
             set y [expr {$position * $pitch}]
-            tiler::capbank_via v2 [expr {$s * [lindex $code $bit]}] [expr {$y + ($code_low + $code_high) / 2.0}]
-            tiler::capbank_via v2 [expr {$s * [lindex $plate $bit]}] [expr {$y + $mid}]
-            tiler::capbank_via v2 [expr {$s * [lindex $bias $bit]}] [expr {$y + ($bias_low + $bias_high) / 2.0}]
+            mt::via v2 [expr {$s * [lindex $code $bit]}] [expr {$y + ($code_low + $code_high) / 2.0}]
+            mt::via v2 [expr {$s * [lindex $plate $bit]}] [expr {$y + $mid}]
+            mt::via v2 [expr {$s * [lindex $bias $bit]}] [expr {$y + ($bias_low + $bias_high) / 2.0}]
         }
     }
 
@@ -421,8 +412,8 @@ proc tiler::capbank_block {g block ring_x} {
         set b [lindex $bias $bit]
         set y [tiler::capbank_join $block $bit]
         mt::rect m4 [expr {-$b - 0.2}] [expr {$y - 0.15}] [expr {$b + 0.2}] [expr {$y + 0.15}]
-        tiler::capbank_via v3 -$b $y
-        tiler::capbank_via v3 $b $y
+        mt::via v3 -$b $y
+        mt::via v3 $b $y
     }
 
     # inverters
@@ -448,7 +439,7 @@ proc tiler::capbank_block {g block ring_x} {
         mt::rect v1 [expr {$x - 0.1}] [expr {$gate_y - 0.1}] [expr {$x + 0.1}] [expr {$gate_y + 0.1}]
         set c [lindex $code $bit]
         mt::rect m2 [expr {$x - 0.15}] [expr {$gate_y - 0.15}] [expr {-$c + 0.2}] [expr {$gate_y + 0.15}]
-        tiler::capbank_via v2 -$c $gate_y
+        mt::via v2 -$c $gate_y
 
         # drains joined, output down to the bias join
         set drain [expr {$x + $half}]
@@ -456,10 +447,10 @@ proc tiler::capbank_block {g block ring_x} {
             [expr {$drain + $mt::m1_half}] [expr {$pmos_y + 0.1}]
         set riser_y [expr {$nmos_y + 1.6}]
         mt::rect v1 [expr {$drain - 0.1}] [expr {$riser_y - 0.1}] [expr {$drain + 0.1}] [expr {$riser_y + 0.1}]
-        tiler::capbank_via v2 $drain $riser_y
+        mt::via v2 $drain $riser_y
         set join_y [tiler::capbank_join $block $bit]
         mt::rect m3 [expr {$drain - 0.15}] [expr {$join_y - 0.15}] [expr {$drain + 0.15}] $riser_y
-        tiler::capbank_via v3 $drain $join_y
+        mt::via v3 $drain $join_y
 
         # sources
         set source [expr {$x - $half}]

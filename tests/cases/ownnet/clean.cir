@@ -1,0 +1,6 @@
+* the kit KLayout LVS deck output for varpair_s1_n8, written by layout/ownnet.py build, kept as a test case
+
+.SUBCKT varpair_s1_n8 vss SVaricap|w g1 g2
+C$1 g1 SVaricap|w g2 vss sg13_hv_svaricap w=3.74u l=0.3u Nx=4
+C$2 g1 SVaricap|w g2 vss sg13_hv_svaricap w=3.74u l=0.3u Nx=4
+.ENDS varpair_s1_n8

@@ -44,7 +44,7 @@ The project needs the tools below on the PATH, with the kit under `$PDK_ROOT`.
 | Magic     | Leaf cells, tilers and GDS output, with the kit's `ihp-sg13g2.magicrc` |
 | ngspice   | Benches, with the kit's compiled models |
 | tclsh 8.6 | Own checks, sizing and the unit tests (tcltest) |
-| KLayout   | Run by `signoff` for DRC, and its Python module for the guard-ring check and for `layout/extblock.py`, which adds the EXTBlock layer that Magic leaves out of rppd resistors, run by `$PYTHON_EXE` (default `/opt/eda/bin/python3`). Later also for the spiral PCell and the shield check. |
+| KLayout   | Run by `signoff` for DRC, and its Python module for the guard-ring check and for `layout/marks.py`, which adds the EXTBlock layer that Magic leaves out of rppd resistors and the SVaricap text that the kit's decks need on a varicap, run by `$PYTHON_EXE` (default `/opt/eda/bin/python3`). Later also for the spiral PCell and the shield check. |
 
 Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that everything which failed is on the pending list. Every tool the requirements name is served on this machine, so no substitute is used.
 

@@ -42,7 +42,7 @@ Every slice of a bit shares the bit's two plate nets through its plate tracks, s
 
 The dummy slices are whole slices with every net on vss and their MIM shorted through a TopVia1 past its edge, so LVS drops them. A p+ tap bar crosses the bank above every slice and ties into the ring, because the ring alone leaves the switches on the axis more than the 20 um of LU.b from a substrate tie. The inverters and the divider sit in a block above the upper dummy, and a 0.5 um p+ ring from the guard-ring generator surrounds everything on vss.
 
-Magic writes the rppd bodies and their poly heads but no EXTBlock (111/0), and the kit's LVS then finds no resistor. `layout/extblock.py`, run by `make layout` after Magic, adds EXTBlock over every resistor and its heads, grown 0.18 um, as Magic's own output rule would draw it.
+Magic writes the rppd bodies and their poly heads but no EXTBlock (111/0), and the kit's LVS then finds no resistor. `layout/marks.py`, run by `make layout` after Magic, adds EXTBlock over every resistor and its heads, grown 0.18 um, as Magic's own output rule would draw it.
 
 The tiler's parameters are listed below.
 
