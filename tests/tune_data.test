@@ -1,0 +1,415 @@
+# ------------------------------------------------------------------
+# tune_data.test   Tests of the tuning data runner
+# ------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here   [file dirname [file normalize [info script]]]
+set script [file join [file dirname $here] sizing tune_data.tcl]
+set cases  [file join $here cases tune_data]
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text    [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Scratch tree
+# The script works from the folder above its own and writes sizing/tune
+# there, so a copy of it runs in a tree of its own and the real data
+# files are never touched.
+if {[info exists ::env(TMPDIR)]} {
+    set temporary $::env(TMPDIR)
+} else {
+    set temporary /tmp
+}
+set scratch     [file join $temporary tune_data_[pid]]
+set tree_script [file join $scratch sizing tune_data.tcl]
+set tune_folder [file join $scratch sizing tune]
+set bin         [file join $scratch bin]
+
+file delete -force $scratch
+file mkdir [file join $scratch sizing] $bin
+file copy $script $tree_script
+
+# Fake signoff
+# The plan in its folder gives, for each bench, the case of its run.log,
+# the case of its post.log and how the run ends: ran, failed, unnamed
+# (no folder in the output) or stale (a log an hour old). The logs are
+# written rather than copied, since file copy keeps a case's old mtime.
+set fake_signoff {#!@TCLSH@
+set bin     [file dirname [file normalize [info script]]]
+set channel [open [file join $bin plan] r]
+set plan    [read $channel]
+close $channel
+
+set channel [open [file join $bin calls] a]
+puts $channel $argv
+close $channel
+
+set bench  [lindex $argv 2]
+set corner [lindex $argv [expr {[lsearch -exact $argv --corner] + 1}]]
+set entry  [dict merge {run "" post "" outcome ran} [dict get $plan $bench]]
+
+if {[dict get $entry outcome] eq "failed"} {
+    puts stderr "ngspice: timestep too small in $bench at $corner"
+    exit 1
+}
+
+# Logs
+set folder [file join build signoff spec $bench $corner]
+set texts  {run "" post ""}
+file mkdir $folder
+foreach {field log} {run run.log post post.log} {
+    set case [dict get $entry $field]
+    if {$case eq ""} {
+        continue
+    }
+    set channel [open [file join @CASES@ $case.runlog] r]
+    dict set texts $field [read $channel]
+    close $channel
+    set channel [open [file join $folder $log] w]
+    puts -nonewline $channel [dict get $texts $field]
+    close $channel
+}
+if {[dict get $entry outcome] eq "stale"} {
+    file mtime [file join $folder run.log] [expr {[clock seconds] - 3600}]
+}
+
+# Shortened summary
+foreach line [split [dict get $texts run] \n] {
+    if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+        continue
+    }
+    if {[catch {format %.4g $value} short]} {
+        set short $value
+    }
+    puts [format "  %-28s %s" $name $short]
+}
+if {[dict get $entry outcome] ne "unnamed"} {
+    puts "Not a sign-off. Extracted netlists; runs in build/signoff/spec"
+}
+exit 0
+}
+
+# Fake git
+# A file of changes in its folder makes the watched folders dirty.
+set fake_git {#!@TCLSH@
+set bin [file dirname [file normalize [info script]]]
+switch -- [lindex $argv 0] {
+    rev-parse {
+        puts 0a1b2c3
+    }
+    status {
+        set changes [file join $bin changes]
+        if {[file exists $changes]} {
+            set channel [open $changes r]
+            puts -nonewline [read $channel]
+            close $channel
+        }
+    }
+    default {
+        puts stderr "git: no fake for $argv"
+        exit 1
+    }
+}
+exit 0
+}
+
+foreach {name text} [list signoff $fake_signoff git $fake_git] {
+    set path [file join $bin $name]
+    write_text $path [string map [list @TCLSH@ [info nameofexecutable] @CASES@ [list $cases]] $text]
+    file attributes $path -permissions 0755
+}
+
+set saved_path $::env(PATH)
+set ::env(PATH) $bin:$::env(PATH)
+
+# Fresh tree for one run
+proc prepare {plan {changes ""}} {
+    file delete -force [file join $::scratch build] $::tune_folder
+    file delete [file join $::bin calls] [file join $::bin changes]
+    write_text [file join $::bin plan] $plan
+    if {$changes ne ""} {
+        write_text [file join $::bin changes] $changes
+    }
+}
+
+# Run the copied script as a program
+proc run_tune {args} {
+    lassign [chan pipe] reader writer
+    set command [list [info nameofexecutable] $::tree_script {*}$args 2>@ $writer]
+    set channel [open |$command r]
+    set output  [read $channel]
+    set code    0
+    if {[catch {close $channel} message options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            close $writer
+            close $reader
+            error $message
+        }
+    }
+    close $writer
+    set errors [read $reader]
+    close $reader
+    return [dict create code $code output [string trim $output] errors [string trim $errors]]
+}
+
+# What a run left behind
+proc tune_files {} {
+    return [lsort [glob -nocomplain -tails -directory $::tune_folder *]]
+}
+
+proc tune_text {name} {
+    return [read_text [file join $::tune_folder $name]]
+}
+
+proc calls {} {
+    set path [file join $::bin calls]
+    if {![file exists $path]} {
+        return {}
+    }
+    return [split [string trim [read_text $path]] \n]
+}
+
+proc failure {run} {
+    return [list [dict get $run code] [dict get $run output] [dict get $run errors] [tune_files]]
+}
+
+# Expected data file
+# The kept lines of the case logs are printed as name = value already,
+# so they are taken over as they stand.
+proc expected_text {words commit cases pattern} {
+    set lines [list "# generated by sizing/tune_data.tcl" "# from: $words" "# at commit $commit"]
+    foreach case $cases {
+        set text [read_text [file join $::cases $case.runlog]]
+        lappend lines {*}[lsearch -all -inline -regexp [split $text \n] $pattern]
+    }
+    return "[join $lines \n]\n"
+}
+
+set capbank_words "signoff sim signoff/primitives_crossings.toml capbank_ac --corner tt --samples 0"
+set fixed_words   "signoff sim signoff/tune.toml tune_pair_cap --corner tt --samples 0"
+set capbank_kept  {^(cdiff_ff|q)_capbank_4b_c[0-9]+ = }
+set capbank_text  [expected_text $capbank_words 0a1b2c3 capbank $capbank_kept]
+
+set fixed_text {# generated by sizing/tune_data.tcl
+# from: signoff sim signoff/tune.toml tune_pair_cap --corner tt --samples 0
+# at commit 0a1b2c3
+cdiff_ff_pair = 4.02496060e+01
+gdiff_ms_pair = -3.6108899e+00
+}
+
+# Clean runs
+test tune_data-1.9 {varactor figures of both benches go into one file} -setup {
+    prepare {varpair_cv {run varactor_ac} varpair_lscv {run varactor_ls}}
+} -body {
+    set run [run_tune -kind varactor tt]
+    list [dict get $run code] [dict get $run errors] [tune_text varactor_tt.txt]
+} -result [list 0 {} {# generated by sizing/tune_data.tcl
+# from: signoff sim signoff/primitives_crossings.toml varpair_cv --corner tt --samples 0
+# from: signoff sim signoff/primitives_crossings.toml varpair_lscv --corner tt --samples 0
+# at commit 0a1b2c3
+cvs_a0000_vgw_m0050 = 2.21e+01
+cvs_a0000_vgw_p0000 = 2.30e+01
+q_varpair_s1_n8_w0200 = 5.41e+01
+q_varpair_s1_n8_w1000 = 6.24e+01
+cvs_a0300_vgw_m0050 = 2.22e+01
+cvs_a0300_vgw_p0000 = 2.29e+01
+}]
+
+test tune_data-1.10 {a figure that both varactor benches print fails} -setup {
+    prepare {varpair_cv {run varactor_ac} varpair_lscv {run varactor_ls_doubled}}
+} -body {
+    set run [run_tune -kind varactor tt]
+    list [dict get $run code] [string match {*cvs_a0000_vgw_p0000 is printed by*} [dict get $run errors]] [tune_files]
+} -result {1 1 {}}
+
+test tune_data-1.1 {sixteen codes of the bank are written with the header} -setup {
+    prepare {capbank_ac {run capbank post capbank_post}}
+} -body {
+    set run [run_tune -kind capbank tt]
+    list [dict get $run code] [dict get $run errors] \
+        [string match {sizing/tune/capbank_tt.txt: 32 figures in * s} [dict get $run output]] \
+        [tune_files] [tune_text capbank_tt.txt]
+} -result [list 0 {} 1 capbank_tt.txt $capbank_text]
+
+test tune_data-1.2 {bank file holds both stems of every code and nothing else} -setup {
+    prepare {capbank_ac {run capbank post capbank_post}}
+} -body {
+    run_tune -kind capbank tt
+    set names {}
+    foreach line [lrange [split [string trim [tune_text capbank_tt.txt]] \n] 3 end] {
+        lappend names [lindex $line 0]
+    }
+    set expected {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend expected cdiff_ff_capbank_4b_c$code q_capbank_4b_c$code
+    }
+    expr {$names eq $expected}
+} -result 1
+
+test tune_data-1.3 {pair figures are written at full precision} -setup {
+    prepare {tune_pair_cap {run fixed}}
+} -body {
+    set run [run_tune -kind fixed tt]
+    list [dict get $run code] [dict get $run errors] \
+        [string match {sizing/tune/fixed_tt.txt: 2 figures in * s} [dict get $run output]] \
+        [tune_files] [tune_text fixed_tt.txt]
+} -result [list 0 {} 1 fixed_tt.txt $fixed_text]
+
+test tune_data-1.4 {figures of post.log join those of run.log} -setup {
+    prepare {tune_pair_cap {run fixed_no_gdiff post post_gdiff}}
+} -body {
+    set run [run_tune -kind fixed tt]
+    list [dict get $run code] [dict get $run errors] [tune_text fixed_tt.txt]
+} -result [list 0 {} $fixed_text]
+
+test tune_data-1.5 {corner and schematic reach signoff and the header} -setup {
+    prepare {tune_pair_cap {run fixed}}
+} -body {
+    set run [run_tune -kind fixed -schematic slow_cold]
+    list [dict get $run code] [calls] [tune_files] \
+        [lindex [split [tune_text fixed_slow_cold.txt] \n] 1]
+} -result {0 {{sim signoff/tune.toml tune_pair_cap --corner slow_cold --samples 0 --schematic}} fixed_slow_cold.txt {# from: signoff sim signoff/tune.toml tune_pair_cap --corner slow_cold --samples 0 --schematic}}
+
+test tune_data-1.6 {changes under the watched folders mark the commit dirty} -setup {
+    prepare {tune_pair_cap {run fixed}} " M layout/capbank_4b.tcl\n?? benches/tune/pair_cap.sp\n"
+} -body {
+    run_tune -kind fixed tt
+    lindex [split [tune_text fixed_tt.txt] \n] 2
+} -result {# at commit 0a1b2c3-dirty}
+
+test tune_data-1.7 {no arguments run both kinds at all seven corners} -setup {
+    prepare {capbank_ac {run capbank} tune_pair_cap {run fixed}}
+} -body {
+    set run [run_tune]
+    list [dict get $run code] [llength [calls]] [lrange [calls] 0 2] [llength [tune_files]] \
+        [expr {[tune_text capbank_fast_mos_slow_rc.txt] eq [string map {{corner tt} {corner fast_mos_slow_rc}} $capbank_text]}]
+} -result {0 14 {{sim signoff/primitives_crossings.toml capbank_ac --corner tt --samples 0} {sim signoff/tune.toml tune_pair_cap --corner tt --samples 0} {sim signoff/primitives_crossings.toml capbank_ac --corner slow --samples 0}} 14 1}
+
+# Figures wrong
+test tune_data-2.1 {code 15 missing fails} -setup {
+    prepare {capbank_ac {run capbank_no_c15}}
+} -body {
+    failure [run_tune -kind capbank tt]
+} -result [list 1 {} "tune_data: $capbank_words at tt: cdiff_ff_capbank_4b_c15 missing" {}]
+
+test tune_data-2.2 {code 16 fails} -setup {
+    prepare {capbank_ac {run capbank_c16}}
+} -body {
+    failure [run_tune -kind capbank tt]
+} -result [list 1 {} "tune_data: $capbank_words at tt: unexpected figure cdiff_ff_capbank_4b_c16" {}]
+
+test tune_data-2.3 {figure printed twice fails} -setup {
+    prepare {capbank_ac {run capbank_twice}}
+} -body {
+    failure [run_tune -kind capbank tt]
+} -result {1 {} {tune_data: build/signoff/spec/capbank_ac/tt/run.log:45: q_capbank_4b_c7 printed twice} {}}
+
+test tune_data-2.4 {nan figure fails} -setup {
+    prepare {tune_pair_cap {run fixed_nan}}
+} -body {
+    failure [run_tune -kind fixed tt]
+} -result {1 {} {tune_data: build/signoff/spec/tune_pair_cap/tt/run.log:14: gdiff_ms_pair is not a number: "nan"} {}}
+
+test tune_data-2.5 {garbled figure fails} -setup {
+    prepare {tune_pair_cap {run fixed_garbled}}
+} -body {
+    failure [run_tune -kind fixed tt]
+} -result {1 {} {tune_data: build/signoff/spec/tune_pair_cap/tt/run.log:13: cdiff_ff_pair is not a number: "4.0249606oe+01"} {}}
+
+test tune_data-2.6 {pair figure missing fails} -setup {
+    prepare {tune_pair_cap {run fixed_no_gdiff}}
+} -body {
+    failure [run_tune -kind fixed tt]
+} -result [list 1 {} "tune_data: $fixed_words at tt: gdiff_ms_pair missing" {}]
+
+test tune_data-2.7 {log without any figure fails} -setup {
+    prepare {tune_pair_cap {run no_figures}}
+} -body {
+    failure [run_tune -kind fixed tt]
+} -result [list 1 {} "tune_data: $fixed_words at tt: no figure of kind fixed" {}]
+
+test tune_data-2.8 {figure in both run.log and post.log fails} -setup {
+    prepare {tune_pair_cap {run fixed post post_gdiff}}
+} -body {
+    failure [run_tune -kind fixed tt]
+} -result {1 {} {tune_data: build/signoff/spec/tune_pair_cap/tt/post.log: gdiff_ms_pair is printed by the deck too} {}}
+
+# Runs wrong
+test tune_data-3.1 {failing command fails with its output} -setup {
+    prepare {tune_pair_cap {run fixed outcome failed}}
+} -body {
+    failure [run_tune -kind fixed tt]
+} -result [list 1 {} "tune_data: $fixed_words failed:\nngspice: timestep too small in tune_pair_cap at tt\nchild process exited abnormally" {}]
+
+test tune_data-3.2 {output naming no run folder fails} -setup {
+    prepare {tune_pair_cap {run fixed outcome unnamed}}
+} -body {
+    set run [run_tune -kind fixed tt]
+    list {*}[lrange [failure $run] 0 1] \
+        [string match "tune_data: $fixed_words named no run folder:\n*gdiff_ms_pair*-3.611" [dict get $run errors]] \
+        [tune_files]
+} -result {1 {} 1 {}}
+
+test tune_data-3.3 {missing run.log fails} -setup {
+    prepare {tune_pair_cap {}}
+} -body {
+    failure [run_tune -kind fixed tt]
+} -result [list 1 {} "tune_data: $fixed_words left no log at build/signoff/spec/tune_pair_cap/tt/run.log" {}]
+
+test tune_data-3.4 {run.log older than the run fails} -setup {
+    prepare {tune_pair_cap {run fixed outcome stale}}
+} -body {
+    failure [run_tune -kind fixed tt]
+} -result [list 1 {} "tune_data: build/signoff/spec/tune_pair_cap/tt/run.log is older than the run of $fixed_words" {}]
+
+test tune_data-3.5 {unknown kind fails before any run} -setup {
+    prepare {}
+} -body {
+    set run [run_tune -kind varicap tt]
+    list [dict get $run code] [string match {tune_data: unknown kind "varicap"*usage:*} [dict get $run errors]] \
+        [calls] [tune_files]
+} -result {1 1 {} {}}
+
+test tune_data-3.6 {unknown corner fails before any run} -setup {
+    prepare {}
+} -body {
+    set run [run_tune -kind fixed typical]
+    list [dict get $run code] [string match {tune_data: unknown corner "typical"*usage:*} [dict get $run errors]] \
+        [calls] [tune_files]
+} -result {1 1 {} {}}
+
+# Files after a failure
+test tune_data-4.1 {earlier data file stays as it was when its run fails} -setup {
+    prepare {tune_pair_cap {run fixed_nan}}
+    file mkdir $tune_folder
+    write_text [file join $tune_folder fixed_tt.txt] $fixed_text
+} -body {
+    set run [run_tune -kind fixed tt]
+    list [dict get $run code] [tune_files] [expr {[tune_text fixed_tt.txt] eq $fixed_text}]
+} -result {1 fixed_tt.txt 1}
+
+test tune_data-4.2 {a failing kind leaves the file of the kind before it whole} -setup {
+    prepare {capbank_ac {run capbank} tune_pair_cap {run fixed_garbled}}
+} -body {
+    set run [run_tune tt]
+    list [dict get $run code] [string match {sizing/tune/capbank_tt.txt: 32 figures in * s} [dict get $run output]] \
+        [tune_files] [expr {[tune_text capbank_tt.txt] eq $capbank_text}]
+} -result {1 1 capbank_tt.txt 1}
+
+set ::env(PATH) $saved_path
+file delete -force $scratch
+
+cleanupTests
