@@ -11,9 +11,9 @@ export PYTHON_EXE
 
 PRIMITIVES     := xpair_2x8 xpair_2x16 xpair_2x8_w2 xpair_2x8_l20 \
                   mirror_1x8 mirror_2x48 guardring_w05 guardring_w10 \
-                  capbank_4b capbank_3b varpair_s1_n8 varpair_s3_n10
+                  capbank_4b capbank_3b varpair_s1_n8 varpair_s2_n20
 PRIMITIVE_GDS  := $(PRIMITIVES:%=build/gds/%.gds)
-VARICAP_CELLS  := varpair_s1_n8 varpair_s3_n10
+VARICAP_CELLS  := varpair_s1_n8 varpair_s2_n20
 OWN_NETLISTS   := $(VARICAP_CELLS:%=build/own/%.spice)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/*.py layout/leaves/*.tcl layout/tilers/*.tcl)
 CONFIGS        := primitives vco

@@ -23,7 +23,7 @@ set instances {
     capbank_4b    {tiler::capbank -bits 4 -mim 3.5 -switch 14.0 -bars 9}
     capbank_3b    {tiler::capbank -bits 3 -mim 2.5 -switch 8.0 -bars 13}
     varpair_s1_n8  {tiler::varpair -gates 8}
-    varpair_s3_n10 {tiler::varpair -gates 10 -segments 3}
+    varpair_s2_n20 {tiler::varpair -gates 20 -segments 2}
 }
 
 proc build {root instances} {

@@ -35,8 +35,8 @@ dict set plan inductance_nh 1.05
 # Range and step in nH for candidates whose bands miss the target range
 # Architecture 2.3 gives 1.0 nH to 1.3 nH as a starting point. The
 # measured pair and bank leave too little room for 10.5 GHz there, so
-# the search goes down to 0.8 nH.
-dict set plan inductance_range_nh {0.80 1.30 0.01}
+# the search goes down to 0.7 nH.
+dict set plan inductance_range_nh {0.70 1.30 0.01}
 
 # Coil Q at 10 GHz, an estimate until the spiral model exists
 # The target of 10 at slow is scaled by the coil's resistance, rs_tm2 of
@@ -90,8 +90,11 @@ dict set plan wiring_ff 10.0
 # Varactor coupling
 # ------------------------------------------------------------------
 
-# Series MIM on each side in fF, the starting value of the sizing
-dict set plan coupling_ff 600.0
+# Series MIM on each side in fF
+# At 600 fF no candidate held kvco_min at the slow corner (189.9 MHz/V at
+# best), because the series capacitor took too much of the varactor's
+# change. 1000 fF is about 26 um square of cap_cmim a side.
+dict set plan coupling_ff 1000.0
 
 # One coupling capacitor per segment, the total split by gate share
 # (share), or the full value on every segment (each)
@@ -113,14 +116,14 @@ dict set plan offset_clearance_v 0.03
 
 # single: one level for the whole varactor
 dict set plan schemes single {
-    gates   {16 20 24 28 32}
+    gates   {24 32 40 48}
     ratios  {0.15 0.20 0.25 0.30 0.35 0.40 0.45}
 }
 
 # offset: equal segments at levels spaced by step around a centre
 dict set plan schemes offset {
-    gates     {20 24 28}
-    segments  {2 3 4}
+    gates     {36 48}
+    segments  {2 3}
     steps     {0.125 0.25}
     centres   {0.25 0.30 0.35 0.40}
 }
@@ -139,10 +142,10 @@ dict set plan schemes switched {
 # ------------------------------------------------------------------
 
 # Segments are {gates ratio bit}, with bit always for an unswitched one.
-# This is the candidate the study chose at the provisional inputs, and it
-# is replaced when the study is run on the measured ones.
+# This is the candidate the study chooses at the measured inputs in
+# sizing/tune, and the one benches/tune/osc.sp is set to.
 dict set plan design {
     scheme         single
-    inductance_nh  1.00
-    segments       {{24 0.30 always}}
+    inductance_nh  0.76
+    segments       {{40 0.30 always}}
 }

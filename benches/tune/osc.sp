@@ -1,4 +1,4 @@
-* Study oscillator: xpair_2x16, varpair_s3_n10 and an ideal tank
+* Study oscillator: xpair_2x16, varpair_s2_n20 and an ideal tank
 * ------------------------------------------------------------------
 * osc.sp   Study oscillator for the tuning-study cross-check
 * ------------------------------------------------------------------
@@ -19,16 +19,15 @@
 .param cest    = 35
 
 * Coil in nH, and its loss for a tank Q of qtank at 10 GHz
-.param lnh     = 1.1
+.param lnh     = 0.76
 .param qtank   = 10
 .param omega   = 6.28318531e10
 .param rloss   = {qtank * omega * lnh * 1e-9}
 
 * Varactor coupling per side and gate levels
-.param cc_seg  = 200f
-.param vg0     = 0.0
-.param vg1     = {0.3 * vdd}
-.param vg2     = {0.6 * vdd}
+.param cc_seg  = 500f
+.param vg0     = {0.30 * vdd}
+.param vg1     = {0.30 * vdd}
 
 * Control levels and transient
 .param vlo     = 0.4
@@ -68,7 +67,7 @@ Itail  tail  0     2.75m
 * Varactor segments
 * ------------------------------------------------------------------
 Vctrl  vctrl 0 {vlo}
-Xvar   g1_0 g2_0 g1_1 g2_1 g1_2 g2_2 vctrl 0 varpair_s3_n10
+Xvar   g1_0 g2_0 g1_1 g2_1 vctrl 0 varpair_s2_n20
 
 Vg0    bias0 0     {vg0}
 Cp0    tankp g1_0  {cc_seg}
@@ -81,12 +80,6 @@ Cp1    tankp g1_1  {cc_seg}
 Cn1    tankn g2_1  {cc_seg}
 Rp1    g1_1  bias1 50k
 Rn1    g2_1  bias1 50k
-
-Vg2    bias2 0     {vg2}
-Cp2    tankp g1_2  {cc_seg}
-Cn2    tankn g2_2  {cc_seg}
-Rp2    g1_2  bias2 50k
-Rn2    g2_2  bias2 50k
 
 .control
 set num_threads=1

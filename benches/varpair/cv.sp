@@ -6,10 +6,12 @@
 * ------------------------------------------------------------------
 * Gate levels
 * ------------------------------------------------------------------
+* varpair_s2_n20 is the VCO's varactor, both segments at the gate level
+* of the tuning study, 0.30 of vdd, which a divider makes from the supply
+Vsup  sup 0 {vdd}
 .param vg_s1 = 0.0
-.param vg0   = 0.0
-.param vg1   = 0.3
-.param vg2   = 0.6
+.param vg0   = {0.30 * vdd}
+.param vg1   = {0.30 * vdd}
 
 * Each gate sits on its DC level with half a volt of AC in antiphase
 * against its partner, so the differential drive is 1 V. The cathode is
@@ -29,7 +31,7 @@ Vn1   g2 b1 dc 0 ac -0.5
 Xdut1 g1 g2 w 0 varpair_s1_n8
 
 * ------------------------------------------------------------------
-* varpair_s3_n10
+* varpair_s2_n20
 * ------------------------------------------------------------------
 Vb30  b30 0 {vg0}
 Vp30  g1_0 b30 dc 0 ac 0.5
@@ -37,10 +39,7 @@ Vn30  g2_0 b30 dc 0 ac -0.5
 Vb31  b31 0 {vg1}
 Vp31  g1_1 b31 dc 0 ac 0.5
 Vn31  g2_1 b31 dc 0 ac -0.5
-Vb32  b32 0 {vg2}
-Vp32  g1_2 b32 dc 0 ac 0.5
-Vn32  g2_2 b32 dc 0 ac -0.5
-Xdut3 g1_0 g2_0 g1_1 g2_1 g1_2 g2_2 w 0 varpair_s3_n10
+Xdut3 g1_0 g2_0 g1_1 g2_1 w 0 varpair_s2_n20
 
 .control
 set num_threads=1
@@ -49,7 +48,7 @@ set numdgt=8
 * ngspice reads an underscore as part of a variable's name, so the
 * figure names are joined from pieces held in variables.
 set s1    = "varpair_s1_n8"
-set s3    = "varpair_s3_n10"
+set s2    = "varpair_s2_n20"
 set w_tag = "_w"
 
 * ------------------------------------------------------------------
@@ -88,17 +87,17 @@ repeat 25
     print q_$s1$w_tag$tag
   end
 
-  * varpair_s3_n10, current of every g1 segment
-  let y = -(i(vp30) + i(vp31) + i(vp32))
-  let cv_$s3$w_tag$tag = 1e15 * imag(y) / omega
-  print cv_$s3$w_tag$tag
+  * varpair_s2_n20, current of every g1 segment
+  let y = -(i(vp30) + i(vp31))
+  let cv_$s2$w_tag$tag = 1e15 * imag(y) / omega
+  print cv_$s2$w_tag$tag
   if $mv = 200
-    let q_$s3$w_tag$tag = imag(y) / real(y)
-    print q_$s3$w_tag$tag
+    let q_$s2$w_tag$tag = imag(y) / real(y)
+    print q_$s2$w_tag$tag
   end
   if $mv = 1000
-    let q_$s3$w_tag$tag = imag(y) / real(y)
-    print q_$s3$w_tag$tag
+    let q_$s2$w_tag$tag = imag(y) / real(y)
+    print q_$s2$w_tag$tag
   end
   destroy all
 

@@ -6,10 +6,12 @@
 * ------------------------------------------------------------------
 * Gate levels
 * ------------------------------------------------------------------
+* varpair_s2_n20 is the VCO's varactor, both segments at the gate level
+* of the tuning study, 0.30 of vdd, which a divider makes from the supply
+Vsup  sup 0 {vdd}
 .param vg_s1 = 0.0
-.param vg0   = 0.0
-.param vg1   = 0.3
-.param vg2   = 0.6
+.param vg0   = {0.30 * vdd}
+.param vg1   = {0.30 * vdd}
 
 * Each gate sits on its DC level with a 10 GHz sine in antiphase against
 * its partner. The sines start at the 10 mV of the self-check, whose
@@ -37,7 +39,7 @@ Vn1   g2 b1 dc 0 ac -0.5 sin(0 -0.01 10g)
 Xdut1 g1 g2 w w varpair_s1_n8
 
 * ------------------------------------------------------------------
-* varpair_s3_n10
+* varpair_s2_n20
 * ------------------------------------------------------------------
 Vb30  b30 0 {vg0}
 Vp30  g1_0 b30 dc 0 ac 0.5  sin(0  0.01 10g)
@@ -45,10 +47,7 @@ Vn30  g2_0 b30 dc 0 ac -0.5 sin(0 -0.01 10g)
 Vb31  b31 0 {vg1}
 Vp31  g1_1 b31 dc 0 ac 0.5  sin(0  0.01 10g)
 Vn31  g2_1 b31 dc 0 ac -0.5 sin(0 -0.01 10g)
-Vb32  b32 0 {vg2}
-Vp32  g1_2 b32 dc 0 ac 0.5  sin(0  0.01 10g)
-Vn32  g2_2 b32 dc 0 ac -0.5 sin(0 -0.01 10g)
-Xdut3 g1_0 g2_0 g1_1 g2_1 g1_2 g2_2 w w varpair_s3_n10
+Xdut3 g1_0 g2_0 g1_1 g2_1 w w varpair_s2_n20
 
 * Tighter Newton tolerance, because the default reltol=1e-3 leaves the
 * fundamental up to 0.04 % off and moves the 50 mV slopes by up to 0.5 %
@@ -78,7 +77,7 @@ set save    = "$&save"
 * ngspice reads an underscore as part of a variable's name, so the
 * figure names are joined from pieces held in variables.
 set s1      = "varpair_s1_n8"
-set s3      = "varpair_s3_n10"
+set s2      = "varpair_s2_n20"
 set a_tag   = "_a"
 set w_tag   = "_w"
 set vgw_tag = "_vgw_"
@@ -121,8 +120,6 @@ foreach amp 300 600 900
   alter @vn30[sin] = [ 0 -$amplitude 10g ]
   alter @vp31[sin] = [ 0  $amplitude 10g ]
   alter @vn31[sin] = [ 0 -$amplitude 10g ]
-  alter @vp32[sin] = [ 0  $amplitude 10g ]
-  alter @vn32[sin] = [ 0 -$amplitude 10g ]
   set drive = "0$amp"
 
   * Cathode sweep, 0 to 1.2 V
@@ -150,8 +147,8 @@ foreach amp 300 600 900
     let window = (time gt $start - $step / 2) * (time lt $stop - $step / 2)
     let scale  = 1e15 * 2 / (mean(window) * 2 * pi * 10g * 2 * $amplitude)
     let lscv_$s1$a_tag$drive$w_tag$tag = scale * mean(-i(vp1) * cosine * window)
-    let lscv_$s3$a_tag$drive$w_tag$tag = scale * mean(-(i(vp30) + i(vp31) + i(vp32)) * cosine * window)
-    print lscv_$s1$a_tag$drive$w_tag$tag lscv_$s3$a_tag$drive$w_tag$tag
+    let lscv_$s2$a_tag$drive$w_tag$tag = scale * mean(-(i(vp30) + i(vp31)) * cosine * window)
+    print lscv_$s1$a_tag$drive$w_tag$tag lscv_$s2$a_tag$drive$w_tag$tag
     destroy all
 
     let next = $mv + 50
