@@ -29,6 +29,13 @@ slices that share its plate nets, the off plates are biased at half rail,
 and the bank's benches hold its weights, Q, device voltages and off
 capacitance under full swing.
 
+At work-plan step 4 the varicap pair is built in two instances
+(``varpair_s1_n8``, the unit of the tuning study, and ``varpair_s2_n20``,
+the VCO's varactor), and the tuning study fixes the varactor's size and
+bias from the measured large-signal C-V at all seven corners. It finds that
+the bands cannot cover 9.5 GHz to 10.5 GHz at every corner with the bank as
+built, which stays open on the VCO's band rows.
+
 The guard-ring check (``checks/guard_ring.py``) derives each ring from the tap
 layers that Magic writes and reports a break where a ring has no hole around
 the box it guards. It fails when it finds fewer rings than the manifest lists.
@@ -92,7 +99,14 @@ effort of the fix.
        counts Nx and ties bn to vss. ``signoff extract`` runs on varpair
        before any tiling, with a ``tool:`` row and the kit's KLayout LVS deck
        where ``signoff`` cannot serve.
-     - Open, step 4 (LVS and a C-V bench of the varpair instances).
+     - Covered by ``signoff run signoff/primitives.toml``: the LVS of
+       ``varpair_s1_n8`` and ``varpair_s2_n20``, which ``signoff`` makes
+       with the kit's KLayout deck, their own netlists from
+       ``layout/ownnet.py`` (pex), the C-V benches ``varpair_cv`` and
+       ``varpair_lscv``, and the fault ``varpair_no_tab``, all passing at
+       commit 9abb33e. ``tests/ownnet.test`` drives the merge. Magic writes
+       one two-terminal device per gate comb, not per gate, and no
+       ``tool:`` row was needed (doc/varpair.md, section 3).
    * - R3
      - The inductor PCell keeps fill out of an octagon about 30 um beyond the
        coil. A compact VCO tile reaches about 20 % density on Activ and
@@ -223,8 +237,10 @@ effort of the fix.
      - medium
      - The sizing targets use 1.5, segment offsets stay off the 0.2 V grid,
        and the design notes plot f against VCTRL at 0.05 V steps.
-     - Open, step 6 (the full-form tune run, f against VCTRL at 0.05 V
-       steps).
+     - Covered in part. The tuning study (doc/tuning.md) tabulates f
+       against VCTRL at 0.05 V steps for every code at tt, and its offset
+       scheme keeps every segment 0.03 V off the 0.2 V grid at each corner's
+       vdd. Open, step 6 (the full-form tune run on the VCO).
    * - R15
      - The full-form mismatch run gated nothing, so a release could be cut
        while an inner code pair missed overlap under mismatch. ``.ci/run``
@@ -337,7 +353,8 @@ the orders for the mirror and guard ring, the capacitor bank, the varicap pair
 with its tuning study, and the spiral with its shield and model. The table
 below lists its five findings with the failing case, its severity, the fix
 and the test or run that covers each. T1 and T2 concern the guard ring of work-plan step 2,
-and T3 to T5 stay open until steps 4 and 5 build their parts.
+T3 and T4 are covered by the varicap pair and the tuning study of step 4,
+and T5 stays open until step 5 builds its part.
 
 .. list-table::
    :header-rows: 1
@@ -386,8 +403,12 @@ and T3 to T5 stay open until steps 4 and 5 build their parts.
        each corner. Its cross-check oscillator has the planned tail current
        and a loss resistor for the target tank Q, and it fails beyond 3 % in
        frequency, beyond 15 % in Kvco or on a wrong sign of Kvco.
-     - Open, step 4 (the tuning study from the large-signal C-V at all seven
-       corners, with cross-check cases just past each tolerance).
+     - Covered by the tuning study, ``tclsh sizing/tune_study.tcl study``
+       on the large-signal tables of ``varpair_lscv`` at all seven corners,
+       and its check against the study oscillator (``tune_osc`` at tt:
+       -0.2 % in frequency, -1.0 % in Kvco), both at commit 9abb33e
+       (doc/tuning.md, sections 5 and 7). ``tests/tune_study.test`` holds
+       the comparison just past each tolerance.
    * - T4
      - The worst Kvco sits at a crossing corner. fast_hot_low has fast
        devices and best-case capacitors with a hot coil (about 1.84 times the
@@ -397,8 +418,10 @@ and T3 to T5 stay open until steps 4 and 5 build their parts.
        the VCO is drawn.
      - medium
      - The C-V bench and the tuning study run at all seven corners.
-     - Open, step 4 (the tuning study from the large-signal C-V at all seven
-       corners).
+     - Covered by the tuning study at all seven corners at commit
+       9abb33e: the greatest Kvco sits at fast (486.0 MHz/V) and
+       fast_hot_low (474.6 MHz/V), and the coil Q of fast_hot_low is scaled
+       for its hot coil (doc/tuning.md, section 5).
    * - T5
      - A 1,000 um by 10 um TopMetal2 coil has about 95 fF in Magic's
        extraction. With the coil as a black box the own netlist holds a few

@@ -4,7 +4,7 @@ mektank-tiles is a library of layout primitives for LC oscillators on the IHP SG
 
 ## 1. Status
 
-Four primitives are built: the cross-coupled pair, the tail mirror, the guard-ring generator and the binary capacitor bank. Each is described in its note in the `doc` folder (*xpair: cross-coupled lv NMOS pair*, *mirror: tail current mirror*, *guardring: tap ring generator and guard-ring check* and *capbank: binary MIM capacitor bank*). The test instances below are signed off by `signoff run signoff/primitives.toml`, and every one of them carries a guard ring that the project's guard-ring check holds closed.
+Five primitives are built: the cross-coupled pair, the tail mirror, the guard-ring generator, the binary capacitor bank and the common-cathode varicap pair. Each is described in its note in the `doc` folder (*xpair: cross-coupled lv NMOS pair*, *mirror: tail current mirror*, *guardring: tap ring generator and guard-ring check*, *capbank: binary MIM capacitor bank* and *varpair: common-cathode svaricap pair*). The tuning study that fixes the VCO's varactor and its findings on the band plan are in *tuning: band plan and varactor bias of the VCO*. The test instances below are signed off by `signoff run signoff/primitives.toml`, and every one of them carries a guard ring that the project's guard-ring check holds closed.
 
 | Cell          | Primitive | Devices                              | W (um) | L (um) |
 |---------------|-----------|--------------------------------------|--------|--------|
@@ -18,8 +18,10 @@ Four primitives are built: the cross-coupled pair, the tail mirror, the guard-ri
 | guardring_w10 | guardring | 1 finger in 1.0 um p+ and n+ rings   | 4.0    | 0.5    |
 | capbank_4b    | capbank   | 4 bits, 15 slices, 3.5 um MIM units (VCO bank) | 14.0 | 0.13 |
 | capbank_3b    | capbank   | 3 bits, 7 slices, 2.5 um MIM units   | 8.0    | 0.13   |
+| varpair_s1_n8 | varpair   | 1 segment, 8 svaricap gates a side   | 3.74   | 0.3    |
+| varpair_s2_n20 | varpair  | 2 segments, 20 gates a side each (VCO varactor) | 3.74 | 0.3 |
 
-The VCO, the varicap pair, the spiral, calibration, the VCO's faults, corners and hand-over views are not built yet. Each of them stands as a row in `signoff/pending`, which CI prints, so `signoff run signoff/vco.toml` ends in SIGNOFF OPEN. No release is cut while that list holds a row.
+The VCO, the spiral, calibration, the VCO's faults, corners and hand-over views are not built yet. Each of them stands as a row in `signoff/pending`, which CI prints, so `signoff run signoff/vco.toml` ends in SIGNOFF OPEN. No release is cut while that list holds a row.
 
 ## 2. Commands
 
@@ -30,7 +32,7 @@ Two commands are used, from the project root.
 | `make`      | Builds every layout and netlist from source into `build/`, then runs `signoff run` on `signoff/primitives.toml` and `signoff/vco.toml`. It fails when either run ends in SIGNOFF FAIL or SIGNOFF ERROR. |
 | `make test` | Runs the unit tests, which need no built file, and ends with a line `N passed, N failed`. |
 
-`make layout` builds the GDS and Magic views alone, and `make sizing` runs the sizing sweeps on schematic devices, outside CI. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`. The crossing corners of the specification are run outside CI, one bench and corner at a time, as `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME --samples 0`.
+`make layout` builds the GDS and Magic views alone, with the own netlists of the varicap cells (`layout/ownnet.py`), and `make sizing` runs the sizing sweeps on schematic devices, outside CI. The tuning study runs outside CI as `tclsh sizing/tune_study.tcl study`, on data files that `tclsh sizing/tune_data.tcl` makes with `signoff sim`, and its study oscillator as `signoff sim signoff/tune.toml tune_osc --corner tt --samples 0`. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`. The crossing corners of the specification are run outside CI, one bench and corner at a time, as `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME --samples 0`.
 
 The project's own checks that need built files run inside `signoff run` as command benches (the crossing symmetry of the pair and the bank, and the guard-ring check of every instance), so a failing own check fails `make`.
 
