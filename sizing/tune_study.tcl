@@ -44,18 +44,7 @@ namespace eval tune_study {
 # Input files
 # ------------------------------------------------------------------
 
-proc tune_study::read_text {path what} {
-    if {![file isfile $path]} {
-        error "no $what at $path"
-    }
-    set channel [open $path r]
-    set text    [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "$path is empty"
-    }
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] .. checks textfile.tcl]
 
 proc tune_study::parse_number {path number name value} {
     variable number_pattern
@@ -69,7 +58,7 @@ proc tune_study::parse_number {path number name value} {
 # The comments above the first figure name the command and commit that
 # made the file, and are kept as its source, less any ruled banner.
 proc tune_study::read_bench {path what} {
-    set text [read_text $path $what]
+    set text [textfile::read_whole $path $what]
 
     set figures {}
     set source  {}
@@ -103,7 +92,7 @@ proc tune_study::read_bench {path what} {
 
 # Figures with one prefix, from a log that holds other lines too
 proc tune_study::read_prefixed {path what prefix} {
-    set text [read_text $path $what]
+    set text [textfile::read_whole $path $what]
 
     set figures {}
     set number  0
@@ -209,7 +198,7 @@ proc tune_study::read_corner {folder corner} {
 # The plan runs in a safe interpreter, so it can set values and nothing
 # else.
 proc tune_study::read_plan {path} {
-    set text  [read_text $path plan]
+    set text  [textfile::read_whole $path plan]
     set child [interp create -safe]
     set status [catch {$child eval $text} message]
     if {!$status} {

@@ -8,19 +8,7 @@ namespace eval weights {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# Whole text of the run log
-proc weights::read_text {path} {
-    if {![file isfile $path]} {
-        error "no run log at $path"
-    }
-    set channel [open $path r]
-    set text    [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "$path is empty"
-    }
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] .. .. checks textfile.tcl]
 
 # Code capacitances and plate capacitances by cell
 # Only lines that begin with cdiff_ff_ or c_plate_ff_ are read, and each
@@ -28,7 +16,7 @@ proc weights::read_text {path} {
 # drops out.
 proc weights::read_figures {path} {
     variable number_pattern
-    set text [read_text $path]
+    set text [textfile::read_whole $path "run log"]
 
     set cells  {}
     set number 0

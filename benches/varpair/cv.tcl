@@ -18,19 +18,7 @@ namespace eval cv {
     variable check_limit 0.01
 }
 
-# Whole text of the run log
-proc cv::read_text {path} {
-    if {![file isfile $path]} {
-        error "no run log at $path"
-    }
-    set channel [open $path r]
-    set text    [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "$path is empty"
-    }
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] .. .. checks textfile.tcl]
 
 # C-V tables by cell and amplitude, and the self-check ratio
 # Only lines that begin with cv_ or lscv_ are read, and each of them must
@@ -40,7 +28,7 @@ proc cv::read_tables {path} {
     variable number_pattern
     variable grid_step
     variable grid_top
-    set text [read_text $path]
+    set text [textfile::read_whole $path "run log"]
 
     set tables {}
     set check  {}
@@ -168,25 +156,9 @@ proc cv::table_lines {cell amplitude points} {
     set c_low  [dict get $points $low]
     set c_high [dict get $points $high]
 
-    # Local slopes, fF/V
-    set slope_min Inf
-    set slope_max -Inf
-    for {set mv $low} {$mv < $high} {incr mv $grid_step} {
-        set drop  [expr {[dict get $points $mv] - [dict get $points [expr {$mv + $grid_step}]]}]
-        set slope [expr {1000.0 * $drop / $grid_step}]
-        set slope_min [expr {min($slope_min, $slope)}]
-        set slope_max [expr {max($slope_max, $slope)}]
-    }
-
-    # Segment slopes, fF/V
-    set segment_min Inf
-    set segment_max -Inf
-    for {set mv $low} {$mv < $high} {incr mv $segment} {
-        set drop  [expr {[dict get $points $mv] - [dict get $points [expr {$mv + $segment}]]}]
-        set slope [expr {1000.0 * $drop / $segment}]
-        set segment_min [expr {min($segment_min, $slope)}]
-        set segment_max [expr {max($segment_max, $slope)}]
-    }
+    # Local and segment slopes, fF/V
+    lassign [slope_range $points $low $high $grid_step] slope_min slope_max
+    lassign [slope_range $points $low $high $segment] segment_min segment_max
 
     return [list \
         [format "c02_ff_%s = %.4f"          $suffix $c_low] \
@@ -195,6 +167,19 @@ proc cv::table_lines {cell amplitude points} {
         [format "slope_min_ff_v_%s = %.4f"  $suffix $slope_min] \
         [format "seg_ratio_%s = %.5f"       $suffix [expr {$segment_max / $segment_min}]] \
         [format "tune_ff_%s = %.4f"         $suffix [expr {$c_low - $c_high}]]]
+}
+
+# Least and greatest fall of C per volt over steps from low to high mV
+proc cv::slope_range {points low high step} {
+    set least    Inf
+    set greatest -Inf
+    for {set mv $low} {$mv < $high} {incr mv $step} {
+        set drop  [expr {[dict get $points $mv] - [dict get $points [expr {$mv + $step}]]}]
+        set slope [expr {1000.0 * $drop / $step}]
+        set least    [expr {min($least, $slope)}]
+        set greatest [expr {max($greatest, $slope)}]
+    }
+    return [list $least $greatest]
 }
 
 proc cv::main {arguments} {
