@@ -9,12 +9,19 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+SPIRAL_CELLS   := spiral_pgs_vco spiral_pgs_vco_noshield spiral_pgs_l110
+COILS          := vco l110
 PRIMITIVES     := xpair_2x8 xpair_2x16 xpair_2x8_w2 xpair_2x8_l20 \
                   mirror_1x8 mirror_2x48 guardring_w05 guardring_w10 \
-                  capbank_4b capbank_3b varpair_s1_n8 varpair_s2_n20
+                  capbank_4b capbank_3b varpair_s1_n8 varpair_s2_n20 \
+                  $(SPIRAL_CELLS)
 PRIMITIVE_GDS  := $(PRIMITIVES:%=build/gds/%.gds)
 VARICAP_CELLS  := varpair_s1_n8 varpair_s2_n20
-OWN_NETLISTS   := $(VARICAP_CELLS:%=build/own/%.spice)
+SPIRAL_LEAVES  := $(COILS:%=build/spiral/%.gds)
+OWN_NETLISTS   := $(VARICAP_CELLS:%=build/own/%.spice) $(SPIRAL_CELLS:%=build/own/%.spice)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/*.py layout/leaves/*.tcl layout/tilers/*.tcl)
 CONFIGS        := primitives vco
 
@@ -27,7 +34,7 @@ all: signoff
 # ------------------------------------------------------------------
 layout: $(PRIMITIVE_GDS) $(OWN_NETLISTS)
 
-$(PRIMITIVE_GDS) &: $(LAYOUT_SOURCES)
+$(PRIMITIVE_GDS) &: $(LAYOUT_SOURCES) $(SPIRAL_LEAVES)
 	rm -rf build/mag && mkdir -p build
 	$(MAGIC) layout/primitives.tcl < /dev/null > build/primitives.log 2>&1 \
 		|| { tail -n 30 build/primitives.log; exit 1; }
@@ -36,9 +43,30 @@ $(PRIMITIVE_GDS) &: $(LAYOUT_SOURCES)
 
 # Magic writes no four-terminal svaricap, so these cells are signed off
 # on their own netlists (layout/ownnet.py)
-build/own/%.spice: build/gds/%.gds cells/%.spice layout/ownnet.py
+$(VARICAP_CELLS:%=build/own/%.spice): build/own/%.spice: build/gds/%.gds cells/%.spice layout/ownnet.py
 	mkdir -p build/own
 	$(PYTHON_EXE) layout/ownnet.py build $* build/gds/$*.gds cells/$*.spice $@
+
+# Spiral leaves from the kit's PCell, with the model's segment list
+# checked against the drawn metal
+build/spiral/%.gds: layout/spiral/spiral.py layout/spiral/coils.tcl models/spiral.tcl checks/textfile.tcl
+	mkdir -p build/spiral
+	tclsh models/spiral.tcl segments $* > build/spiral/$*.segments
+	klayout -zz -rd coil=$* -rd coils=layout/spiral/coils.tcl -rd out=build/spiral \
+		-rd segments=build/spiral/$*.segments -r layout/spiral/spiral.py
+
+# Magic can't extract an inductor, so the spiral cells are signed off on
+# their own netlists: Magic's wiring from the stand-in cell, with the
+# coil's model values from the drawn leaf and the shield check's output
+$(SPIRAL_CELLS:%=build/shield/%.txt): build/shield/%.txt: build/gds/%.gds checks/shield.py checks/layout_input.py
+	mkdir -p build/shield
+	$(PYTHON_EXE) checks/shield.py build/gds/$*.gds build/$*.manifest > $@.new
+	mv $@.new $@
+
+$(SPIRAL_CELLS:%=build/own/%.spice): build/own/%.spice: build/shield/%.txt models/spiral.tcl checks/textfile.tcl
+	tclsh models/spiral.tcl own -cell $* -coils layout/spiral/coils.tcl -leaf build/spiral \
+		-shield build/shield/$*.txt -manifest build/$*.manifest \
+		-magic build/own/$*.magic.spice -out $@
 
 # ------------------------------------------------------------------
 # Unit tests

@@ -24,6 +24,9 @@ set instances {
     capbank_3b    {tiler::capbank -bits 3 -mim 2.5 -switch 8.0 -bars 13}
     varpair_s1_n8  {tiler::varpair -gates 8}
     varpair_s2_n20 {tiler::varpair -gates 20 -segments 2}
+    spiral_pgs_vco          {tiler::spiral_pgs -coil vco}
+    spiral_pgs_vco_noshield {tiler::spiral_pgs -coil vco -shield 0}
+    spiral_pgs_l110         {tiler::spiral_pgs -coil l110}
 }
 
 proc build {root instances} {
@@ -37,8 +40,46 @@ proc build {root instances} {
         load $cell
         select top cell
         gds write $root/build/gds/$cell.gds
+        if {[dict exists $result standin]} {
+            extract_standin $root $cell [dict get $result standin]
+            dict unset result standin
+        }
         write_manifest $root/build/$cell.manifest $result
     }
+}
+
+# Wiring capacitance of a cell whose device Magic can't extract, from
+# its stand-in, written under the cell's own name
+proc extract_standin {root cell standin} {
+    set folder $root/build/own
+    file mkdir $folder $root/build/ext
+
+    # Flat, so that the tie's tap joins the substrate to its net in the
+    # one cell; in the hierarchy Magic left the top cell's substrate as a
+    # node of its own.
+    load $standin
+    flatten ${standin}_flat
+    load ${standin}_flat
+    set standin ${standin}_flat
+    select top cell
+    extract path $root/build/ext
+    extract no resistance
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice -p $root/build/ext -o $folder/$cell.magic.spice
+
+    set channel [open $folder/$cell.magic.spice r]
+    set text [read $channel]
+    close $channel
+    if {![regsub -line "^\\.subckt $standin " $text ".subckt $cell " text]} {
+        error "no subcircuit $standin in $folder/$cell.magic.spice"
+    }
+    set channel [open $folder/$cell.magic.spice w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
 proc write_manifest {path result} {
