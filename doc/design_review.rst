@@ -36,6 +36,16 @@ bias from the measured large-signal C-V at all seven corners. It finds that
 the bands cannot cover 9.5 GHz to 10.5 GHz at every corner with the bank as
 built, which stays open on the VCO's band rows.
 
+At work-plan step 5 the spiral is built from the kit's inductor3 PCell
+over a patterned Metal1 ground shield, in three instances
+(``spiral_pgs_vco``, the VCO's coil, ``spiral_pgs_vco_noshield``, the same
+coil bare, and ``spiral_pgs_l110``). Each is signed off on its own netlist,
+in which the coil is the lumped model of ``models/spiral.tcl``, computed
+from the drawn leaf and from what the shield check finds in the drawn
+shield. The VCO's coil misses Q 10 at the slow corner, and the shield does
+not raise Q on the kit's substrate; both rows stay open with three recorded
+attempts each.
+
 The guard-ring check (``checks/guard_ring.py``) derives each ring from the tap
 layers that Magic writes and reports a break where a ring has no hole around
 the box it guards. It fails when it finds fewer rings than the manifest lists.
@@ -88,8 +98,16 @@ effort of the fix.
        given through ``[spice] include``. L and Q are taken on the differential
        port with LC at AC ground, and ``signoff extract`` runs on spiral_pgs
        before the VCO uses it.
-     - Open, step 5 (spiral AC bench against the model elements, LVS of
-       spiral_pgs).
+     - Covered by ``signoff run signoff/primitives.toml`` at commit 13753f4:
+       LVS of ``spiral_pgs_vco``, ``spiral_pgs_vco_noshield`` and
+       ``spiral_pgs_l110``, which ``signoff`` makes with the kit's KLayout
+       deck, matched the four-terminal ``inductor3`` (LA, LC, LB and the
+       substrate) and every port. ``signoff extract`` on spiral_pgs asked
+       for the project's own netlist, and no ``tool:`` row was needed. The
+       AC bench ``spiral_ac`` takes L and Q on the LA-LB one-port with LC at
+       AC ground, and the rows ``l1g_*`` and ``q1g_*`` hold it to the
+       model's own elements within 2 % at every corner
+       (doc/spiral.md, sections 3 and 6).
    * - R2
      - Magic writes each gate of a drawn varactor as a two-terminal device,
        while the kit's ``sg13_hv_svaricap`` is a four-terminal subcircuit.
@@ -159,9 +177,13 @@ effort of the fix.
        an empty, garbled or missing netlist, zero capacitance and a manifest
        without tank nets). The ring case is covered by the guard-ring tests
        guard_ring-4.1 (a GDS with no ring fails) and guard_ring-4.6 (fewer
-       rings found than the manifest lists fails). The IND case is open until
-       step 5 (a GDS without IND) and the band-table case until step 7 (a
-       15-code table).
+       rings found than the manifest lists fails). The IND case is covered
+       by the shield-check tests of ``tests/shield.test`` (a GDS without IND,
+       a manifest with fewer footprints than the GDS, a listed shield with no
+       stripes in the footprint, and Metal1 under a coil that the manifest
+       draws without a shield all fail), and the model refuses a missing
+       or garbled shield-check output (``tests/spiral_model.test`` 7.4 to
+       7.10). The band-table case is open until step 7 (a 15-code table).
    * - R7
      - Holding the tank nets 1 mV apart with ``.ic`` drives about 0.8 mA
        through the 1.3 ohm DC resistance of the spiral. This rings out as a kick of
@@ -180,7 +202,15 @@ effort of the fix.
      - high
      - The locked corners set ``rs_tm2`` and ``rs_tm1``. The spiral model
        applies tc1 and computes the skin depth at the corner temperature.
-     - Open, step 5 (the model's element check at 27 C and 125 C).
+     - Covered. ``models/inductor3.spice`` evaluates the half-coil R from
+       ``rs_tm2``, ``rs_tm1``, tc1 and the skin depth at the simulated
+       temperature. The rows ``q1g_*`` compare the AC Q at 1 GHz with the
+       model's own elements at the run's corner within 2 % at tt (27 C),
+       slow (125 C) and fast (-40 C) in ``signoff run
+       signoff/primitives.toml`` at commit 13753f4, and
+       ``tests/spiral_model.test`` 4.1 to 4.3 run the bare subcircuit in
+       ngspice at 27 C and 125 C. The coil's Q at slow is 9.5 to 11.8,
+       under the row of 10 for the VCO's coil (doc/spiral.md, section 5).
    * - R9
      - A failed measure voids the run and a crash counts as no catch, so the
        width fault goes uncaught. Without a floor, a dead tank reaches 90 % of
@@ -320,9 +350,12 @@ lists the three cases.
        the drawn tank leads and the bank bus are computed from the layout
        and folded into the ``inductor3`` element values of both the
        schematic and the extracted netlist. Handcalc then sees them too.
-     - Open, steps 5 and 6 (series L and R of the drawn leads and bus in the
-       ``inductor3`` values of schematic and extracted netlist). Pending row
-       ``vco_own:tank_lead_lr``.
+     - Covered in part. ``models/spiral.tcl`` adds the series R and half the
+       two-wire loop inductance of every lead pair that a manifest lists to
+       each half-coil, checked against a hand calculation of one lead pair
+       (``tests/spiral_model.test`` 1.15, 1.16 and 6.3). The spiral_pgs
+       instances list no lead. Open, step 6 (the VCO's manifest with its
+       drawn leads and bank bus). Pending row ``vco_own:tank_lead_lr``.
    * - S3
      - At the fast corner (vdd 1.32 V) an off switch has its gate at 0 V and
        its plates at vdd, following 90 % of the tank swing. A 450 mV swing
@@ -354,7 +387,7 @@ with its tuning study, and the spiral with its shield and model. The table
 below lists its five findings with the failing case, its severity, the fix
 and the test or run that covers each. T1 and T2 concern the guard ring of work-plan step 2,
 T3 and T4 are covered by the varicap pair and the tuning study of step 4,
-and T5 stays open until step 5 builds its part.
+and T5 is covered in part by the spiral of step 5.
 
 .. list-table::
    :header-rows: 1
@@ -432,5 +465,12 @@ and T5 stays open until step 5 builds its part.
      - Cox has area and edge terms and is written with Rsi and Csi as plain
        elements in place of Magic's coil capacitance. ``inductor3`` holds
        only the coupled half-coils with their R and Cs.
-     - Open, step 5 (Cox against Magic's capacitance of the same coil within
-       10 %).
+     - Covered in part. ``tests/spiral_cox.test`` compares the model's Cox
+       with Magic's capacitance of the same coil, stripped of the leaf's
+       no-fill layers, which read into Magic as obstruction types and leave
+       only the area terms. Over a Metal1 plate the two agree within 9.9 %
+       and 9.8 % (vco, l110). Over the substrate Magic gives 11.1 % less on
+       both coils, because it screens the fringe of edges that face the next
+       turn, and the cases spiral_cox-2.1 and 2.3 stay as listed misses
+       (doc/spiral.md, section 6). ``signoff`` took the own netlists in pex
+       at commit 13753f4.

@@ -1,10 +1,10 @@
 # mektank-tiles
 
-mektank-tiles is a library of layout primitives for LC oscillators on the IHP SG13G2 process, and a trimmable 10 GHz LC VCO built from them for a half-rate wireline clock-recovery loop. Every layout is drawn by Magic Tcl tilers from hand-drawn leaf cells. The spiral will be the kit's inductor PCell, made by `klayout -zz` and read into Magic as a leaf.
+mektank-tiles is a library of layout primitives for LC oscillators on the IHP SG13G2 process, and a trimmable 10 GHz LC VCO built from them for a half-rate wireline clock-recovery loop. Every layout is drawn by Magic Tcl tilers from hand-drawn leaf cells, except the spiral, which is the kit's inductor PCell, made by `klayout -zz` and read into Magic as a leaf.
 
 ## 1. Status
 
-Five primitives are built: the cross-coupled pair, the tail mirror, the guard-ring generator, the binary capacitor bank and the common-cathode varicap pair. Each is described in its note in the `doc` folder (*xpair: cross-coupled lv NMOS pair*, *mirror: tail current mirror*, *guardring: tap ring generator and guard-ring check*, *capbank: binary MIM capacitor bank* and *varpair: common-cathode svaricap pair*). The tuning study that fixes the VCO's varactor and its findings on the band plan are in *tuning: band plan and varactor bias of the VCO*. The test instances below are signed off by `signoff run signoff/primitives.toml`, and every one of them carries a guard ring that the project's guard-ring check holds closed.
+Six primitives are built: the cross-coupled pair, the tail mirror, the guard-ring generator, the binary capacitor bank, the common-cathode varicap pair and the spiral over a patterned ground shield. Each is described in its note in the `doc` folder (*xpair: cross-coupled lv NMOS pair*, *mirror: tail current mirror*, *guardring: tap ring generator and guard-ring check*, *capbank: binary MIM capacitor bank*, *varpair: common-cathode svaricap pair* and *spiral_pgs: spiral over a patterned ground shield*). The tuning study that fixes the VCO's varactor and its findings on the band plan are in *tuning: band plan and varactor bias of the VCO*. The test instances below are signed off by `signoff run signoff/primitives.toml`. Every one of them but the spirals carries a guard ring that the project's guard-ring check holds closed; a closed ring around a coil would be a loop in its field, so the spirals have a single substrate tie instead, and the project's shield check holds their shields open.
 
 | Cell          | Primitive | Devices                              | W (um) | L (um) |
 |---------------|-----------|--------------------------------------|--------|--------|
@@ -20,8 +20,11 @@ Five primitives are built: the cross-coupled pair, the tail mirror, the guard-ri
 | capbank_3b    | capbank   | 3 bits, 7 slices, 2.5 um MIM units   | 8.0    | 0.13   |
 | varpair_s1_n8 | varpair   | 1 segment, 8 svaricap gates a side   | 3.74   | 0.3    |
 | varpair_s2_n20 | varpair  | 2 segments, 20 gates a side each (VCO varactor) | 3.74 | 0.3 |
+| spiral_pgs_vco | spiral_pgs | inductor3, 2 turns, 93.44 um inside, over a 1 um / 1 um shield (VCO coil, 0.79 nH) | 10.2 | |
+| spiral_pgs_vco_noshield | spiral_pgs | the same coil with no shield | 10.2 | |
+| spiral_pgs_l110 | spiral_pgs | inductor3, 2 turns, 130 um inside, over a 1 um / 1 um shield (1.17 nH) | 12.0 | |
 
-The VCO, the spiral, calibration, the VCO's faults, corners and hand-over views are not built yet. Each of them stands as a row in `signoff/pending`, which CI prints, so `signoff run signoff/vco.toml` ends in SIGNOFF OPEN. No release is cut while that list holds a row.
+The VCO, calibration, the VCO's faults, corners and hand-over views are not built yet. Each of them stands as a row in `signoff/pending`, which CI prints, so `signoff run signoff/vco.toml` ends in SIGNOFF OPEN. Two rows of the spiral are not met, the Q of the VCO's coil at the slow corner and the shield's gain in Q, and stand there too with three recorded attempts each (*spiral_pgs*, section 5), so `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN as well. No release is cut while that list holds a row.
 
 ## 2. Commands
 
@@ -32,9 +35,9 @@ Two commands are used, from the project root.
 | `make`      | Builds every layout and netlist from source into `build/`, then runs `signoff run` on `signoff/primitives.toml` and `signoff/vco.toml`. It fails when either run ends in SIGNOFF FAIL or SIGNOFF ERROR. |
 | `make test` | Runs the unit tests, which need no built file, and ends with a line `N passed, N failed`. |
 
-`make layout` builds the GDS and Magic views alone, with the own netlists of the varicap cells (`layout/ownnet.py`), and `make sizing` runs the sizing sweeps on schematic devices, outside CI. The tuning study runs outside CI as `tclsh sizing/tune_study.tcl study`, on data files that `tclsh sizing/tune_data.tcl` makes with `signoff sim`, and its study oscillator as `signoff sim signoff/tune.toml tune_osc --corner tt --samples 0`. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`. The crossing corners of the specification are run outside CI, one bench and corner at a time, as `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME --samples 0`.
+`make layout` builds the GDS and Magic views alone, with the spiral leaves (`layout/spiral/spiral.py`, run by `klayout -zz`), the own netlists of the varicap cells (`layout/ownnet.py`) and of the spiral cells (`models/spiral.tcl`, from the shield check's output), and `make sizing` runs the sizing sweeps on schematic devices, outside CI. The tuning study runs outside CI as `tclsh sizing/tune_study.tcl study`, on data files that `tclsh sizing/tune_data.tcl` makes with `signoff sim`, and its study oscillator as `signoff sim signoff/tune.toml tune_osc --corner tt --samples 0`. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`. The crossing corners of the specification are run outside CI, one bench and corner at a time, as `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME --samples 0`.
 
-The project's own checks that need built files run inside `signoff run` as command benches (the crossing symmetry of the pair and the bank, and the guard-ring check of every instance), so a failing own check fails `make`.
+The project's own checks that need built files run inside `signoff run` as command benches (the crossing symmetry of the pair and the bank, the guard-ring check of every ringed instance and the shield check of every shielded spiral), so a failing own check fails `make`.
 
 ## 3. Tools
 
@@ -46,7 +49,7 @@ The project needs the tools below on the PATH, with the kit under `$PDK_ROOT`.
 | Magic     | Leaf cells, tilers and GDS output, with the kit's `ihp-sg13g2.magicrc` |
 | ngspice   | Benches, with the kit's compiled models |
 | tclsh 8.6 | Own checks, sizing and the unit tests (tcltest) |
-| KLayout   | Run by `signoff` for DRC, and its Python module for the guard-ring check and for `layout/marks.py`, which adds the EXTBlock layer that Magic leaves out of rppd resistors and the SVaricap text that the kit's decks need on a varicap, run by `$PYTHON_EXE` (default `/opt/eda/bin/python3`). Later also for the spiral PCell and the shield check. |
+| KLayout   | Run by `signoff` for DRC, as `klayout -zz` with `KLAYOUT_PATH` at the kit's klayout folder for the spiral PCell, and its Python module for the guard-ring and shield checks and for `layout/marks.py`, which adds the EXTBlock layer that Magic leaves out of rppd resistors and the SVaricap text that the kit's decks need on a varicap, run by `$PYTHON_EXE` (default `/opt/eda/bin/python3`) |
 
 Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that everything which failed is on the pending list. Every tool the requirements name is served on this machine, so no substitute is used.
 
@@ -56,6 +59,8 @@ Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPE
 |-----------------|----------|
 | layout/leaves   | Hand-drawn leaf cells, painted with box and paint commands |
 | layout/tilers   | Tilers, with `layout/lib.tcl` for shared rules and helpers |
+| layout/spiral   | The `klayout -zz` PCell script and the coil dictionary |
+| models          | The spiral model and its `inductor3` subcircuit |
 | cells           | Hand-written SPICE schematics of every signed-off cell |
 | benches         | ngspice decks |
 | checks          | The project's own checks |

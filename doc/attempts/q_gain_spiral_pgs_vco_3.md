@@ -1,0 +1,21 @@
+# Shield gain of spiral_pgs_vco: 2.0 um stripes
+
+## Change
+
+`layout/primitives.tcl`: `spiral_pgs_vco {tiler::spiral_pgs -coil vco -stripe 2.0 -slot 1.0}`, a denser shield.
+
+## Run
+
+The attempt was run in a scratch copy of commit 13753f4 with the one change above, as `make layout`, then `signoff sim signoff/primitives.toml spiral_ac --corner CORNER --samples 0` at tt, slow and fast, with the schematics' inductor3 values taken from the new own netlists so that `signoff` accepts them. The figures are those of `benches/spiral/lq.tcl` on each run's log.
+
+## Result
+
+The figures of spiral_pgs_vco and of the same coil with no shield are listed below.
+
+| Corner | Coverage (%) | Q, shielded | Q, no shield | Gain | Self-resonance, shielded (GHz) |
+|--------|--------------|-------------|--------------|------|--------------------------------|
+| tt | 64.72 | 13.3521 | 13.3868 | -0.0347 | 54.725 |
+| slow | 64.72 | 9.5057 | 9.5799 | -0.0741 | 54.702 |
+| fast | 64.72 | 18.9175 | 18.8274 | 0.0901 | 54.749 |
+
+The least gain over the corners is -0.0741, under the row's 0.1.
