@@ -18,3 +18,15 @@ proc textfile::read_whole {path what} {
     }
     return $text
 }
+
+# Run log of a post script: its one argument, or run.log in the run
+# folder that signoff names. Any other argument list gives "".
+proc textfile::run_log {arguments} {
+    if {[llength $arguments] == 1} {
+        return [lindex $arguments 0]
+    }
+    if {[llength $arguments] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
+        return [file join $::env(SIGNOFF_DIR) run.log]
+    }
+    return ""
+}

@@ -70,16 +70,10 @@ proc spiral::fail {message} {
 # Input files
 # ------------------------------------------------------------------
 
-# textfile::read_whole, failing with the model's error code and wording
+# textfile::read_whole, failing with the model's error code
 proc spiral::read_text {path what} {
-    if {[catch {textfile::read_whole $path $what} text options]} {
-        if {$text eq "no $what at $path"} {
-            fail $text
-        }
-        if {$text eq "$path is empty"} {
-            fail "$what $path is empty"
-        }
-        return -options $options $text
+    if {[catch {textfile::read_whole $path $what} text]} {
+        fail $text
     }
     return $text
 }

@@ -281,7 +281,11 @@ test spiral_lq-5.11 {model file with two instances fails} -body {
 } -result {1 {} 1}
 
 test spiral_lq-5.12 {model file with one instance written twice fails} -body {
-    failure same_instance {lq: *same_instance.model:5: instance XL1 given twice}
+    failure same_instance {lq: *same_instance.model:5: XL1 given twice}
+} -result {1 {} 1}
+
+test spiral_lq-5.16 {model values that are no key and value list fail} -body {
+    failure odd_values {lq: *odd_values.model: the values of XL1 are no key and value list}
 } -result {1 {} 1}
 
 test spiral_lq-5.13 {model file without ldiff_lf fails} -body {

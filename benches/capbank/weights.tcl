@@ -160,11 +160,8 @@ proc weights::figure {name format value} {
 proc weights::main {arguments} {
     variable usage
 
-    if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
-    } elseif {[llength $arguments] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) run.log]
-    } else {
+    set path [textfile::run_log $arguments]
+    if {$path eq ""} {
         puts stderr $usage
         return 1
     }

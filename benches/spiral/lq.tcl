@@ -106,28 +106,14 @@ proc lq::inductance_q {frequency zre zim} {
 # Model's own elements
 # ------------------------------------------------------------------
 proc lq::read_model {path} {
-    set text [textfile::read_whole $path "model values"]
-    set entries [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[catch {llength $line} count] || $count != 2
-                || [catch {dict size [lindex $line 1]}]} {
-            error "$path:$number: a line needs an instance and its values"
-        }
-        if {[dict exists $entries [lindex $line 0]]} {
-            error "$path:$number: instance [lindex $line 0] given twice"
-        }
-        dict set entries {*}$line
-    }
+    set entries [spiral::read_pairs $path "model values"]
     if {[dict size $entries] != 1} {
         error "$path: [dict size $entries] coil instances, the check takes one"
     }
     set values [lindex [dict values $entries] 0]
+    if {[catch {dict size $values}]} {
+        error "$path: the values of [lindex [dict keys $entries] 0] are no key and value list"
+    }
     foreach key {ldiff_lf lhalf kc llead sq_tm2 sq_tm1 lsec rsec msec} {
         if {![dict exists $values $key]} {
             error "$path: no $key"
@@ -186,11 +172,8 @@ proc lq::main {arguments} {
         set models    [lindex $arguments 1]
         set arguments [lrange $arguments 2 end]
     }
-    if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
-    } elseif {[llength $arguments] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) run.log]
-    } else {
+    set path [textfile::run_log $arguments]
+    if {$path eq ""} {
         puts stderr $usage
         return 1
     }

@@ -1,0 +1,5 @@
+# ------------------------------------------------------------------
+# garbled.tcl   Coil dictionary with an unbalanced brace
+# ------------------------------------------------------------------
+
+least {width 10.2 space 2.1 diameter 93.44 turns 2
