@@ -12,7 +12,7 @@ The times below are the wall times of one run of each command in the first colum
 
 With the varicap pair, at commit c14ea66, `.ci/run` took 6 min 29 s in the same way: 300 unit tests, and a sign-off of the primitives whose spec check took 306 s, RC extraction 87 s (with the own netlists of the two pairs), the five faults 51 s and DRC 19 s. The pair's large-signal bench takes about 70 s a corner and runs beside the bank's benches.
 
-With the spiral, at commit 2cfeab0, `.ci/run` took 4 min 8 s in the same way: 459 unit tests, among them the shield check's, the spiral model's (ngspice on the bare subcircuit) and the Cox comparison, which draws both leaves with `klayout -zz` and extracts them with Magic (about 10 s in all), and a sign-off of the primitives whose spec check took 160 s, RC extraction 59 s (with the own netlists of the three spirals), the seven faults 36 s and DRC 8 s. `make layout` took 16 s in a fresh clone, of which the two spiral leaves and their segment checks took 5.4 s.
+With the spiral, at commit 2cfeab0, `.ci/run` took 4 min 8 s in the same way: 459 unit tests, among them the shield check's, the spiral model's (ngspice on the bare subcircuit) and the Cox comparison, which draws both leaves with `klayout -zz` and extracts them with Magic (about 10 s in all), and a sign-off of the primitives whose spec check took 160 s, RC extraction 59 s (with the own netlists of the three spirals), the seven faults 36 s and DRC 8 s. `make layout` took 16 s in a fresh clone, of which the two spiral leaves and their segment checks took 5.4 s. At commit 4a59fcf `make test` took 68 s for 475 tests, 36 s of them in the tests of the leaf script, each of which starts `klayout -zz` with the kit's PCell library.
 
 In the earlier `.ci/run` the sign-off of the primitives spent 346 s in its spec check, 98 s in RC extraction, 22 s in the four faults and 14 s in the kit's DRC deck. Most of the spec check is the bank's swing bench, a 4 ns transient of both extracted banks at each corner (about 4.5 minutes a corner, run side by side), and the bank's AC bench with its 40 mismatch samples. Both benches use KLU, without which the AC bench took about 20 times as long. `signoff run signoff/vco.toml` takes about a second, since the VCO is not built.
 
