@@ -1,57 +1,93 @@
 # ------------------------------------------------------------------
-# capbank.tcl   Binary cap_cmim bank of mirrored unit slices
+# capbank.tcl   Binary cap_cmim bank of slices in columns
 # ------------------------------------------------------------------
 
 # ------------------------------------------------------------------
-# Slice plan
+# Slot plan
 # ------------------------------------------------------------------
 
-# Bit of every slice position from bottom to top, dummies left out. Bit
-# k holds 2^k slices in two equal groups on either side of the centre
-# slice, which is bit 0, so every centroid is the centre. Each bit's
-# plate track then spans 2^(k+1) - 1 pitches, one less than twice its
-# slices, and a half pitch more at each end makes its length scale with
-# weight.
-proc tiler::capbank_plan {bits mim switch} {
+# Bit 0 sits on the bank's centre in a spine row of its own, and every
+# other bit is made of pairs of slots that are each other's image through
+# the centre, so every centroid is the centre in both axes. A slot is
+# {bit x y}: x in column pitches from the centre, which is a half pitch
+# for an even column count, and y in rows from the spine, with rows 1
+# to H above it and -1 to -H below. The pairs nearest the spine go to
+# the lowest bits. Pairs left over are dummies at the ends of the outer
+# columns, and every column ends in a dummy at rows H + 1 and -(H + 1).
+# Slots are listed bit 0 first, then pair by pair, the upper slot of a
+# pair before its image, then the column-end dummies.
+proc tiler::capbank_plan {bits columns} {
     if {![string is integer -strict $bits] || $bits < 1} {
         error "bits must be a whole number of 1 or more, got $bits"
     }
-    foreach {what value} [list "unit MIM size" $mim "unit switch width" $switch] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "$what must be positive, got $value"
+    set pairs [expr {(1 << ($bits - 1)) - 1}]
+    set most  [expr {max(1, $pairs + 1)}]
+    if {![string is integer -strict $columns] || $columns < 1 || $columns > $most} {
+        error "columns must be a whole number from 1 to $most for $bits bits, got $columns"
+    }
+    set rows [expr {$pairs == 0 ? 0 : ($pairs + $columns - 1) / $columns}]
+    set centre [expr {($columns - 1) / 2.0}]
+
+    # upper slots, nearest the spine first, then left before right
+    set upper {}
+    for {set row 1} {$row <= $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {$column - $centre}]
+            lappend upper [list [expr {abs($x)}] $x $row]
         }
     }
-    set outer {}
-    for {set bit [expr {$bits - 1}]} {$bit >= 1} {incr bit -1} {
-        lappend outer {*}[lrepeat [expr {1 << ($bit - 1)}] $bit]
+    set upper [lsort -index 2 -integer [lsort -index 0 -real [lsort -index 1 -real $upper]]]
+
+    set slots [list {0 0.0 0}]
+    set bit 1
+    set left [expr {1 << ($bit - 1)}]
+    foreach slot $upper {
+        lassign $slot distance x row
+        if {$bit < $bits} {
+            set owner $bit
+            incr left -1
+            if {$left == 0} {
+                incr bit
+                set left [expr {1 << ($bit - 1)}]
+            }
+        } else {
+            set owner dummy
+        }
+        lappend slots [list $owner [expr {$x + 0.0}] $row] [list $owner [expr {-$x + 0.0}] [expr {-$row}]]
     }
-    return [concat $outer 0 [lreverse $outer]]
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column - $centre}]
+        lappend slots [list dummy $x [expr {$rows + 1}]] [list dummy $x [expr {-$rows - 1}]]
+    }
+    return [dict create bits $bits columns $columns rows $rows slots $slots]
 }
 
-# Track span of each bit, in pitches from the bottom of position 0 (the
-# lower dummy)
-proc tiler::capbank_spans {order} {
-    set spans {}
-    set bits [expr {[tcl::mathfunc::max {*}$order] + 1}]
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        set first [expr {[lsearch -exact $order $bit] + 1}]
-        set last  [expr {[lindex [lsearch -exact -all $order $bit] end] + 1}]
-        lappend spans $bit [list [expr {$first - 0.5}] [expr {$last + 1.5}]]
+# Index of every slot within its bit, in plan order, dummies left out
+proc tiler::capbank_names {plan} {
+    set seen  [dict create]
+    set names {}
+    foreach slot [dict get $plan slots] {
+        set bit [lindex $slot 0]
+        if {$bit eq "dummy"} {
+            lappend names {}
+            continue
+        }
+        dict incr seen $bit
+        lappend names "${bit}_[expr {[dict get $seen $bit] - 1}]"
     }
-    return $spans
+    return $names
 }
 
 # ------------------------------------------------------------------
 # Geometry
 # ------------------------------------------------------------------
 
-# Distances from the mirror axis on the tankp side, in um. The bottom
+# Distances from the slice's axis on the tankp side, in um. The bottom
 # plate drops to the switch drain through a via strip as tall as the
 # switch, with the MIM 0.85 um past its Via4 (MIM.i), so the plate
-# current meets no single via. Outside the MIM come the code tracks, then
-# the plate tracks, each between two vss shield tracks so that every one
-# sees the same neighbours over its whole length, then the bias resistor
-# bars and the bias tracks. Tracks are 0.3 um Metal3.
+# current meets no single via. Outside the MIM come the code tracks,
+# the bias resistor bars and the bias tracks. Tracks are 0.3 um Metal3.
+# No track carries a plate, so each plate is a net of its slice alone.
 proc tiler::capbank_geometry {bits width mim bars} {
     set g [dict create bits $bits width $width mim $mim bars $bars]
     dict set g pitch  [expr {$width + 2.6}]
@@ -60,27 +96,21 @@ proc tiler::capbank_geometry {bits width mim bars} {
     set mim_in  1.7
     set mim_out [expr {$mim_in + $mim}]
     set code {}
-    set shield {}
-    set plate {}
     set bias {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend code [expr {$mim_out + 1.0 + 0.7 * $bit}]
     }
-    set first_shield [expr {[lindex $code end] + 0.9}]
-    for {set bit 0} {$bit <= $bits} {incr bit} {
-        lappend shield [expr {$first_shield + 1.8 * $bit}]
-    }
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend plate [expr {$first_shield + 0.9 + 1.8 * $bit}]
-    }
-    set first_bar [expr {[lindex $shield end] + 1.1}]
+    set first_bar [expr {[lindex $code end] + 1.1}]
     set last_bar  [expr {$first_bar + 0.9 * ($bars - 1)}]
+
+    # The block's inverters sit between the code and bias tracks, and
+    # their drain risers must clear every bias track on Metal3.
+    set inverters [expr {[lindex $code end] + 1.9}]
+    set bias_start [expr {max($last_bar + 0.85, $inverters + 2.5 * ($bits - 1) + 0.3)}]
     for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend bias [expr {$last_bar + 0.85 + 0.7 * $bit}]
+        lappend bias [expr {$bias_start + 0.7 * $bit}]
     }
     dict set g code      $code
-    dict set g shield    $shield
-    dict set g plate     $plate
     dict set g bias      $bias
     dict set g code_end  [expr {[lindex $code end] + 0.2}]
     dict set g first_bar $first_bar
@@ -88,9 +118,18 @@ proc tiler::capbank_geometry {bits width mim bars} {
     dict set g bias_end  [expr {[lindex $bias end] + 0.2}]
     dict set g mim_in    $mim_in
     dict set g mim_out   $mim_out
+    dict set g inverters $inverters
     # dummy top-plate tie, TopVia1 1.2 um off the top-plate contact
     dict set g tie_in    [expr {$mim_out + 1.0}]
     dict set g edge      [expr {max([lindex $bias end] + 0.2, $mim_out + 1.94)}]
+
+    # Bands of Metal4 tracks that join the columns, one track a net,
+    # code0 up to the top bit and then bias0 up
+    dict set g band      [expr {0.7 * 2 * $bits + 0.3}]
+
+    # TopMetal2 bars across the spine row, tankp above the MIM centre
+    dict set g bar_width 2.4
+    dict set g bar_off   2.5
     return $g
 }
 
@@ -105,6 +144,26 @@ proc tiler::capbank_bands {width} {
 # track above the slices
 proc tiler::capbank_join {block bit} {
     return [expr {$block + 0.6 + 0.8 * $bit}]
+}
+
+# Bottom of the slot in row y, with a band between the spine row and
+# each half when there is more than one column
+proc tiler::capbank_row_y {g row band} {
+    set pitch [dict get $g pitch]
+    if {$row == 0} {
+        return 0.0
+    }
+    set sign [expr {$row > 0 ? 1 : -1}]
+    return [expr {$row * $pitch + $sign * $band}]
+}
+
+# Centre line of band track index (code0 first) above or below the spine
+proc tiler::capbank_band_y {g index side} {
+    set upper [expr {[dict get $g pitch] - 0.5 + 0.7 * ($index + 1)}]
+    if {$side > 0} {
+        return $upper
+    }
+    return [expr {$upper - [dict get $g pitch] - [dict get $g band]}]
 }
 
 # Rppd bars side by side from x, step apart, bodies from y up, joined in
@@ -144,7 +203,7 @@ proc tiler::capbank_half {g name} {
     # switch drain column
     mt::place [leaf::sdcolumn $width] -$half 0
 
-    # plate strap out to the tracks and the bias resistor
+    # plate strap out to the bias resistor, under the code tracks
     mt::rect m2 [expr {-$first_bar - 0.15}] [expr {$mid - 0.15}] -$mt::strip_in [expr {$mid + 0.15}]
 
     # Metal1 out from the drain column, then a via strip up to the bottom
@@ -208,9 +267,10 @@ proc tiler::capbank_slice {g name} {
 # Dummy ties
 # ------------------------------------------------------------------
 
-# Every net of a dummy slice goes to vss on the ring, and its MIM is
-# shorted through a TopVia1 past its edge, so LVS drops every device.
-proc tiler::capbank_dummy {g y ring_x} {
+# Every net of a dummy slice goes to vss on the tap bar above it, and its
+# MIM is shorted through a TopVia1 past its edge, so LVS drops every
+# device.
+proc tiler::capbank_dummy {g x y} {
     dict with g {}
     set bands [tiler::capbank_bands $width]
     lassign [dict get $bands code] code_low code_high
@@ -218,32 +278,35 @@ proc tiler::capbank_dummy {g y ring_x} {
     set top_y  [expr {$y + $mid}]
     set cc_low  [expr {$top_y - $mim / 2.0 + 0.2}]
     set cc_high [expr {$top_y + $mim / 2.0 - 0.2}]
+    set tap_y   [expr {$y + $width + 1.45}]
 
     foreach sign {-1 1} {
         set s [expr {double($sign)}]
-        tiler::capbank_hrect m2 $s 0 [expr {$ring_x + 0.2}] [expr {$y + $code_low}] [expr {$y + $code_high}]
-        tiler::capbank_hrect m2 $s [expr {$first_bar - 0.15}] [expr {$first_bar + 0.15}] \
+        tiler::capbank_hrect m2 $x $s 0 $edge [expr {$y + $code_low}] [expr {$y + $code_high}]
+        tiler::capbank_hrect m2 $x $s [expr {$first_bar - 0.15}] [expr {$first_bar + 0.15}] \
             [expr {$y + $mid}] [expr {$y + $code_high}]
-        tiler::capbank_hrect m2 $s [expr {$last_bar - 0.15}] $bias_end \
+        tiler::capbank_hrect m2 $x $s [expr {$last_bar - 0.15}] $bias_end \
             [expr {$y + $bias_low}] [expr {$y + $code_high}]
-        set via_x [expr {$s * $ring_x}]
-        mt::rect v1 [expr {$via_x - 0.1}] [expr {$y + $code_low + 0.05}] \
-            [expr {$via_x + 0.1}] [expr {$y + $code_low + 0.25}]
+
+        # up to the tap bar
+        set tie_x [expr {$x + $s * ($edge - 0.2)}]
+        mt::rect m2 [expr {$tie_x - 0.15}] [expr {$y + $code_low}] [expr {$tie_x + 0.15}] [expr {$tap_y + 0.15}]
+        mt::rect v1 [expr {$tie_x - 0.1}] [expr {$tap_y - 0.1}] [expr {$tie_x + 0.1}] [expr {$tap_y + 0.1}]
 
         # top plate to bottom plate
         set via_in  $tie_in
         set via_out [expr {$tie_in + 0.62}]
-        tiler::capbank_hrect m6 $s [expr {$mim_in + 0.2}] [expr {$via_out + 0.32}] $cc_low $cc_high
-        tiler::capbank_hrect m5 $s [expr {$mim_out}] [expr {$via_out + 0.1}] \
+        tiler::capbank_hrect m6 $x $s [expr {$mim_in + 0.2}] [expr {$via_out + 0.32}] $cc_low $cc_high
+        tiler::capbank_hrect m5 $x $s [expr {$mim_out}] [expr {$via_out + 0.1}] \
             [expr {$top_y - 0.41}] [expr {$top_y + 0.41}]
-        tiler::capbank_hrect v5 $s $via_in $via_out [expr {$top_y - 0.31}] [expr {$top_y + 0.31}]
+        tiler::capbank_hrect v5 $x $s $via_in $via_out [expr {$top_y - 0.31}] [expr {$top_y + 0.31}]
     }
 }
 
-# Box between distances d1 and d2 from the axis on one side
-proc tiler::capbank_hrect {layer sign d1 d2 y1 y2} {
-    set x1 [expr {$sign * $d1}]
-    set x2 [expr {$sign * $d2}]
+# Box between distances d1 and d2 from the axis at x on one side
+proc tiler::capbank_hrect {layer x sign d1 d2 y1 y2} {
+    set x1 [expr {$x + $sign * $d1}]
+    set x2 [expr {$x + $sign * $d2}]
     mt::rect $layer [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
 }
 
@@ -251,126 +314,225 @@ proc tiler::capbank_hrect {layer sign d1 d2 y1 y2} {
 # Bank
 # ------------------------------------------------------------------
 proc tiler::capbank {name args} {
-    set options [dict merge {-bits 4 -mim 3.5 -switch 14.0 -bars 9 -ring 0.5} $args]
-    set bits   [dict get $options -bits]
-    set mim    [dict get $options -mim]
-    set switch [dict get $options -switch]
-    set bars   [dict get $options -bars]
-    set ring   [dict get $options -ring]
-    if {$bars % 2 == 0} {
+    set options [dict merge {-bits 4 -mim 3.5 -switch 14.0 -bars 9 -ring 0.5 -columns 1} $args]
+    set bits    [dict get $options -bits]
+    set mim     [dict get $options -mim]
+    set switch  [dict get $options -switch]
+    set bars    [dict get $options -bars]
+    set ring    [dict get $options -ring]
+    set columns [dict get $options -columns]
+    foreach {what value} [list "unit MIM size" $mim "unit switch width" $switch] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$what must be positive, got $value"
+        }
+    }
+    if {![string is integer -strict $bars] || $bars < 1 || $bars % 2 == 0} {
         error "the bias resistor needs an odd count of bars, got $bars"
     }
+    # A TopVia2 on the bus needs 1.9 um of TopMetal1, and the bus is
+    # the MIM less 0.2 um a side.
+    if {$mim < 2.3} {
+        error "unit MIM size must be 2.3 um or more for the TopVia2 on its bus, got $mim"
+    }
 
-    set order [tiler::capbank_plan $bits $mim $switch]
-    set spans [tiler::capbank_spans $order]
+    set plan  [tiler::capbank_plan $bits $columns]
+    set names [tiler::capbank_names $plan]
+    set rows  [dict get $plan rows]
     set g [tiler::capbank_geometry $bits $switch $mim $bars]
     dict with g {}
-    set count [llength $order]
+    set band_height [expr {$columns > 1 ? $band : 0.0}]
     set bands [tiler::capbank_bands $width]
     lassign [dict get $bands code] code_low code_high
     lassign [dict get $bands bias] bias_low bias_high
+    set column_pitch [expr {2.0 * $edge + 1.0}]
     set slice_cell [tiler::capbank_slice $g ${name}_slice]
 
-    mt::start_cell $name
-
-    # ------------------------------------------------------------------
-    # Slices, dummies at both ends
-    # ------------------------------------------------------------------
     set clearance 0.6
-    set ring_in  [expr {$edge + $clearance}]
-    set ring_x   [expr {$ring_in + $ring / 2.0}]
+    set first_x  [expr {-($columns - 1) / 2.0 * $column_pitch}]
+    set last_x   [expr {-$first_x}]
+    set ring_in  [expr {$last_x + $edge + $clearance}]
+    set ring_x   [expr {$edge + $clearance + $ring / 2.0}]
+    set top_row  [expr {$rows + 1}]
+    set bottom_y [tiler::capbank_row_y $g -$top_row $band_height]
+    set block    [expr {[tiler::capbank_row_y $g $top_row $band_height] + $pitch}]
 
-    # A p+ tap across the bank above every slice keeps each switch
-    # within the 20 um of LU.b, which the ring alone misses.
+    # The block is drawn first, over the leftmost column, as a cell of
+    # its own so that it keeps its distances to the ring.
+    mt::start_cell ${name}_block
+    set block_result [tiler::capbank_block $g $block $ring_x]
+    mt::finish_cell ${name}_block
+    set top [dict get $block_result top]
+
+    mt::start_cell $name
+    mt::place ${name}_block $first_x 0
+
+    # ------------------------------------------------------------------
+    # Slices and dummies
+    # ------------------------------------------------------------------
+
+    # A p+ tap across the bank above every row keeps each switch within
+    # the 20 um of LU.b, which the ring alone misses.
     set tap_cell [leaf::tapbar p [expr {2.0 * $ring_in}] 0.5 horizontal]
-    for {set position 0} {$position <= $count + 1} {incr position} {
-        set y [expr {$position * $pitch}]
-        mt::place $slice_cell 0 $y
+    for {set row -$top_row} {$row <= $top_row} {incr row} {
+        set y [tiler::capbank_row_y $g $row $band_height]
         mt::place $tap_cell -$ring_in [expr {$y + $width + 1.2}]
     }
 
-    # the block above the upper dummy
-    set block    [expr {($count + 2) * $pitch}]
+    set real {}
+    foreach slot [dict get $plan slots] slot_name $names {
+        lassign $slot bit column row
+        set x [expr {$column * $column_pitch}]
+        set y [tiler::capbank_row_y $g $row $band_height]
+        mt::place $slice_cell $x $y
+        if {$bit eq "dummy"} {
+            tiler::capbank_dummy $g $x $y
+            continue
+        }
+        lappend real [list $bit $x $y]
 
-    # ------------------------------------------------------------------
-    # Bias block
-    # ------------------------------------------------------------------
-    set block_result [tiler::capbank_block $g $block $ring_x]
-    set top [dict get $block_result top]
-
-    # ------------------------------------------------------------------
-    # Tracks and taps
-    # ------------------------------------------------------------------
-    set track_low [expr {$pitch - 0.5}]
-    foreach sign {-1 1} {
-        set s [expr {double($sign)}]
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            set c [lindex $code $bit]
-            set b [lindex $bias $bit]
-            set p [lindex $plate $bit]
-            lassign [dict get $spans $bit] from to
-            tiler::capbank_hrect m3 $s [expr {$c - 0.15}] [expr {$c + 0.15}] $track_low $top
-            tiler::capbank_hrect m3 $s [expr {$b - 0.15}] [expr {$b + 0.15}] $track_low \
-                [expr {[tiler::capbank_join $block $bit] + 0.2}]
-            tiler::capbank_hrect m3 $s [expr {$p - 0.15}] [expr {$p + 0.15}] \
-                [expr {$from * $pitch - 0.5}] [expr {$to * $pitch - 0.5}]
-
-            # The label names the plate net at the track's centre, which
-            # the rc extraction then keeps as the piece that benches probe.
-            # Unlabelled, the name fell on one end slice's bottom plate.
-            set centre [expr {($from + $to) / 2.0 * $pitch - 0.5}]
-            set x [expr {$s * $p}]
-            box values [mt::snap [expr {$x - 0.15}]] [mt::snap [expr {$centre - 0.15}]] \
-                [mt::snap [expr {$x + 0.15}]] [mt::snap [expr {$centre + 0.15}]]
-            label [expr {$sign < 0 ? "pp$bit" : "pn$bit"}] c m3
+        foreach sign {-1 1} {
+            set s [expr {double($sign)}]
+            mt::via v2 [expr {$x + $s * [lindex $code $bit]}] [expr {$y + ($code_low + $code_high) / 2.0}]
+            mt::via v2 [expr {$x + $s * [lindex $bias $bit]}] [expr {$y + ($bias_low + $bias_high) / 2.0}]
         }
 
-        # shields, tied to vss at every tap bar
-        foreach track $shield {
-            tiler::capbank_hrect m3 $s [expr {$track - 0.15}] [expr {$track + 0.15}] -0.5 [expr {$block - 0.5}]
-            for {set position 0} {$position <= $count + 1} {incr position} {
-                set y [expr {$position * $pitch + $width + 1.45}]
-                mt::via v1 [expr {$s * $track}] $y
-                mt::via v2 [expr {$s * $track}] $y
-            }
-        }
-
-        for {set position 1} {$position <= $count} {incr position} {
-            set bit [lindex $order [expr {$position - 1}]]
-            set y [expr {$position * $pitch}]
-            mt::via v2 [expr {$s * [lindex $code $bit]}] [expr {$y + ($code_low + $code_high) / 2.0}]
-            mt::via v2 [expr {$s * [lindex $plate $bit]}] [expr {$y + $mid}]
-            mt::via v2 [expr {$s * [lindex $bias $bit]}] [expr {$y + ($bias_low + $bias_high) / 2.0}]
+        # Each plate is named on a piece of its strap, which the rc
+        # extraction then keeps as the node that benches probe.
+        foreach sign {-1 1} prefix {pp pn} {
+            set label_x [expr {$x + $sign * ($mt::strip_out + 0.35)}]
+            box values [mt::snap [expr {$label_x - 0.15}]] [mt::snap [expr {$y + $mid - 0.15}]] \
+                [mt::snap [expr {$label_x + 0.15}]] [mt::snap [expr {$y + $mid + 0.15}]]
+            paint m2
+            label $prefix$slot_name c m2
         }
     }
 
-    # Tank buses over the top-plate contacts. They run 2.6 um past the
-    # end MIMs, so the end slices see the bus over their bottom plates as
-    # the inner ones do.
-    set bus_low  [expr {$pitch + $mid - $mim / 2.0 - 2.6}]
-    set bus_high [expr {$count * $pitch + $mid + $mim / 2.0 + 2.6}]
-    tiler::capbank_hrect m6 -1.0 [expr {$mim_in + 0.2}] [expr {$mim_out - 0.2}] $bus_low $bus_high
-    tiler::capbank_hrect m6 1.0 [expr {$mim_in + 0.2}] [expr {$mim_out - 0.2}] $bus_low $bus_high
+    # ------------------------------------------------------------------
+    # Code and bias tracks
+    # ------------------------------------------------------------------
 
-    foreach position [list 0 [expr {$count + 1}]] {
-        tiler::capbank_dummy $g [expr {$position * $pitch}] $ring_x
+    # Every column carries a code and a bias track of every bit on both
+    # sides. With one column they run through the spine. With more, each
+    # half of a column ends at a band of Metal4 tracks beside the spine,
+    # and the tracks of bit 0's slice cross the spine between the bands.
+    set track_bottom [expr {$bottom_y - 0.5}]
+    set dummy_top    [expr {[tiler::capbank_row_y $g $top_row $band_height] + $pitch - 0.5}]
+    set lower_end    [expr {[tiler::capbank_band_y $g [expr {2 * $bits - 1}] -1] + 0.2}]
+    set upper_start  [expr {[tiler::capbank_band_y $g 0 1] - 0.2}]
+    set spans {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$first_x + $column * $column_pitch}]
+        set code_top [expr {$column == 0 ? $top : $dummy_top}]
+        if {$columns == 1} {
+            lappend spans [list $x $track_bottom $code_top $column]
+        } else {
+            lappend spans [list $x $track_bottom $lower_end -1] [list $x $upper_start $code_top $column]
+        }
+    }
+    if {$columns > 1} {
+        lappend spans [list 0.0 [expr {[tiler::capbank_band_y $g 0 -1] - 0.2}] \
+                           [expr {[tiler::capbank_band_y $g [expr {2 * $bits - 1}] 1] + 0.2}] -1]
+    }
+    foreach span $spans {
+        lassign $span x from to column
+        foreach sign {-1 1} {
+            set s [expr {double($sign)}]
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                set c [lindex $code $bit]
+                set b [lindex $bias $bit]
+                set code_to $to
+                set bias_to $to
+                if {$column == 0} {
+                    set bias_to [expr {[tiler::capbank_join $block $bit] + 0.2}]
+                } elseif {$column > 0} {
+                    set code_to $dummy_top
+                    set bias_to $dummy_top
+                }
+                tiler::capbank_hrect m3 $x $s [expr {$c - 0.15}] [expr {$c + 0.15}] $from $code_to
+                tiler::capbank_hrect m3 $x $s [expr {$b - 0.15}] [expr {$b + 0.15}] $from $bias_to
+            }
+        }
+    }
+
+    # bands, with a via wherever a track of the same net crosses
+    if {$columns > 1} {
+        set band_left  [expr {$first_x - [lindex $bias end] - 0.2}]
+        set band_right [expr {$last_x + [lindex $bias end] + 0.2}]
+        set track_xs [list 0.0]
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend track_xs [expr {$first_x + $column * $column_pitch}]
+        }
+        set track_xs [lsort -unique -real $track_xs]
+        foreach side {-1 1} {
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                foreach index [list $bit [expr {$bits + $bit}]] offset [list [lindex $code $bit] [lindex $bias $bit]] {
+                    set y [tiler::capbank_band_y $g $index $side]
+                    mt::rect m4 $band_left [expr {$y - 0.15}] $band_right [expr {$y + 0.15}]
+                    foreach x $track_xs {
+                        mt::via v3 [expr {$x - $offset}] $y
+                        mt::via v3 [expr {$x + $offset}] $y
+                    }
+                }
+            }
+        }
+    }
+
+    # ------------------------------------------------------------------
+    # Tank bus
+    # ------------------------------------------------------------------
+
+    # A TopMetal1 strip runs over each column's MIMs on either side, 2.6 um
+    # past its end MIMs, so the end slices see the strip over their bottom
+    # plates as the inner ones do. TopMetal2 bars across the spine row
+    # join the strips, tankp above the MIM centre and tankn below.
+    set strips {}
+    set strip_runs {}
+    set column_ys [dict create]
+    foreach slot $real {
+        lassign $slot bit slot_x slot_y
+        dict lappend column_ys $slot_x $slot_y
+    }
+    dict for {slot_x ys} $column_ys {
+        set low  [expr {[tcl::mathfunc::min {*}$ys] + $mid - $mim / 2.0 - 2.6}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + $mid + $mim / 2.0 + 2.6}]
+        lappend strips [list $slot_x $low $high]
+        foreach bar_y [list [expr {$mid + $bar_off}] [expr {$mid - $bar_off}]] {
+            lappend strip_runs [expr {$high - $bar_y}] [expr {$bar_y - $low}]
+        }
+        tiler::capbank_hrect m6 $slot_x -1.0 [expr {$mim_in + 0.2}] [expr {$mim_out - 0.2}] $low $high
+        tiler::capbank_hrect m6 $slot_x 1.0 [expr {$mim_in + 0.2}] [expr {$mim_out - 0.2}] $low $high
+    }
+    set strip_centre [expr {$mim_in + $mim / 2.0}]
+    set bar_left  [expr {$first_x - $mim_out - 1.0}]
+    set bar_right [expr {$last_x + $mim_out + 1.0}]
+    set half_bar  [expr {$bar_width / 2.0}]
+    foreach net {tankp tankn} sign {-1 1} bar_y [list [expr {$mid + $bar_off}] [expr {$mid - $bar_off}]] {
+        mt::rect m7 $bar_left [expr {$bar_y - $half_bar}] $bar_right [expr {$bar_y + $half_bar}]
+        foreach strip $strips {
+            set via_x [expr {[lindex $strip 0] + $sign * $strip_centre}]
+            mt::rect v6 [expr {$via_x - 0.95}] [expr {$bar_y - 0.95}] [expr {$via_x + 0.95}] [expr {$bar_y + 0.95}]
+        }
     }
 
     # ------------------------------------------------------------------
     # Ring and pins
     # ------------------------------------------------------------------
-    set box [list -$ring_in [expr {-0.5 - $clearance}] $ring_in [expr {$top + $clearance}]]
+    set box [list -$ring_in [expr {$bottom_y - 0.5 - $clearance}] $ring_in [expr {$top + $clearance}]]
     set p_ring [tiler::guardring $box -width $ring -type p -net vss]
 
     set pins [dict create]
     for {set bit 0} {$bit < $bits} {incr bit} {
-        set c [lindex $code $bit]
-        dict set pins code$bit [mt::snap_box m3 [expr {-$c - 0.15}] [expr {$top - 0.6}] [expr {-$c + 0.15}] $top]
+        set c [expr {$first_x - [lindex $code $bit]}]
+        dict set pins code$bit [mt::snap_box m3 [expr {$c - 0.15}] [expr {$top - 0.6}] [expr {$c + 0.15}] $top]
     }
-    set bus_mid [expr {($bus_low + $bus_high) / 2.0}]
-    dict set pins tankp [mt::snap_box m6 [expr {-$mim_out + 0.2}] [expr {$bus_mid - 0.5}] [expr {-$mim_in - 0.2}] [expr {$bus_mid + 0.5}]]
-    dict set pins tankn [mt::snap_box m6 [expr {$mim_in + 0.2}] [expr {$bus_mid - 0.5}] [expr {$mim_out - 0.2}] [expr {$bus_mid + 0.5}]]
-    dict set pins vdd [dict get $block_result vdd]
+    set tankp_y [expr {$mid + $bar_off}]
+    set tankn_y [expr {$mid - $bar_off}]
+    dict set pins tankp [mt::snap_box m7 $bar_left [expr {$tankp_y - $half_bar}] \
+                             [expr {$bar_left + $bar_width}] [expr {$tankp_y + $half_bar}]]
+    dict set pins tankn [mt::snap_box m7 [expr {$bar_right - $bar_width}] [expr {$tankn_y - $half_bar}] \
+                             $bar_right [expr {$tankn_y + $half_bar}]]
+    lassign [dict get $block_result vdd] layer x1 y1 x2 y2
+    dict set pins vdd [mt::snap_box $layer [expr {$x1 + $first_x}] $y1 [expr {$x2 + $first_x}] $y2]
     lassign [dict get $p_ring outer] x1 y1 x2 y2
     dict set pins vss [mt::snap_box m1 $x1 $y1 [expr {$x1 + $ring}] [expr {$y1 + $ring}]]
     dict for {pin box} $pins {
@@ -379,26 +541,32 @@ proc tiler::capbank {name args} {
 
     mt::finish_cell $name
 
-    set slices {}
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend slices $bit [lsearch -exact -all $order $bit]
-    }
+    # Tank leads, from a pin along its bar to the farthest strip, and up
+    # a strip from its bar to the far end of its MIMs
+    set farthest [expr {($last_x - $strip_centre) - ($bar_left + $bar_width / 2.0)}]
+    set leads [list \
+        [dict create layer TopMetal2 length [mt::snap $farthest] width $bar_width \
+             spacing [mt::snap [expr {2.0 * $bar_off - $bar_width}]]] \
+        [dict create layer TopMetal1 length [mt::snap [tcl::mathfunc::max {*}$strip_runs]] \
+             width [mt::snap [expr {$mim - 0.4}]] spacing [mt::snap [expr {2.0 * $mim_in + 0.4}]]]]
+
     return [dict create \
-        cell   $name \
-        bbox   [dict get $p_ring outer] \
-        pins   $pins \
-        rings  [list $p_ring] \
-        order  $order \
-        slices $slices \
-        tank   {tankp tankn}]
+        cell    $name \
+        bbox    [dict get $p_ring outer] \
+        pins    $pins \
+        rings   [list $p_ring] \
+        columns $columns \
+        slots   [dict get $plan slots] \
+        leads   $leads \
+        tank    {tankp tankn}]
 }
 
 # ------------------------------------------------------------------
 # Bias block: half-rail inverters and the divider
 # ------------------------------------------------------------------
 
-# Inverters on the tankp side between the shields and the bias tracks,
-# their outputs joined to both copies of each bias track on Metal4. The
+# Inverters on the tankp side between the code and bias tracks, their
+# outputs joined to both copies of each bias track on Metal4. The
 # divider is two serpentines on the tankn side, joined at vmid.
 proc tiler::capbank_block {g block ring_x} {
     dict with g {}
@@ -419,7 +587,7 @@ proc tiler::capbank_block {g block ring_x} {
     # inverters
     set nmos_y [expr {$block + 4.0 + 0.6 * $bits}]
     set pmos_y [expr {$nmos_y + 2.7}]
-    set start  [expr {[lindex $shield end] + 1.0}]
+    set start  $inverters
     set vss_y  [expr {$nmos_y + 0.5}]
     set vmid_y [expr {$pmos_y + 0.5}]
     set xs {}
@@ -496,4 +664,48 @@ proc tiler::capbank_block {g block ring_x} {
 
     return [dict create top $top vdd \
         [mt::snap_box m1 [expr {$first - $mt::m1_head}] [expr {$vdd_y - 0.18}] [expr {$first + $mt::m1_head}] [expr {$vdd_y + 0.18}]]]
+}
+
+# ------------------------------------------------------------------
+# Schematic
+# ------------------------------------------------------------------
+
+# Subcircuit of a bank with every plate a net of its slice, pp and pn
+# with the bit and the slice's index in the plan
+proc tiler::capbank_netlist {name bits mim switch bars columns} {
+    set plan  [tiler::capbank_plan $bits $columns]
+    set names [tiler::capbank_names $plan]
+    set body  [format %g [expr {round($bars * ($switch - 0.2) * 1000) / 1000.0}]]
+    set side  [format %g $mim]
+    set width [format %g $switch]
+    set codes {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend codes code$bit
+    }
+
+    set lines [list ".subckt $name tankp tankn [join $codes] vdd vss"]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set count [expr {1 << $bit}]
+        lappend lines "" "* bit $bit, $count [expr {$count == 1 ? "slice" : "slices"}]"
+        for {set index 0} {$index < $count} {incr index} {
+            set slice ${bit}_$index
+            lappend lines \
+                "XCP$slice tankp pp$slice cap_cmim w=${side}u l=${side}u" \
+                "XCN$slice tankn pn$slice cap_cmim w=${side}u l=${side}u" \
+                "XMS$slice pp$slice code$bit pn$slice vss sg13_lv_nmos w=${width}u l=0.13u ng=1" \
+                "XRP$slice pp$slice bias$bit vss rppd w=0.5u l=${body}u" \
+                "XRN$slice pn$slice bias$bit vss rppd w=0.5u l=${body}u"
+        }
+    }
+    lappend lines "" "* code complements at half rail"
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend lines \
+            "XMN$bit bias$bit code$bit vss vss sg13_lv_nmos w=1u l=0.13u ng=1" \
+            "XMP$bit bias$bit code$bit vmid vmid sg13_lv_pmos w=1u l=0.13u ng=1"
+    }
+    lappend lines "" "* half-rail bias" \
+        "XRT vdd vmid vss rppd w=0.5u l=${body}u" \
+        "XRB vmid vss vss rppd w=0.5u l=${body}u" \
+        ".ends $name"
+    return [join $lines \n]
 }
