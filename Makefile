@@ -16,7 +16,7 @@ SPIRAL_CELLS   := spiral_pgs_vco spiral_pgs_vco_noshield spiral_pgs_l110
 COILS          := vco l110
 PRIMITIVES     := xpair_2x8 xpair_2x16 xpair_2x8_w2 xpair_2x8_l20 \
                   mirror_1x8 mirror_2x48 guardring_w05 guardring_w10 \
-                  capbank_4b_m35 capbank_4b_m45 capbank_3b_m25 varpair_s1_n8 varpair_s2_n20 \
+                  capbank_4b_m35 capbank_4b_m45 capbank_3b_m35 varpair_s1_n8 varpair_s2_n20 \
                   $(SPIRAL_CELLS)
 PRIMITIVE_GDS  := $(PRIMITIVES:%=build/gds/%.gds)
 VARICAP_CELLS  := varpair_s1_n8 varpair_s2_n20

@@ -22,7 +22,7 @@ set instances {
     guardring_w10 {tiler::ringtest -width 4.0 -length 0.5 -ring 1.0 -clearance 1.5}
     capbank_4b_m35 {tiler::capbank -bits 4 -mim 3.5 -switch 14.0 -bars 9 -columns 2}
     capbank_4b_m45 {tiler::capbank -bits 4 -mim 4.5 -switch 22.0 -bars 7 -columns 2}
-    capbank_3b_m25 {tiler::capbank -bits 3 -mim 2.5 -switch 8.0 -bars 13 -columns 1}
+    capbank_3b_m35 {tiler::capbank -bits 3 -mim 3.5 -switch 14.0 -bars 9 -columns 1}
     varpair_s1_n8  {tiler::varpair -gates 8}
     varpair_s2_n20 {tiler::varpair -gates 20 -segments 2}
     spiral_pgs_vco          {tiler::spiral_pgs -coil vco}
@@ -38,6 +38,14 @@ proc build {root instances} {
 
     foreach {cell command} $instances {
         set result [{*}[linsert $command 1 $cell]]
+        # An rppd bar leaf that an earlier instance already wrote lost its
+        # pSD in the next file (Magic 8.3), so the bar leaves are read back
+        # from disk before every write.
+        foreach leaf [cellname list allcells] {
+            if {[string match rppdbar_* $leaf]} {
+                flush $leaf
+            }
+        }
         load $cell
         select top cell
         gds write $root/build/gds/$cell.gds

@@ -3,23 +3,36 @@
 # ------------------------------------------------------------------
 
 namespace eval tune_data {
-    variable usage "usage: tclsh sizing/tune_data.tcl ?-kind capbank|fixed|varactor? ... ?-schematic? ?CORNER ...?"
-
     variable corners {tt slow fast slow_cold fast_hot_low slow_mos_fast_rc fast_mos_slow_rc}
 
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     # Kinds of data file
     # Each kind names its configuration, its bench and the figure names
-    # it keeps. A kind with codes needs each of its stems with every code
-    # from 0, and one without needs its names as they stand.
+    # it keeps, and writes sizing/tune/KIND_CORNER.txt. A kind with codes
+    # needs each of its stems with every code from 0, and one without
+    # needs its names as they stand. The three banks share one bench.
     variable kinds {
-        capbank {
+        capbank_4b_m35 {
             config  signoff/primitives_crossings.toml
             bench   capbank_ac
-            keep    {^cdiff_ff_capbank_4b_c ^q_capbank_4b_c}
-            needed  {cdiff_ff_capbank_4b_c q_capbank_4b_c}
+            keep    {^cdiff_ff_capbank_4b_m35_c[0-9]+$ ^q_capbank_4b_m35_c[0-9]+$}
+            needed  {cdiff_ff_capbank_4b_m35_c q_capbank_4b_m35_c}
             codes   16
+        }
+        capbank_4b_m45 {
+            config  signoff/primitives_crossings.toml
+            bench   capbank_ac
+            keep    {^cdiff_ff_capbank_4b_m45_c[0-9]+$ ^q_capbank_4b_m45_c[0-9]+$}
+            needed  {cdiff_ff_capbank_4b_m45_c q_capbank_4b_m45_c}
+            codes   16
+        }
+        capbank_3b_m35 {
+            config  signoff/primitives_crossings.toml
+            bench   capbank_ac
+            keep    {^cdiff_ff_capbank_3b_m35_c[0-9]+$ ^q_capbank_3b_m35_c[0-9]+$}
+            needed  {cdiff_ff_capbank_3b_m35_c q_capbank_3b_m35_c}
+            codes   8
         }
         fixed {
             config  signoff/tune.toml
@@ -37,7 +50,9 @@ namespace eval tune_data {
         }
     }
 
-    variable default_kinds {capbank fixed}
+    variable default_kinds {capbank_4b_m35 capbank_4b_m45 capbank_3b_m35 fixed}
+
+    variable usage "usage: tclsh sizing/tune_data.tcl ?-kind [join [dict keys $kinds] |]? ... ?-schematic? ?CORNER ...?"
 
     variable watched {layout cells benches signoff}
 }
@@ -172,27 +187,49 @@ proc tune_data::commit {} {
     return $head
 }
 
-# Every bench of a kind, then their figures
-# A kind may take figures from several benches. A name that two of them
-# print fails, as one printed twice in one log does.
-proc tune_data::run {kind corner schematic} {
-    set commands {}
-    set figures  {}
-    foreach bench [kind_field $kind bench] {
-        lassign [run_bench $kind $bench $corner $schematic] words found
-        lappend commands $words
-        dict for {name value} $found {
-            if {[dict exists $figures $name]} {
-                error "$name is printed by [join $words] and by an earlier bench"
-            }
-            dict set figures $name $value
-        }
+# Kinds that share their benches, in the order chosen
+# The kinds of a group are read from one run and written together or
+# not at all.
+proc tune_data::groups {chosen_kinds} {
+    set groups {}
+    foreach kind $chosen_kinds {
+        set key [list [kind_field $kind config] [kind_field $kind bench]]
+        dict lappend groups $key $kind
     }
-    check_figures $figures $kind "[join [lmap words $commands {join $words}] {, }] at $corner"
-    return [list $commands $figures]
+    return [dict values $groups]
 }
 
-# One signoff sim, then its figures
+# Every bench of a group once, then the figures of each of its kinds
+# A kind may take figures from several benches. A name that two of them
+# print fails, as one printed twice in one log does.
+proc tune_data::run {group corner schematic} {
+    set commands {}
+    set folders  {}
+    foreach bench [kind_field [lindex $group 0] bench] {
+        lassign [run_bench [lindex $group 0] $bench $corner $schematic] words folder
+        lappend commands $words
+        lappend folders  $folder
+    }
+    set where "[join [lmap words $commands {join $words}] {, }] at $corner"
+
+    set tables {}
+    foreach kind $group {
+        set figures {}
+        foreach words $commands folder $folders {
+            dict for {name value} [log_figures $folder $kind] {
+                if {[dict exists $figures $name]} {
+                    error "$name is printed by [join $words] and by an earlier bench"
+                }
+                dict set figures $name $value
+            }
+        }
+        check_figures $figures $kind $where
+        dict set tables $kind $figures
+    }
+    return [list $commands $tables]
+}
+
+# One signoff sim, giving its run folder
 # signoff prints a shortened summary, so the figures are read from the
 # run's own logs, in the folder it names. A log older than the run is
 # left from an earlier one and fails.
@@ -214,8 +251,12 @@ proc tune_data::run_bench {kind bench corner schematic} {
     if {[file mtime $run_log] < $start} {
         error "$run_log is older than the run of [join $words]"
     }
+    return [list $words $run_folder]
+}
 
-    set figures [read_figures $run_log $kind]
+# Figures of one kind in the deck's log and the post script's
+proc tune_data::log_figures {run_folder kind} {
+    set figures  [read_figures [file join $run_folder run.log] $kind]
     set post_log [file join $run_folder post.log]
     if {[file isfile $post_log]} {
         dict for {name value} [read_figures $post_log $kind] {
@@ -225,7 +266,7 @@ proc tune_data::run_bench {kind bench corner schematic} {
             dict set figures $name $value
         }
     }
-    return [list $words $figures]
+    return $figures
 }
 
 # ------------------------------------------------------------------
@@ -244,16 +285,27 @@ proc tune_data::file_text {commands commit figures} {
     return "[join $lines \n]\n"
 }
 
-# Whole file or none
-# The text goes to a temporary file beside the target and is renamed
-# over it, so a failure never leaves half a file.
-proc tune_data::write_file {path text} {
-    file mkdir [file dirname $path]
-    set temporary "$path.part"
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
+# Whole files or none
+# Every text goes to a temporary file beside its target, and the
+# temporaries are renamed over the targets once all are written, so a
+# failure leaves neither half a file nor part of a group.
+proc tune_data::write_files {texts} {
+    set temporaries {}
+    if {[catch {
+        dict for {path text} $texts {
+            file mkdir [file dirname $path]
+            lappend temporaries $path.part
+            set channel [open $path.part w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+    } message]} {
+        file delete {*}$temporaries
+        error $message
+    }
+    foreach path [dict keys $texts] {
+        file rename -force $path.part $path
+    }
 }
 
 proc tune_data::main {arguments} {
@@ -276,7 +328,9 @@ proc tune_data::main {arguments} {
                     puts stderr "tune_data: unknown kind \"$kind\"\n$usage"
                     return 1
                 }
-                lappend chosen_kinds $kind
+                if {$kind ni $chosen_kinds} {
+                    lappend chosen_kinds $kind
+                }
             }
             -schematic {
                 set schematic 1
@@ -286,7 +340,9 @@ proc tune_data::main {arguments} {
                     puts stderr "tune_data: unknown corner \"$word\"\n$usage"
                     return 1
                 }
-                lappend chosen_corners $word
+                if {$word ni $chosen_corners} {
+                    lappend chosen_corners $word
+                }
             }
         }
     }
@@ -302,13 +358,24 @@ proc tune_data::main {arguments} {
     if {[catch {
         cd [file dirname [file dirname [file normalize [info script]]]]
         set commit [commit]
+        set groups [groups $chosen_kinds]
         foreach corner $chosen_corners {
-            foreach kind $chosen_kinds {
+            foreach group $groups {
                 set started [clock seconds]
-                lassign [run $kind $corner $schematic] commands figures
-                set path [file join sizing tune ${kind}_$corner.txt]
-                write_file $path [file_text $commands $commit $figures]
-                puts "$path: [dict size $figures] figures in [expr {[clock seconds] - $started}] s"
+                lassign [run $group $corner $schematic] commands tables
+                set seconds [expr {[clock seconds] - $started}]
+
+                set texts  {}
+                set counts {}
+                dict for {kind figures} $tables {
+                    set path [file join sizing tune ${kind}_$corner.txt]
+                    dict set texts  $path [file_text $commands $commit $figures]
+                    dict set counts $path [dict size $figures]
+                }
+                write_files $texts
+                dict for {path count} $counts {
+                    puts "$path: $count figures in $seconds s"
+                }
             }
         }
     } message]} {

@@ -93,7 +93,9 @@ proc tiler::capbank_geometry {bits width mim bars} {
     dict set g pitch  [expr {$width + 2.6}]
     dict set g mid    [mt::snap [expr {$width / 2.0}]]
     dict set g bar    [expr {$width - 0.2}]
-    set mim_in  1.7
+    set strip_in  1.3
+    set strip_out 1.7
+    set mim_in  [expr {$strip_out + 0.75}]
     set mim_out [expr {$mim_in + $mim}]
     set code {}
     set bias {}
@@ -116,6 +118,8 @@ proc tiler::capbank_geometry {bits width mim bars} {
     dict set g first_bar $first_bar
     dict set g last_bar  $last_bar
     dict set g bias_end  [expr {[lindex $bias end] + 0.2}]
+    dict set g strip_in  $strip_in
+    dict set g strip_out $strip_out
     dict set g mim_in    $mim_in
     dict set g mim_out   $mim_out
     dict set g inverters $inverters
@@ -123,15 +127,27 @@ proc tiler::capbank_geometry {bits width mim bars} {
     dict set g tie_in    [expr {$mim_out + 1.0}]
     dict set g edge      [expr {max([lindex $bias end] + 0.2, $mim_out + 1.94)}]
 
-    # Bands of Metal4 tracks that join the columns, one track a net,
-    # code0 up to the top bit and then bias0 up
-    dict set g band      [expr {0.7 * 2 * $bits + 0.3}]
-
-    # TopMetal2 bars across the spine row, tankp above the MIM centre
+    # A band above and one below the spine row hold the Metal4 tracks
+    # that join the columns, one a net, code0 up to the top bit and then
+    # bias0 up, and under them two TopMetal2 bars that join the tank
+    # strips, tankp above tankn, 2.1 um apart.
     dict set g bar_width 2.4
-    dict set g bar_off   2.5
+    dict set g bar_off   2.25
+    dict set g band      [expr {max(0.7 * 2 * $bits + 0.3, 7.5)}]
     return $g
 }
+
+# Centre lines of the tank bars, {net y} from the upper band down
+proc tiler::capbank_bars {g} {
+    set pitch [dict get $g pitch]
+    set band  [dict get $g band]
+    set offset [dict get $g bar_off]
+    set upper [expr {$pitch + ($band - 1.25) / 2.0}]
+    set lower [expr {$upper - $pitch - $band}]
+    return [list tankp [expr {$upper + $offset}] tankn [expr {$upper - $offset}] \
+                 tankp [expr {$lower + $offset}] tankn [expr {$lower - $offset}]]
+}
+
 
 # Vertical bands of the straps above the active, relative to the width
 proc tiler::capbank_bands {width} {
@@ -204,7 +220,7 @@ proc tiler::capbank_half {g name} {
     mt::place [leaf::sdcolumn $width] -$half 0
 
     # plate strap out to the bias resistor, under the code tracks
-    mt::rect m2 [expr {-$first_bar - 0.15}] [expr {$mid - 0.15}] -$mt::strip_in [expr {$mid + 0.15}]
+    mt::rect m2 [expr {-$first_bar - 0.15}] [expr {$mid - 0.15}] -$strip_in [expr {$mid + 0.15}]
 
     # Metal1 out from the drain column, then a via strip up to the bottom
     # plate. Keeping Metal2 to Metal5 0.55 um off the axis holds the
@@ -212,12 +228,12 @@ proc tiler::capbank_half {g name} {
     # drain and source columns.
     set strip_low  0.1
     set strip_high [expr {$width - 0.1}]
-    mt::rect m1 -$mt::strip_out $strip_low [expr {-$half + 0.1}] $strip_high
+    mt::rect m1 -$strip_out $strip_low [expr {-$half + 0.1}] $strip_high
     foreach layer {m2 m3 m4} {
-        mt::rect $layer -$mt::strip_out $strip_low -$mt::strip_in $strip_high
+        mt::rect $layer -$strip_out $strip_low -$strip_in $strip_high
     }
-    mt::rect m5 -$mim_in $strip_low -$mt::strip_in $strip_high
-    set via_x [expr {($mt::strip_in + $mt::strip_out) / 2.0}]
+    mt::rect m5 -$mim_in $strip_low -$strip_in $strip_high
+    set via_x [expr {($strip_in + $strip_out) / 2.0}]
     foreach layer {v1 v2 v3 v4} offset {0.0 0.25 0.0 0.25} {
         for {set y [expr {$strip_low + 0.15 + $offset}]} {$y + 0.25 <= $strip_high} {set y [expr {$y + 0.5}]} {
             mt::rect $layer [expr {-$via_x - 0.1}] $y [expr {-$via_x + 0.1}] [expr {$y + 0.2}]
@@ -340,7 +356,7 @@ proc tiler::capbank {name args} {
     set rows  [dict get $plan rows]
     set g [tiler::capbank_geometry $bits $switch $mim $bars]
     dict with g {}
-    set band_height [expr {$columns > 1 ? $band : 0.0}]
+    set band_height $band
     set bands [tiler::capbank_bands $width]
     lassign [dict get $bands code] code_low code_high
     lassign [dict get $bands bias] bias_low bias_high
@@ -399,7 +415,7 @@ proc tiler::capbank {name args} {
         # Each plate is named on a piece of its strap, which the rc
         # extraction then keeps as the node that benches probe.
         foreach sign {-1 1} prefix {pp pn} {
-            set label_x [expr {$x + $sign * ($mt::strip_out + 0.35)}]
+            set label_x [expr {$x + $sign * ($strip_out + 0.35)}]
             box values [mt::snap [expr {$label_x - 0.15}]] [mt::snap [expr {$y + $mid - 0.15}]] \
                 [mt::snap [expr {$label_x + 0.15}]] [mt::snap [expr {$y + $mid + 0.15}]]
             paint m2
@@ -483,8 +499,13 @@ proc tiler::capbank {name args} {
 
     # A TopMetal1 strip runs over each column's MIMs on either side, 2.6 um
     # past its end MIMs, so the end slices see the strip over their bottom
-    # plates as the inner ones do. TopMetal2 bars across the spine row
-    # join the strips, tankp above the MIM centre and tankn below.
+    # plates as the inner ones do, and at least across both bands. The
+    # TopMetal2 bars in the bands join the strips and stay off the spine
+    # row, so bit 0's slice has no bar over its plates.
+    set bars [tiler::capbank_bars $g]
+    set bar_ys [lmap {net bar_y} $bars {set bar_y}]
+    set bar_low  [expr {[tcl::mathfunc::min {*}$bar_ys] - $bar_width / 2.0}]
+    set bar_high [expr {[tcl::mathfunc::max {*}$bar_ys] + $bar_width / 2.0}]
     set strips {}
     set strip_runs {}
     set column_ys [dict create]
@@ -493,20 +514,25 @@ proc tiler::capbank {name args} {
         dict lappend column_ys $slot_x $slot_y
     }
     dict for {slot_x ys} $column_ys {
-        set low  [expr {[tcl::mathfunc::min {*}$ys] + $mid - $mim / 2.0 - 2.6}]
-        set high [expr {[tcl::mathfunc::max {*}$ys] + $mid + $mim / 2.0 + 2.6}]
+        set low  [expr {min([tcl::mathfunc::min {*}$ys] + $mid - $mim / 2.0 - 2.6, $bar_low)}]
+        set high [expr {max([tcl::mathfunc::max {*}$ys] + $mid + $mim / 2.0 + 2.6, $bar_high)}]
         lappend strips [list $slot_x $low $high]
-        foreach bar_y [list [expr {$mid + $bar_off}] [expr {$mid - $bar_off}]] {
-            lappend strip_runs [expr {$high - $bar_y}] [expr {$bar_y - $low}]
-        }
         tiler::capbank_hrect m6 $slot_x -1.0 [expr {$mim_in + 0.2}] [expr {$mim_out - 0.2}] $low $high
         tiler::capbank_hrect m6 $slot_x 1.0 [expr {$mim_in + 0.2}] [expr {$mim_out - 0.2}] $low $high
+
+        # farthest point of the strip from a bar of its own net
+        foreach net {tankp tankn} {
+            set own [lsort -real [lmap {bar_net bar_y} $bars {expr {$bar_net eq $net ? $bar_y : [continue]}}]]
+            lassign $own lower upper
+            lappend strip_runs [expr {$lower - $low}] [expr {$high - $upper}] [expr {($upper - $lower) / 2.0}]
+        }
     }
     set strip_centre [expr {$mim_in + $mim / 2.0}]
     set bar_left  [expr {$first_x - $mim_out - 1.0}]
     set bar_right [expr {$last_x + $mim_out + 1.0}]
     set half_bar  [expr {$bar_width / 2.0}]
-    foreach net {tankp tankn} sign {-1 1} bar_y [list [expr {$mid + $bar_off}] [expr {$mid - $bar_off}]] {
+    foreach {net bar_y} $bars {
+        set sign [expr {$net eq "tankp" ? -1 : 1}]
         mt::rect m7 $bar_left [expr {$bar_y - $half_bar}] $bar_right [expr {$bar_y + $half_bar}]
         foreach strip $strips {
             set via_x [expr {[lindex $strip 0] + $sign * $strip_centre}]
@@ -525,8 +551,7 @@ proc tiler::capbank {name args} {
         set c [expr {$first_x - [lindex $code $bit]}]
         dict set pins code$bit [mt::snap_box m3 [expr {$c - 0.15}] [expr {$top - 0.6}] [expr {$c + 0.15}] $top]
     }
-    set tankp_y [expr {$mid + $bar_off}]
-    set tankn_y [expr {$mid - $bar_off}]
+    lassign $bars - tankp_y - tankn_y
     dict set pins tankp [mt::snap_box m7 $bar_left [expr {$tankp_y - $half_bar}] \
                              [expr {$bar_left + $bar_width}] [expr {$tankp_y + $half_bar}]]
     dict set pins tankn [mt::snap_box m7 [expr {$bar_right - $bar_width}] [expr {$tankn_y - $half_bar}] \
@@ -541,8 +566,8 @@ proc tiler::capbank {name args} {
 
     mt::finish_cell $name
 
-    # Tank leads, from a pin along its bar to the farthest strip, and up
-    # a strip from its bar to the far end of its MIMs
+    # Tank leads, from a pin along its bar to the farthest strip, and
+    # along a strip from its nearest bar to its farthest point
     set farthest [expr {($last_x - $strip_centre) - ($bar_left + $bar_width / 2.0)}]
     set leads [list \
         [dict create layer TopMetal2 length [mt::snap $farthest] width $bar_width \
