@@ -25,7 +25,7 @@ OWN_NETLISTS   := $(VARICAP_CELLS:%=build/own/%.spice) $(SPIRAL_CELLS:%=build/ow
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/*.py layout/leaves/*.tcl layout/tilers/*.tcl)
 CONFIGS        := primitives vco
 
-.PHONY: all layout test signoff sizing clean
+.PHONY: all layout cells test signoff sizing clean
 
 all: signoff
 
@@ -67,6 +67,11 @@ $(SPIRAL_CELLS:%=build/own/%.spice): build/own/%.spice: build/shield/%.txt model
 	tclsh models/spiral.tcl own -cell $* -coils layout/spiral/coils.tcl -leaf build/spiral \
 		-shield build/shield/$*.txt -manifest build/$*.manifest \
 		-magic build/own/$*.magic.spice -out $@
+
+# Bank schematics, written from the tiler's plan and committed; the
+# unit tests fail when they differ from what this writes
+cells:
+	tclsh layout/capbank_cells.tcl
 
 # ------------------------------------------------------------------
 # Unit tests

@@ -2,12 +2,13 @@
 # plate_breakdown.tcl   Flat C-only extraction of a capbank, parts erased
 # ------------------------------------------------------------------
 # Run from the project root, one variant per run:
-#   PLATE_VARIANT=tracks magic -dnull -noconsole \
+#   PLATE_VARIANT=strip magic -dnull -noconsole \
 #     -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #     sizing/plate_breakdown.tcl < /dev/null
-# PLATE_VARIANT is full, tracks or strip. PLATE_CELL and PLATE_TILER
-# name the cell and its tiler command (default capbank_4b as in
-# layout/primitives.tcl), PLATE_OUT the output folder (build/plate).
+# PLATE_VARIANT is full, tracks or strip, and tracks exists only for
+# the stacked bank. PLATE_CELL and PLATE_TILER name the cell and its
+# tiler command (default the 3.5 um bank of layout/primitives.tcl),
+# PLATE_OUT the output folder (build/plate).
 
 set root [pwd]
 
@@ -21,21 +22,52 @@ proc setting {name default} {
     return $default
 }
 
-set cell    [setting PLATE_CELL    capbank_4b]
-set tiler   [setting PLATE_TILER   {tiler::capbank -bits 4 -mim 3.5 -switch 14.0 -bars 9}]
+set cell    [setting PLATE_CELL    ""]
+set tiler   [setting PLATE_TILER   ""]
 set variant [setting PLATE_VARIANT full]
 set out     [file normalize [setting PLATE_OUT build/plate]]
 
 # ------------------------------------------------------------------
-# Bank geometry, as the tiler derives it
+# Bank layouts
 # ------------------------------------------------------------------
-# Only the stacked bank, whose bits share plate tracks between vss
-# shields, has the parts that the variants erase. A tiler without
-# capbank_spans or the plate and shield keys is refused.
-proc bank_geometry {tiler} {
-    if {[info commands tiler::capbank_spans] eq ""} {
-        error "the tiler has no plate tracks (no tiler::capbank_spans)"
+
+# The stacked bank shares plate tracks between vss shields and has
+# tiler::capbank_spans. The bank in columns has slice-local plates and
+# names its slices with tiler::capbank_names.
+proc bank_layout {} {
+    if {[info commands tiler::capbank_spans] ne ""} {
+        return stacked
     }
+    if {[info commands tiler::capbank_names] ne ""} {
+        return columns
+    }
+    error "the capbank tiler is neither the stacked bank nor the bank in columns"
+}
+
+set defaults {
+    stacked {capbank_4b     {tiler::capbank -bits 4 -mim 3.5 -switch 14.0 -bars 9}
+             {full tracks strip}}
+    columns {capbank_4b_m35 {tiler::capbank -bits 4 -mim 3.5 -switch 14.0 -bars 9 -columns 2}
+             {full strip}}
+}
+
+# Box between distances d1 and d2 from the axis, on the side of sign
+proc side_box {sign d1 d2 y1 y2 {axis 0.0}} {
+    set x1 [expr {$axis + $sign * $d1}]
+    set x2 [expr {$axis + $sign * $d2}]
+    box values [mt::snap [expr {min($x1, $x2)}]] [mt::snap $y1] \
+        [mt::snap [expr {max($x1, $x2)}]] [mt::snap $y2]
+}
+
+proc point_label {name layer x y} {
+    box values [mt::snap $x] [mt::snap $y] [mt::snap $x] [mt::snap $y]
+    label $name c $layer
+}
+
+# ------------------------------------------------------------------
+# Stacked bank geometry, as the tiler derives it
+# ------------------------------------------------------------------
+proc bank_geometry {tiler} {
     set options [dict merge {-bits 4 -mim 3.5 -switch 14.0 -bars 9} [lrange $tiler 1 end]]
     set order [tiler::capbank_plan [dict get $options -bits] [dict get $options -mim] \
         [dict get $options -switch]]
@@ -51,21 +83,8 @@ proc bank_geometry {tiler} {
     return $g
 }
 
-# Box between distances d1 and d2 from the axis, on the side of sign
-proc side_box {sign d1 d2 y1 y2} {
-    set x1 [expr {$sign * $d1}]
-    set x2 [expr {$sign * $d2}]
-    box values [mt::snap [expr {min($x1, $x2)}]] [mt::snap $y1] \
-        [mt::snap [expr {max($x1, $x2)}]] [mt::snap $y2]
-}
-
-proc point_label {name layer x y} {
-    box values [mt::snap $x] [mt::snap $y] [mt::snap $x] [mt::snap $y]
-    label $name c $layer
-}
-
 # ------------------------------------------------------------------
-# Erasures
+# Stacked bank erasures
 # ------------------------------------------------------------------
 
 # Plate tracks and vss shields on Metal3, with the pads of their Via2
@@ -105,7 +124,7 @@ proc erase_strip {g} {
 }
 
 # ------------------------------------------------------------------
-# Labels
+# Stacked bank labels
 # ------------------------------------------------------------------
 
 # Bottom plate on the Metal5 between the strip and the MIM, drain on
@@ -152,6 +171,119 @@ proc track_labels {g} {
     return $lines
 }
 
+# ------------------------------------------------------------------
+# Bank in columns
+# ------------------------------------------------------------------
+
+# Box of a label in the edit cell, in um. findlabel leaves the box where
+# it was when no label has the name, so the box is parked far off the
+# bank first.
+proc label_box {name} {
+    set parked {-9000.0 -9000.0 -9000.0 -9000.0}
+    box values {*}$parked
+    findlabel $name
+    set found [lmap value [box values] {expr {double($value)}}]
+    if {$found eq $parked} {
+        error "no label $name in the bank"
+    }
+    return $found
+}
+
+# Geometry and real slices of a bank in columns. Every slice is found
+# by the tiler's labels on its two plate straps, which sit at the same
+# height on either side of the switch, so their midpoint is the axis.
+proc column_geometry {tiler} {
+    set options [dict merge {-bits 4 -mim 3.5 -switch 14.0 -bars 9 -columns 1} [lrange $tiler 1 end]]
+    set bits [dict get $options -bits]
+    set g [tiler::capbank_geometry $bits [dict get $options -switch] \
+        [dict get $options -mim] [dict get $options -bars]]
+    foreach key {strip_in strip_out mim_in width mid} {
+        if {![dict exists $g $key]} {
+            error "the tiler's geometry has no $key"
+        }
+    }
+    set plan [tiler::capbank_plan $bits [dict get $options -columns]]
+
+    set slices {}
+    foreach slot [dict get $plan slots] name [tiler::capbank_names $plan] {
+        if {$name eq ""} {
+            continue
+        }
+        set p_box [label_box pp$name]
+        set n_box [label_box pn$name]
+        lassign $p_box px1 py1 px2 py2
+        lassign $n_box nx1 ny1 nx2 ny2
+        set p_x    [expr {($px1 + $px2) / 2.0}]
+        set n_x    [expr {($nx1 + $nx2) / 2.0}]
+        set height [expr {($py1 + $py2) / 2.0}]
+        if {abs($height - ($ny1 + $ny2) / 2.0) > 0.001} {
+            error "labels pp$name and pn$name are at different heights"
+        }
+        if {$n_x - $p_x <= 2.0 * [dict get $g strip_out]} {
+            error "labels pp$name and pn$name are not outside the via strips"
+        }
+        lappend slices [dict create name $name bit [lindex $slot 0] \
+            axis [expr {($p_x + $n_x) / 2.0}] height $height pp $p_box pn $n_box]
+    }
+    if {[llength $slices] == 0} {
+        error "the plan has no real slice"
+    }
+    dict set g slices $slices
+    return $g
+}
+
+# Metal2 to Metal4 of both via strips of every real slice, as in the
+# stacked bank
+proc erase_column_strips {g} {
+    dict with g {}
+    foreach slice $slices {
+        set axis   [dict get $slice axis]
+        set bottom [expr {[dict get $slice height] - $mid}]
+        foreach sign {-1.0 1.0} {
+            side_box $sign $strip_in $strip_out [expr {$bottom + 0.1}] \
+                [expr {$bottom + $width - 0.1}] $axis
+            erase m2,m3,m4
+        }
+    }
+}
+
+# Plate labels of a bank in columns, one line per label: name, piece,
+# slice name, bit. The full bank keeps the tiler's labels. With the
+# strip erased, the tiler's label is moved to _strap and the bottom
+# plate and drain get labels of their own.
+proc label_columns {g variant} {
+    dict with g {}
+    set lines {}
+    set plate_x [expr {($mim_in + $strip_in) / 2.0 + 0.1}]
+    set drain_x [expr {($strip_in + $strip_out) / 2.0}]
+    foreach slice $slices {
+        set name [dict get $slice name]
+        set bit  [dict get $slice bit]
+        set axis [dict get $slice axis]
+        set y    [dict get $slice height]
+        foreach sign {-1.0 1.0} side {pp pn} {
+            set net $side$name
+            if {$variant eq "full"} {
+                lappend lines [list $net whole $name $bit]
+                continue
+            }
+            lassign [dict get $slice $side] x1 y1 x2 y2
+            box values $x1 $y1 $x2 $y2
+            erase labels
+            point_label ${net}_strap m2 [expr {($x1 + $x2) / 2.0}] $y
+            point_label ${net}_plate m5 [expr {$axis + $sign * $plate_x}] $y
+            point_label ${net}_drain m1 [expr {$axis + $sign * $drain_x}] $y
+            lappend lines [list ${net}_plate plate $name $bit] \
+                [list ${net}_drain drain $name $bit] [list ${net}_strap strap $name $bit]
+        }
+    }
+    return $lines
+}
+
+# ------------------------------------------------------------------
+# Netlist check
+# ------------------------------------------------------------------
+
 # Every label must name a net of the netlist, so that a label placed
 # off its metal fails here and not as a missing group later
 proc check_labels {netlist lines} {
@@ -178,23 +310,34 @@ proc check_labels {netlist lines} {
 # ------------------------------------------------------------------
 # Build, erase, label and extract
 # ------------------------------------------------------------------
-proc run {root cell tiler variant out} {
-    if {$variant ni {full tracks strip}} {
-        error "PLATE_VARIANT must be full, tracks or strip, got \"$variant\""
+proc run {root cell tiler variant out defaults} {
+    source $root/layout/lib.tcl
+    mt::load_library $root
+    set layout [bank_layout]
+    lassign [dict get $defaults $layout] default_cell default_tiler variants
+    if {$cell eq ""} {
+        set cell $default_cell
+    }
+    if {$tiler eq ""} {
+        set tiler $default_tiler
+    }
+    if {$variant ni $variants} {
+        set allowed "[join [lrange $variants 0 end-1] {, }] or [lindex $variants end]"
+        error "PLATE_VARIANT must be $allowed for the $layout bank, got \"$variant\""
     }
     if {[lindex $tiler 0] ne "tiler::capbank"} {
         error "PLATE_TILER must be a tiler::capbank command, got \"$tiler\""
     }
 
-    source $root/layout/lib.tcl
-    mt::load_library $root
     set work [file join $out ${cell}_$variant]
     file delete -force $work
     file mkdir $work
     cd $work
 
     {*}[linsert $tiler 1 $cell]
-    set g [bank_geometry $tiler]
+    if {$layout eq "stacked"} {
+        set g [bank_geometry $tiler]
+    }
 
     load $cell
     flatten ${cell}_flat
@@ -202,18 +345,27 @@ proc run {root cell tiler variant out} {
     select top cell
     expand
 
-    switch -- $variant {
-        full {
+    switch -- $layout,$variant {
+        stacked,full {
             set lines [track_labels $g]
         }
-        tracks {
+        stacked,tracks {
             erase_tracks $g
             set lines [label_slices $g plate]
         }
-        strip {
+        stacked,strip {
             erase_tracks $g
             erase_strip $g
             set lines [label_slices $g {plate drain strap}]
+        }
+        columns,full {
+            set g [column_geometry $tiler]
+            set lines [label_columns $g full]
+        }
+        columns,strip {
+            set g [column_geometry $tiler]
+            erase_column_strips $g
+            set lines [label_columns $g strip]
         }
     }
 
@@ -231,7 +383,7 @@ proc run {root cell tiler variant out} {
     check_labels $netlist $lines
 
     set channel [open [file join $out ${cell}_$variant.labels] w]
-    puts $channel "# label piece slice_position bit, written by sizing/plate_breakdown.tcl"
+    puts $channel "# label piece slice bit, written by sizing/plate_breakdown.tcl"
     foreach line $lines {
         puts $channel [join $line " "]
     }
@@ -240,7 +392,7 @@ proc run {root cell tiler variant out} {
 }
 
 # Magic exits 0 after a script error, so the error is turned into exit 1
-if {[catch {run $root $cell $tiler $variant $out} message]} {
+if {[catch {run $root $cell $tiler $variant $out $defaults} message]} {
     puts stderr "plate_breakdown.tcl: $::errorInfo"
     exit 1
 }

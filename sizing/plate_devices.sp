@@ -4,9 +4,10 @@
 * ------------------------------------------------------------------
 
 * Run from a folder holding the kit's .spiceinit, with the corner filled
-* in as the Makefile does for capbank_slice.sp:
+* in as the Makefile does for capbank_slice.sp and the unit switch width
+* in um and the bar count of the bias resistor as the tiler draws them:
 *   sed -e s/@MOS@/mos_tt/ -e s/@RES@/res_typ/ -e s/@TEMP@/27/ -e s/@VDD@/1.2/ \
-*     sizing/plate_devices.sp > RUN/plate_devices_tt.sp
+*     -e s/@SWITCH@/14.0/ -e s/@BARS@/9/ sizing/plate_devices.sp > RUN/plate_devices_tt.sp
 *   cd RUN && PDK=ihp-sg13g2 ngspice -b plate_devices_tt.sp
 * Every figure is Im(Y)/omega at 10 GHz in fF, with the AC drive on the
 * plate side and every other terminal at its DC level. A run that
@@ -17,11 +18,17 @@
 .temp @TEMP@
 .param vdd=@VDD@ vmid={vdd / 2} pre=0
 
+* Unit switch and bias resistor
+* Bars are the switch width less 0.2 um, as in the tiler, and the
+* schematic's body is the bars end to end.
+.param switch=@SWITCH@ bars=@BARS@ bar={switch - 0.2} body={bars * bar}
+.csparam bars={bars}
+
 * ------------------------------------------------------------------
 * Off switch, biased as in the bank
 * ------------------------------------------------------------------
-* Drain and source areas are those Magic extracts for the 14 um finger,
-* which equal the model's own defaults for one finger. pre selects the
+* Drain and source areas are those Magic extracts for one finger, a
+* 0.34 um column, which equal the model's own defaults. pre selects the
 * overlap of the schematic (1) or of an extracted netlist (0), whose
 * contact columns are wiring.
 * By hand at tt, the junction is 0.976 fF/um2 x 4.76 um2 x 0.825 at
@@ -33,38 +40,62 @@ Vd  d  0 dc {vmid} ac 1
 Vs  s  0 dc {vmid} ac 0
 Vg  g  0 dc 0      ac 0
 Vb  b  0 dc 0      ac 0
-XMS d g s b sg13_lv_nmos w=14u l=0.13u ng=1 ad=4.76p pd=28.68u as=4.76p ps=28.68u
-+ pre_layout={pre}
+XMS d g s b sg13_lv_nmos w={switch * 1e-6} l=0.13u ng=1
++ ad={0.34e-12 * switch} pd={2e-6 * (switch + 0.34)}
++ as={0.34e-12 * switch} ps={2e-6 * (switch + 0.34)} pre_layout={pre}
 
 * ------------------------------------------------------------------
 * Bias resistor from the plate end
 * ------------------------------------------------------------------
-* The schematic's one body, and the nine 13.8 um bars that the
-* extraction writes, with postsim=1 as the extracted netlist carries
-* it. The far end sits on the bias node, an AC ground.
-* By hand, the body's end holds 0.090 fF/um2 x 31.27 um2 plus
+* The schematic's one body, and the bars that the extraction writes,
+* with postsim=1 as the extracted netlist carries it. The far end sits
+* on the bias node, an AC ground, which is node k@BARS@, so bars past the
+* count are left out of the chain. Up to 13 bars are drawn here.
+* By hand for 14 um, the body's end holds 0.090 fF/um2 x 31.27 um2 plus
 * 0.025 fF/um x 125.56 um, 5.95 fF, and one bar's end 0.51 fF.
 Vra  ra  0 dc {vmid} ac 1
 Vrb  rb  0 dc {vmid} ac 0
 Vrn  rn  0 dc 0      ac 0
-XRS ra rb rn rppd w=0.5u l=124.2u
+XRS ra rb rn rppd w=0.5u l={body * 1e-6}
 
 Vka  ka  0 dc {vmid} ac 1
-Vkb  kb  0 dc {vmid} ac 0
+Vkb  k@BARS@ 0 dc {vmid} ac 0
 Vkn  kn  0 dc 0      ac 0
-XK1 ka k1 kn rppd w=0.5u l=13.8u postsim=1
-XK2 k1 k2 kn rppd w=0.5u l=13.8u postsim=1
-XK3 k2 k3 kn rppd w=0.5u l=13.8u postsim=1
-XK4 k3 k4 kn rppd w=0.5u l=13.8u postsim=1
-XK5 k4 k5 kn rppd w=0.5u l=13.8u postsim=1
-XK6 k5 k6 kn rppd w=0.5u l=13.8u postsim=1
-XK7 k6 k7 kn rppd w=0.5u l=13.8u postsim=1
-XK8 k7 k8 kn rppd w=0.5u l=13.8u postsim=1
-XK9 k8 kb kn rppd w=0.5u l=13.8u postsim=1
+XK1  ka  k1  kn rppd w=0.5u l={bar * 1e-6} postsim=1
+.if (bars >= 3)
+XK2  k1  k2  kn rppd w=0.5u l={bar * 1e-6} postsim=1
+XK3  k2  k3  kn rppd w=0.5u l={bar * 1e-6} postsim=1
+.endif
+.if (bars >= 5)
+XK4  k3  k4  kn rppd w=0.5u l={bar * 1e-6} postsim=1
+XK5  k4  k5  kn rppd w=0.5u l={bar * 1e-6} postsim=1
+.endif
+.if (bars >= 7)
+XK6  k5  k6  kn rppd w=0.5u l={bar * 1e-6} postsim=1
+XK7  k6  k7  kn rppd w=0.5u l={bar * 1e-6} postsim=1
+.endif
+.if (bars >= 9)
+XK8  k7  k8  kn rppd w=0.5u l={bar * 1e-6} postsim=1
+XK9  k8  k9  kn rppd w=0.5u l={bar * 1e-6} postsim=1
+.endif
+.if (bars >= 11)
+XK10 k9  k10 kn rppd w=0.5u l={bar * 1e-6} postsim=1
+XK11 k10 k11 kn rppd w=0.5u l={bar * 1e-6} postsim=1
+.endif
+.if (bars >= 13)
+XK12 k11 k12 kn rppd w=0.5u l={bar * 1e-6} postsim=1
+XK13 k12 k13 kn rppd w=0.5u l={bar * 1e-6} postsim=1
+.endif
 
 .control
 set num_threads=1
 set numdgt=6
+
+* An even count or one past the chain would leave its end floating
+if (bars < 1) | (bars > 13) | (bars % 2 = 0)
+  echo "error: the bias resistor needs an odd count of 1 to 13 bars, got $&bars"
+  quit 1
+end
 
 * pre_layout 0 first, as the extracted netlist carries it, then 1
 foreach pre 0 1

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 namespace eval plate_sum {
-    variable usage "usage: tclsh sizing/plate_sum.tcl NETLIST NET"
+    variable usage "usage: tclsh sizing/plate_sum.tcl ?-weight PATTERN=VALUE ...? NETLIST NET"
 }
 
 source [file join [file dirname [file normalize [info script]]] .. checks tank_symmetry.tcl]
@@ -125,22 +125,103 @@ proc plate_sum::measure {path net} {
 }
 
 # ------------------------------------------------------------------
+# Weights
+# ------------------------------------------------------------------
+
+# PATTERN=VALUE to a pattern and a number. A weight is 1 - V_net/V_plate
+# as the bench sees it, so it is negative for the plate's own tank bus,
+# which swings further than the plate.
+proc plate_sum::parse_weight {text} {
+    if {![regexp {^([^=]+)=(.+)$} $text -> pattern value]} {
+        error "weight \"$text\" is not PATTERN=VALUE"
+    }
+    if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite]
+        || !$finite} {
+        error "weight of $pattern is not a number: \"$value\""
+    }
+    return [list $pattern [expr {double($value)}]]
+}
+
+# Weight of every group, 1 where no pattern matches. Patterns are glob
+# patterns in any case. A pattern that matches no net of the netlist is
+# taken for a typing error, and a group that two patterns match fails
+# rather than depend on their order.
+proc plate_sum::weigh {netlist groups weights} {
+    foreach weight $weights {
+        lassign $weight pattern
+        set found 0
+        foreach node [dict get $netlist nodes] {
+            if {[string match -nocase $pattern $node]} {
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "weight pattern $pattern matches no net"
+        }
+    }
+
+    set result {}
+    set total  0.0
+    foreach group $groups {
+        lassign $group other value
+        set factor  1.0
+        set matched {}
+        foreach weight $weights {
+            lassign $weight pattern number
+            if {[string match -nocase $pattern $other]} {
+                lappend matched $pattern
+                set factor $number
+            }
+        }
+        if {[llength $matched] > 1} {
+            error "net $other is matched by weights [join $matched { and }]"
+        }
+        set weighted [expr {$value * $factor}]
+        lappend result [list $other $value $factor $weighted]
+        set total [expr {$total + $weighted}]
+    }
+    return [list $result $total]
+}
+
+# ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
 proc plate_sum::main {arguments} {
     variable usage
+    set weights {}
+    while {[lindex $arguments 0] eq "-weight" && [llength $arguments] > 1} {
+        if {[catch {parse_weight [lindex $arguments 1]} weight]} {
+            puts stderr "plate_sum: $weight"
+            return 1
+        }
+        lappend weights $weight
+        set arguments [lrange $arguments 2 end]
+    }
     if {[llength $arguments] != 2 || [string match -* [lindex $arguments 0]]} {
         puts stderr $usage
         return 1
     }
     lassign $arguments path net
 
-    if {[catch {measure $path $net} result]} {
-        puts stderr "plate_sum: [string map {\n " "} $result]"
+    if {[catch {
+        lassign [measure $path $net] groups total
+        if {[llength $weights]} {
+            lassign [weigh [read_netlist $path] $groups $weights] weighed weighted
+        }
+    } message]} {
+        puts stderr "plate_sum: [string map {\n " "} $message]"
         return 1
     }
-    lassign $result groups total
 
+    if {[llength $weights]} {
+        foreach group $weighed {
+            puts [format "to %s = %.4f x %.4f = %.4f" {*}$group]
+        }
+        puts [format "total = %.4f" $total]
+        puts [format "weighted total = %.4f" $weighted]
+        return 0
+    }
     foreach group $groups {
         puts [format "to %s = %.4f" {*}$group]
     }

@@ -163,4 +163,69 @@ test plate_sum-4.5 {line that is no element fails} -body {
     plate_sum::read_text "C0 pp0 vss 1f\n0 pp0 vss 1f"
 } -returnCodes error -match glob -result {netlist:2: cannot parse line*}
 
+# ------------------------------------------------------------------
+# Weights
+# ------------------------------------------------------------------
+test plate_sum-5.1 {weighted groups and total match the hand sums} -body {
+    dict get [run_sum -weight pn0=2 -weight tankp=-1.2 [case grouping] pp0] output
+} -result [join {
+    "to pn0 = 5.5000 x 2.0000 = 11.0000"
+    "to vss = 3.7500 x 1.0000 = 3.7500"
+    "to tankp = 0.7500 x -1.2000 = -0.9000"
+    "to code0 = 0.1250 x 1.0000 = 0.1250"
+    "to a_n3550_26580# = 0.0000 x 1.0000 = 0.0000"
+    "total = 10.1250"
+    "weighted total = 13.9750"
+    ""
+} \n]
+
+test plate_sum-5.2 {pieces of the slice weigh 0, the other plate 2, the tank buses by r} -body {
+    lindex [split [dict get [run_sum -weight pp*=0 -weight pn*=2 -weight tankp=-1.25 \
+        -weight tankn=3.25 [case pieces] pp0_0_plate] output] \n] end-1
+} -result {weighted total = 0.6250}
+
+test plate_sum-5.3 {patterns match in any case} -body {
+    lindex [split [dict get [run_sum -weight PN*=2 -weight VSS=0 [case grouping] pp0] output] \n] end-1
+} -result {weighted total = 11.8750}
+
+test plate_sum-5.4 {the procedure gives the same weighted sum} -body {
+    set netlist [plate_sum::read_text "C0 p8 vss 1f\nC1 tankp p8 2f\nC2 p8 tankn 4f"]
+    lassign [plate_sum::weigh $netlist [plate_sum::groups $netlist p8] {{tankp -1.25} {tankn 3.25}}] \
+        groups total
+    list $groups $total
+} -result {{{tankn 4.0 3.25 13.0} {tankp 2.0 -1.25 -2.5} {vss 1.0 1.0 1.0}} 11.5}
+
+test plate_sum-5.5 {a pattern that matches no net fails} -body {
+    set run [run_sum -weight pnx0=2 [case grouping] pp0]
+    list {*}[failure $run] [string match {*pattern pnx0 matches no net*} [dict get $run errors]]
+} -result {1 {} 1 1}
+
+test plate_sum-5.6 {a group matched by two weights fails, narrow pattern first} -body {
+    set run [run_sum -weight pn0=2 -weight p*=0 [case grouping] pp0]
+    list {*}[failure $run] [string match {*pn0 is matched by weights pn0 and p\**} [dict get $run errors]]
+} -result {1 {} 1 1}
+
+test plate_sum-5.7 {a group matched by two weights fails, wide pattern first} -body {
+    set run [run_sum -weight p*=0 -weight pn0=2 [case grouping] pp0]
+    list {*}[failure $run] [string match {*pn0 is matched by weights p\* and pn0*} [dict get $run errors]]
+} -result {1 {} 1 1}
+
+test plate_sum-5.8 {garbled weights fail in the parser} -body {
+    set failed {}
+    foreach text {pn0 pn0= =2 pn0=abc pn0=1x pn0=1e400 pn0=inf pn0=nan} {
+        lappend failed [catch {plate_sum::parse_weight $text}]
+    }
+    lappend failed [catch {plate_sum::parse_weight pn0=-0.5e1} weight] $weight
+} -result {1 1 1 1 1 1 1 1 0 {pn0 -5.0}}
+
+test plate_sum-5.9 {a garbled weight on the command line prints no figure} -body {
+    set run [run_sum -weight pn0=two [case grouping] pp0]
+    list {*}[failure $run] [string match {*weight of pn0 is not a number*} [dict get $run errors]]
+} -result {1 {} 1 1}
+
+test plate_sum-5.10 {-weight without a value prints the usage} -body {
+    set run [run_sum [case grouping] pp0 -weight]
+    list [dict get $run code] [dict get $run output] [string match usage:* [dict get $run errors]]
+} -result {1 {} 1}
+
 cleanupTests

@@ -16,8 +16,9 @@ Six primitives are built: the cross-coupled pair, the tail mirror, the guard-rin
 | mirror_2x48   | mirror    | 2 : 48 units of 2 fingers (VCO tail) | 4.0    | 1.0    |
 | guardring_w05 | guardring | 1 finger in 0.5 um p+ and n+ rings   | 1.0    | 0.13   |
 | guardring_w10 | guardring | 1 finger in 1.0 um p+ and n+ rings   | 4.0    | 0.5    |
-| capbank_4b    | capbank   | 4 bits, 15 slices, 3.5 um MIM units (VCO bank) | 14.0 | 0.13 |
-| capbank_3b    | capbank   | 3 bits, 7 slices, 2.5 um MIM units   | 8.0    | 0.13   |
+| capbank_4b_m35 | capbank  | 4 bits, 15 slices in 2 columns, 3.5 um MIM units | 14.0 | 0.13 |
+| capbank_4b_m45 | capbank  | 4 bits, 15 slices in 2 columns, 4.5 um MIM units | 22.0 | 0.13 |
+| capbank_3b_m35 | capbank  | 3 bits, 7 slices in 1 column, 3.5 um MIM units   | 14.0 | 0.13 |
 | varpair_s1_n8 | varpair   | 1 segment, 8 svaricap gates a side   | 3.74   | 0.3    |
 | varpair_s2_n20 | varpair  | 2 segments, 20 gates a side each (VCO varactor) | 3.74 | 0.3 |
 | spiral_pgs_vco | spiral_pgs | inductor3, 2 turns, 93.44 um inside, over a 1 um / 1 um shield (VCO coil, 0.79 nH) | 10.2 | |
@@ -35,7 +36,7 @@ Two commands are used, from the project root.
 | `make`      | Builds every layout and netlist from source into `build/`, then runs `signoff run` on `signoff/primitives.toml` and `signoff/vco.toml`. It fails when either run ends in SIGNOFF FAIL or SIGNOFF ERROR. |
 | `make test` | Runs the unit tests, which need no built file, and ends with a line `N passed, N failed`. |
 
-`make layout` builds the GDS and Magic views alone, with the spiral leaves (`layout/spiral/spiral.py`, run by `klayout -zz`), the own netlists of the varicap cells (`layout/ownnet.py`) and of the spiral cells (`models/spiral.tcl`, from the shield check's output), and `make sizing` runs the sizing sweeps on schematic devices, outside CI. The tuning study runs outside CI as `tclsh sizing/tune_study.tcl study`, on data files that `tclsh sizing/tune_data.tcl` makes with `signoff sim`, and its study oscillator as `signoff sim signoff/tune.toml tune_osc --corner tt --samples 0`. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`. The crossing corners of the specification are run outside CI, one bench and corner at a time, as `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME --samples 0`.
+`make layout` builds the GDS and Magic views alone, with the spiral leaves (`layout/spiral/spiral.py`, run by `klayout -zz`), the own netlists of the varicap cells (`layout/ownnet.py`) and of the spiral cells (`models/spiral.tcl`, from the shield check's output), `make cells` writes the bank schematics `cells/capbank_*.spice` from the tiler's slot plan (`layout/capbank_cells.tcl`), and `make sizing` runs the sizing sweeps on schematic devices, outside CI. The tuning study runs outside CI as `tclsh sizing/tune_study.tcl study`, on data files that `tclsh sizing/tune_data.tcl` makes with `signoff sim`, and its study oscillator as `signoff sim signoff/tune.toml tune_osc --corner tt --samples 0`. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`. The crossing corners of the specification are run outside CI, one bench and corner at a time, as `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME --samples 0`.
 
 The project's own checks that need built files run inside `signoff run` as command benches (the crossing symmetry of the pair and the bank, the guard-ring check of every ringed instance and the shield check of every shielded spiral), so a failing own check fails `make`.
 
