@@ -20,9 +20,9 @@ set instances {
     mirror_2x48   {tiler::mirror -width 4.0 -length 1.0 -reference 2 -output 48}
     guardring_w05 {tiler::ringtest -width 1.0 -length 0.13 -ring 0.5}
     guardring_w10 {tiler::ringtest -width 4.0 -length 0.5 -ring 1.0 -clearance 1.5}
-    capbank_4b_m35 {tiler::capbank -bits 4 -mim 3.5 -switch 14.0 -bars 9 -columns 2}
+    capbank_4b_m35 {tiler::capbank -bits 4 -mim 3.5 -switch 13.0 -bars 9 -columns 2}
     capbank_4b_m45 {tiler::capbank -bits 4 -mim 4.5 -switch 22.0 -bars 7 -columns 2}
-    capbank_3b_m35 {tiler::capbank -bits 3 -mim 3.5 -switch 14.0 -bars 9 -columns 1}
+    capbank_3b_m35 {tiler::capbank -bits 3 -mim 3.5 -switch 13.0 -bars 9 -columns 1}
     varpair_s1_n8  {tiler::varpair -gates 8}
     varpair_s2_n20 {tiler::varpair -gates 20 -segments 2}
     spiral_pgs_vco          {tiler::spiral_pgs -coil vco}

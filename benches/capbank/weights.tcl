@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# weights.tcl   Bit weights, off ratios and code steps of capbanks
+# weights.tcl   Bit weights, plate ratios and code steps of capbanks
 # ------------------------------------------------------------------
 
 namespace eval weights {
@@ -10,10 +10,10 @@ namespace eval weights {
 
 source [file join [file dirname [file normalize [info script]]] .. .. checks textfile.tcl]
 
-# Code capacitances and plate capacitances by cell
-# Only lines that begin with cdiff_ff_ or c_plate_ff_ are read, and each
-# of them must parse in full, so a garbled figure fails rather than
-# drops out.
+# Code, plate and unit capacitances by cell
+# Only lines that begin with cdiff_ff_, c_plate_ff_ or cunit_ff_ are
+# read, and each of them must parse in full, so a garbled figure fails
+# rather than drops out.
 proc weights::read_figures {path} {
     variable number_pattern
     set text [textfile::read_whole $path "run log"]
@@ -22,15 +22,23 @@ proc weights::read_figures {path} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {![regexp {^\s*(cdiff_ff|c_plate_ff)_} $line -> kind]} {
+        if {![regexp {^\s*(cdiff_ff|c_plate_ff|cunit_ff)_} $line -> kind]} {
             continue
         }
-        if {$kind eq "cdiff_ff"} {
-            set pattern {^\s*cdiff_ff_(\w+)_c([0-9]+)\s*=\s*(\S+)\s*$}
-            set key     codes
-        } else {
-            set pattern {^\s*c_plate_ff_(\w+)_b([0-9]+)\s*=\s*(\S+)\s*$}
-            set key     plates
+        switch -- $kind {
+            cdiff_ff {
+                set pattern {^\s*cdiff_ff_(\w+)_c([0-9]+)\s*=\s*(\S+)\s*$}
+                set key     codes
+            }
+            c_plate_ff {
+                set pattern {^\s*c_plate_ff_(\w+)_b([0-9]+)\s*=\s*(\S+)\s*$}
+                set key     plates
+            }
+            cunit_ff {
+                # no index, so its group matches nothing
+                set pattern {^\s*cunit_ff_(\w+)()\s*=\s*(\S+)\s*$}
+                set key     mim
+            }
         }
         if {![regexp $pattern $line -> cell index value]} {
             error "$path:$number: cannot parse \"[string trim $line]\""
@@ -38,15 +46,20 @@ proc weights::read_figures {path} {
         if {![regexp $number_pattern $value]} {
             error "$path:$number: $kind of $cell is not a number: \"$value\""
         }
-        set index [scan $index %d]
-        if {[dict exists $cells $cell $key $index]} {
+
+        # The unit MIM has one value a cell, codes and plates one an index
+        set entry [list $cell $key]
+        if {$index ne ""} {
+            lappend entry [scan $index %d]
+        }
+        if {[dict exists $cells {*}$entry]} {
             error "$path:$number: [string trim [lindex [split $line =] 0]] printed twice"
         }
-        dict set cells $cell $key $index [expr {double($value)}]
+        dict set cells {*}$entry [expr {double($value)}]
     }
 
     if {![dict size $cells]} {
-        error "$path: no cdiff_ff or c_plate_ff figure"
+        error "$path: no cdiff_ff, c_plate_ff or cunit_ff figure"
     }
     dict for {cell figures} $cells {
         check_cell $path $cell $figures
@@ -54,11 +67,11 @@ proc weights::read_figures {path} {
     return $cells
 }
 
-# Every code and every bit's plate of one cell
+# Every code, every bit's plate and the unit of one cell
 # The highest code printed sets the count, which must be a power of two.
 proc weights::check_cell {path cell figures} {
     if {![dict exists $figures codes]} {
-        error "$path: $cell has plate figures but no code capacitance"
+        error "$path: $cell has plate or unit figures but no code capacitance"
     }
     set codes [dict get $figures codes]
     set count [expr {[tcl::mathfunc::max {*}[dict keys $codes]] + 1}]
@@ -85,6 +98,9 @@ proc weights::check_cell {path cell figures} {
         if {$bit >= $bits} {
             error "$path: $cell has c_plate_ff for bit $bit but only $bits bits"
         }
+    }
+    if {![dict exists $figures mim]} {
+        error "$path: $cell has no cunit_ff figure"
     }
 }
 
@@ -125,6 +141,18 @@ proc weights::cell_lines {cell figures} {
         set ratio [expr {[dict get $plates $bit] / ((1 << $bit) * $plate_unit)}]
         lappend lines [figure off_ratio_${cell}_b$bit %.5f $ratio]
     }
+
+    # Slice on-to-off ratio on the mean plate of every slice
+    set plate_sum 0.0
+    dict for {bit plate} $plates {
+        set plate_sum [expr {$plate_sum + $plate}]
+    }
+    if {$plate_sum == 0.0} {
+        error "$cell: plate capacitances add up to zero, so on_off_ratio has no value"
+    }
+    set plate_mean [expr {$plate_sum / ($count - 1)}]
+    set mim        [dict get $figures mim]
+    lappend lines [figure on_off_ratio_$cell %.5f [expr {1.0 + $mim / $plate_mean}]]
 
     # Adjacent code steps
     set step_min Inf

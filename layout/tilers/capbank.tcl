@@ -93,8 +93,8 @@ proc tiler::capbank_geometry {bits width mim bars} {
     dict set g pitch  [expr {$width + 2.6}]
     dict set g mid    [mt::snap [expr {$width / 2.0}]]
     dict set g bar    [expr {$width - 0.2}]
-    set strip_in  1.3
-    set strip_out 1.7
+    set strip_in  2.0
+    set strip_out 2.4
     set mim_in  [expr {$strip_out + 0.75}]
     set mim_out [expr {$mim_in + $mim}]
     set code {}
@@ -130,10 +130,14 @@ proc tiler::capbank_geometry {bits width mim bars} {
     # A band above and one below the spine row hold the Metal4 tracks
     # that join the columns, one a net, code0 up to the top bit and then
     # bias0 up, and under them two TopMetal2 bars that join the tank
-    # strips, tankp above tankn, 2.1 um apart.
-    dict set g bar_width 2.4
-    dict set g bar_off   2.25
-    dict set g band      [expr {max(0.7 * 2 * $bits + 0.3, 7.5)}]
+    # strips, tankp above tankn, 2.1 um apart. A TopVia2 cut is 1.1 ohm
+    # (2.2 ohm at the high-resistance corner), so every crossing of a bar
+    # and a strip holds 2 x 2 cuts in a 3.9 um square, for which the
+    # strips widen outward in the bands.
+    dict set g bar_width 4.4
+    dict set g bar_off   3.25
+    dict set g tv2_box   3.9
+    dict set g band      [expr {max(0.7 * 2 * $bits + 0.3, 11.8)}]
     return $g
 }
 
@@ -222,13 +226,18 @@ proc tiler::capbank_half {g name} {
     # plate strap out to the bias resistor, under the code tracks
     mt::rect m2 [expr {-$first_bar - 0.15}] [expr {$mid - 0.15}] -$strip_in [expr {$mid + 0.15}]
 
-    # Metal1 out from the drain column, then a via strip up to the bottom
-    # plate. Keeping Metal2 to Metal5 0.55 um off the axis holds the
-    # plate-to-plate coupling, which bridges an off switch, to the facing
-    # drain and source columns.
+    # Metal1 fingers out from the drain column, then a via strip up to
+    # the bottom plate. The plates of an off switch are in antiphase, so
+    # their coupling counts twice in the plate capacitance, and the strip
+    # is kept 2 um off the axis. Fingers in place of a solid Metal1 plate
+    # halve its area over the substrate for 0.04 ohm.
     set strip_low  0.1
     set strip_high [expr {$width - 0.1}]
-    mt::rect m1 -$strip_out $strip_low [expr {-$half + 0.1}] $strip_high
+    mt::rect m1 -$strip_out $strip_low -$strip_in $strip_high
+    for {set y $strip_low} {$y + 0.3 <= $strip_high + 0.001} {set y [expr {$y + 1.0}]} {
+        mt::rect m1 -$strip_in $y [expr {-$half + 0.1}] [expr {$y + 0.3}]
+    }
+    mt::rect m1 -$strip_in [expr {$strip_high - 0.3}] [expr {-$half + 0.1}] $strip_high
     foreach layer {m2 m3 m4} {
         mt::rect $layer -$strip_out $strip_low -$strip_in $strip_high
     }
@@ -517,8 +526,14 @@ proc tiler::capbank {name args} {
         set low  [expr {min([tcl::mathfunc::min {*}$ys] + $mid - $mim / 2.0 - 2.6, $bar_low)}]
         set high [expr {max([tcl::mathfunc::max {*}$ys] + $mid + $mim / 2.0 + 2.6, $bar_high)}]
         lappend strips [list $slot_x $low $high]
-        tiler::capbank_hrect m6 $slot_x -1.0 [expr {$mim_in + 0.2}] [expr {$mim_out - 0.2}] $low $high
-        tiler::capbank_hrect m6 $slot_x 1.0 [expr {$mim_in + 0.2}] [expr {$mim_out - 0.2}] $low $high
+        set wide_out [expr {max($mim_out - 0.2, $mim_in + 0.2 + $tv2_box)}]
+        foreach sign {-1.0 1.0} {
+            tiler::capbank_hrect m6 $slot_x $sign [expr {$mim_in + 0.2}] [expr {$mim_out - 0.2}] $low $high
+            foreach {net bar_y} $bars {
+                tiler::capbank_hrect m6 $slot_x $sign [expr {$mim_in + 0.2}] $wide_out \
+                    [expr {$bar_y - $bar_width / 2.0}] [expr {$bar_y + $bar_width / 2.0}]
+            }
+        }
 
         # farthest point of the strip from a bar of its own net
         foreach net {tankp tankn} {
@@ -535,8 +550,10 @@ proc tiler::capbank {name args} {
         set sign [expr {$net eq "tankp" ? -1 : 1}]
         mt::rect m7 $bar_left [expr {$bar_y - $half_bar}] $bar_right [expr {$bar_y + $half_bar}]
         foreach strip $strips {
-            set via_x [expr {[lindex $strip 0] + $sign * $strip_centre}]
-            mt::rect v6 [expr {$via_x - 0.95}] [expr {$bar_y - 0.95}] [expr {$via_x + 0.95}] [expr {$bar_y + 0.95}]
+            set via_x [expr {[lindex $strip 0] + $sign * ($mim_in + 0.2 + $tv2_box / 2.0)}]
+            set half_via [expr {$tv2_box / 2.0}]
+            mt::rect v6 [expr {$via_x - $half_via}] [expr {$bar_y - $half_via}] \
+                [expr {$via_x + $half_via}] [expr {$bar_y + $half_via}]
         }
     }
 
