@@ -23,11 +23,13 @@ closed p+ or n+ tap ring around a box, and its test instances
 terminals are ports. Every instance is signed off in DRC, LVS and extraction
 by ``signoff run signoff/primitives.toml``.
 
-At work-plan step 3 the capacitor bank is built, in two instances
-(``capbank_4b``, the VCO's bank, and ``capbank_3b``). Bit k owns 2^k unit
-slices that share its plate nets, the off plates are biased at half rail,
-and the bank's benches hold its weights, Q, device voltages and off
-capacitance under full swing.
+At work-plan step 3 the capacitor bank is built, and at step 6.1 it is
+redrawn in three instances (``capbank_4b_m35`` and ``capbank_3b_m35`` on the
+VCO's 3.5 um unit, ``capbank_4b_m45`` on a 4.5 um unit). Bit k owns 2^k unit
+slices in columns around bit 0's slice, each slice's plates are nets of that
+slice alone, the off plates are biased at half rail, and the bank's benches
+hold its weights, Q, slice ratio, device voltages and off capacitance under
+full swing.
 
 At work-plan step 4 the varicap pair is built in two instances
 (``varpair_s1_n8``, the unit of the tuning study, and ``varpair_s2_n20``,
@@ -69,7 +71,9 @@ the plan worked concrete cases through it and found R1 to R16, and each fix
 was folded into the architecture. The second review, raised as a project
 issue, read the fixed plan and found S1 to S3 by reading alone, with nothing
 simulated. The review of the work orders for steps 2 to 5 found T1 to T5,
-whose fixes were folded into the plan and the work orders.
+whose fixes were folded into the plan and the work orders. The review of
+the band plan read the measured study and the work orders for step 6 and
+found U1 to U8.
 
 2. Design review of the plan
 ============================
@@ -145,11 +149,12 @@ effort of the fix.
        complements made inside the block. The worst voltage across an off
        switch at the fast corner is reported. S3 revises this bias.
      - Covered for the bank by the capbank_swing rows of
-       ``signoff/primitives.toml`` on both bank instances at every corner:
-       ``off_swing_*`` (large-signal plate capacitance within 2 % of the
-       small-signal one, every bit) and ``off_switch_*`` (the off switch at
-       least 0.2 V under its threshold), with 0.8 V zero-to-peak on each tank
-       node.
+       ``signoff/primitives.toml`` on the three bank instances at every
+       corner: ``off_swing_*`` (large-signal plate capacitance within 2 % of
+       the small-signal one, every bit, each bit summed over its slices) and
+       ``off_switch_*`` (the off switch at least 0.2 V under its threshold),
+       with 0.95 V zero-to-peak on each tank node. At commit 08bfdda they
+       gave 0.21 % at most and a margin of 0.44 V at least.
    * - R5
      - The MSB is eight slices, and a strap in one slice shorts an eighth of
        it. Codes 7 and 8 then become equal and their order depends on wiring,
@@ -159,11 +164,13 @@ effort of the fix.
      - All slices of a bit share their bottom-plate nets, and one strap
        shorts the whole MSB. Before the fault lands, its ``report.json`` must show
        an overlap of 0 % at the 7/8 pair.
-     - Covered in part. The bank shares each bit's plate nets over all its
-       slices, and the fault ``msb_short_lvs`` (one strap across one MSB
-       switch) must fail LVS in ``signoff run signoff/primitives.toml``.
-       Open, step 10 (the same short on the VCO, with an overlap of 0 % at
-       the 7/8 pair in its ``report.json``).
+     - Covered in part. The shared plate nets are withdrawn (U2). The MSB's
+       switch is its 2^(B-1) unit switches, and the fault ``msb_short_lvs``
+       straps every one of them, so the whole MSB is stuck on. In
+       ``signoff run signoff/primitives.toml`` at commit 08bfdda it failed
+       LVS on all three banks and nowhere else, on the MSB slices' plate
+       nets. Open, step 10 (the same short on the VCO, with an overlap of
+       0 % at the 7/8 pair in its ``report.json``).
    * - R6
      - A GDS without the IND layer, an empty ring derivation, a netlist with
        renamed tank nets or a partial band table each gives zero violations
@@ -354,8 +361,11 @@ lists the three cases.
        two-wire loop inductance of every lead pair that a manifest lists to
        each half-coil, checked against a hand calculation of one lead pair
        (``tests/spiral_model.test`` 1.15, 1.16 and 6.3). The spiral_pgs
-       instances list no lead. Open, step 6 (the VCO's manifest with its
-       drawn leads and bank bus). Pending row ``vco_own:tank_lead_lr``.
+       instances list no lead. The bank's manifest lists its bus as tank
+       leads, the TopMetal2 bar and the TopMetal1 strip with their length,
+       width and spacing (doc/capbank.md, section 2.3). Open, step 6 (the
+       VCO's manifest with its drawn leads and bank bus). Pending row
+       ``vco_own:tank_lead_lr``.
    * - S3
      - At the fast corner (vdd 1.32 V) an off switch has its gate at 0 V and
        its plates at vdd, following 90 % of the tank swing. A 450 mV swing
@@ -373,8 +383,9 @@ lists the three cases.
        step 3 capbank bench checks both.
      - Covered in part. Off plates are biased at vmid through rppd, and the
        ``device_voltage_*`` rows of ``signoff/primitives.toml`` hold every lv
-       device of both bank instances at 1.65 V at every corner, with 0.8 V
-       zero-to-peak on each tank node. Open, step 6 (the pair and the buffer
+       device of the three bank instances at 1.65 V at every corner, with
+       0.95 V zero-to-peak on each tank node, the fast amplitude of U6 plus
+       10 % (1.341 V at most at commit 08bfdda). Open, step 6 (the pair and the buffer
        inputs on the VCO's tune bench). Pending row
        ``vco_own:device_voltage``.
 
@@ -474,3 +485,51 @@ and T5 is covered in part by the spiral of step 5.
        turn, and the cases spiral_cox-2.1 and 2.3 stay as listed misses
        (doc/spiral.md, section 6). ``signoff`` took the own netlists in pex
        at commit 13753f4.
+
+5. Review of the band plan
+==========================
+
+The review of the band plan and the VCO's first steps (the design review
+of the plan, section 6) found U1 to U8 in the measured tuning study, the
+bank and the work orders for steps 6.1 to 6.3. The table below lists the
+two findings that the redrawn bank covers. U3 stands on the VCO's
+``tool:`` rows, and U4 to U8 are taken up by the joint band plan and the
+buffer and bias cells of step 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 33 22
+
+   * - ID
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - U1
+     - On measured tables the study's best design misses 9.5 GHz to
+       10.5 GHz at five of seven corners. The bank's slice has an on-to-off
+       ratio of 1.64 (18.9 fF of MIM, 29.6 fF of plate).
+     - high
+     - The bank is redrawn for a higher ratio, and the band plan is closed
+       again on it with a 50 MHz edge margin at every corner before the VCO
+       is drawn.
+     - Covered in part. The ``on_off_ratio_*`` rows hold the slice ratio at
+       1.8 or more on every bank instance at tt, slow and fast, and at
+       commit 08bfdda the three instances gave 1.806 (``capbank_4b_m35`` at
+       slow_mos_fast_rc, run outside CI) to 2.007 at the seven corners
+       (doc/capbank.md, section 4). ``sizing/tune/CELL_CORNER.txt`` holds the three
+       instances' tables. Open, step 6.1 (the joint band plan on them, and
+       the band rows).
+   * - U2
+     - Plate tracks and shields shared by the slices of a bit, drawn so that
+       one strap would short the whole MSB, add to every plate's
+       capacitance and lower the ratio of every bit.
+     - high
+     - Slice-local plate nets, and the MSB-short patch straps each of the
+       MSB's unit switches.
+     - Covered. The plate breakdown of doc/capbank.md, section 4, gives
+       29.5 fF before (commit 090afd9) and 21.0 fF after (commit 08bfdda),
+       with the tracks and shields at 5.1 fF before.
+       ``tests/capbank.test`` 2.1 holds every plate net of the written
+       schematic to one slice, and the fault ``msb_short_lvs`` failed LVS
+       on the MSB slices' plate nets of all three banks at commit 08bfdda.

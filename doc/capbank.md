@@ -2,162 +2,222 @@
 
 ## 1. Design
 
-The bank is the coarse tuning element of the VCO tank. It is a row of unit slices, and bit k of the code owns 2^k of them, so the capacitance, the switches and every parasitic of a bit grow with its weight. A unit slice holds one cap_cmim from tankp to a bottom plate, its mirror image from tankn, and one sg13_lv_nmos switch between the two bottom plates. Each plate is biased through its own rppd resistor from the bit's bias node.
+The bank is the coarse tuning element of the VCO tank. It is a set of unit slices, and bit k of the code owns 2^k of them, so the capacitance, the switches and every parasitic of a bit grow with its weight. A unit slice holds one cap_cmim from tankp to a bottom plate, its mirror image from tankn, and one sg13_lv_nmos switch between the two bottom plates. Each plate is a net of its slice alone and is biased through its own rppd resistor from the bit's bias node.
 
-When a bit is on, its code pin is at vdd, the switch conducts, and its bias node is at vss, so the plates sit at 0 V and the pair of MIMs is in series across the tank. When a bit is off, the switch gate is at 0 V and the bias node is at vmid, about vdd/2, made inside the block by an rppd divider. The plates then follow about 35 % of the tank swing around vmid, the share that the MIM takes against the plate's own capacitance. Their trough stays above ground, so the off switch never turns on and its junctions never forward-bias (design review R4), and their crest stays inside the 1.65 V rating of the kit's process specification, section 2.1 (design review S3). Plates biased at vdd would reach about 1.6 V at the fast corner, at the edge of the rating.
+When a bit is on, its code pin is at vdd, the switch conducts, and its bias node is at vss, so the plates sit at 0 V and the pair of MIMs is in series across the tank. When a bit is off, the switch gate is at 0 V and the bias node is at vmid, about vdd/2, made inside the block by an rppd divider. The plates then follow part of the tank swing around vmid, the share that the MIM takes against the plate's own capacitance. Their trough stays above ground, so the off switch never turns on and its junctions never forward-bias (design review R4), and their crest stays inside the 1.65 V rating of the kit's process specification, section 2.1 (design review S3).
 
-The bias node of each bit is the output of an inverter whose PMOS source and n-well are on vmid, so it is the complement of the code at half rail. Each inverter takes its input from the code pin and draws no static current. The divider draws about 9 uA from vdd at 1.2 V.
+The bias node of each bit is the output of an inverter whose PMOS source and n-well are on vmid, so it is the complement of the code at half rail. Each inverter takes its input from the code pin and draws no static current. The divider draws about 10 uA from vdd at 1.2 V in the 3.5 um instances and 8 uA in capbank_4b_m45.
+
+The bank's figure of merit is the on-to-off capacitance ratio of a slice, 1 + C_MIM / C_plate, where C_plate is everything on one bottom plate. At equal on capacitance a slice's step grows as 1 - 1/r, and every fF of plate that an off slice keeps is fixed capacitance that the band must carry.
 
 The ports are listed below in schematic order. The 3-bit instance has no code3.
 
 | Port  | Direction | Description |
 |-------|-----------|-------------|
-| tankp | inout     | Tank node, top plates of the tankp MIMs, on TopMetal1 |
-| tankn | inout     | Tank node, top plates of the tankn MIMs, on TopMetal1 |
+| tankp | inout     | Tank node, top plates of the tankp MIMs, on TopMetal2 |
+| tankn | inout     | Tank node, top plates of the tankn MIMs, on TopMetal2 |
 | code0 to code3 | input | Code bits, high for a bit that adds its capacitance |
 | vdd   | supply    | Top of the half-rail divider |
 | vss   | supply    | Switch bulk, inverters, divider and the substrate ring |
 
-Two test instances are signed off against hand-written schematics. capbank_4b is sized for the VCO's coarse step.
+Three test instances are signed off against schematics that `layout/capbank_cells.tcl` writes from the tiler's slot plan (`make cells`). capbank_4b_m35 keeps the MIM of the first bank, which is sized for the VCO's coarse step. capbank_4b_m45 has a unit of 1.65 times the MIM area, with a switch widened to keep the on-state Q, for the band plan to choose from. capbank_3b_m35 is the slice of capbank_4b_m35 in one column.
 
-| Cell       | Bits | Slices | MIM (um)  | Switch W/L (um) | Bias resistor (rppd, um) | Size (um)       |
-|------------|------|--------|-----------|-----------------|--------------------------|-----------------|
-| capbank_4b | 4    | 15 + 2 | 3.5 x 3.5 | 14 / 0.13       | 0.5 x 124.2, 9 bars      | 57.9 x 327.5    |
-| capbank_3b | 3    | 7 + 2  | 2.5 x 2.5 | 8 / 0.13        | 0.5 x 101.4, 13 bars     | 56.7 x 128.1    |
+| Cell           | Bits | Slices | Columns | MIM (um)  | Switch W/L (um) | Bias resistor (rppd, um) | Size (um)    |
+|----------------|------|--------|---------|-----------|-----------------|--------------------------|--------------|
+| capbank_4b_m35 | 4    | 15 + 6 | 2       | 3.5 x 3.5 | 13 / 0.13       | 0.5 x 115.2, 9 bars      | 90.2 x 238.5 |
+| capbank_4b_m45 | 4    | 15 + 6 | 2       | 4.5 x 4.5 | 22 / 0.13       | 0.5 x 152.6, 7 bars      | 94.2 x 355.5 |
+| capbank_3b_m35 | 3    | 7 + 2  | 1       | 3.5 x 3.5 | 13 / 0.13       | 0.5 x 115.2, 9 bars      | 41.8 x 206.7 |
+
+The slice count gives the real slices and the dummies. The bank first drawn for the tuning study, capbank_4b (3.5 um MIM, 14 um switch, one column of 15 slices with shared plate tracks, 57.9 um x 327.5 um), and capbank_3b (2.5 um, 8 um) are replaced by these instances.
 
 ## 2. Layout
 
-The tiler `tiler::capbank NAME ?-bits B? ?-mim SIDE? ?-switch W? ?-bars N? ?-ring T?` draws the bank from four hand-drawn leaves: the MIM unit (mimunit, with its TopMetal1 top plate contact and its Metal5 bottom plate), the lv NMOS finger and its contact column, which the pair and the mirror use too, the rppd bar with a contact head at each end (rppdbar), and a p+ or n+ tap bar.
+### 2.1 Slice
 
-A slice is drawn as its tankp half and placed a second time flipped about the vertical axis for tankn. The switch is one finger on the axis, its gate running along the slice, so it is its own mirror image. From the axis outward each half holds the drain column, a via strip from Metal1 to Metal5 as tall as the switch, the MIM, a code track for each bit, a plate track for each bit between two vss shield tracks, the bias resistor as a serpentine of bars, and a bias track for each bit. The tank bus runs on TopMetal1 over the MIMs.
+The tiler `tiler::capbank NAME ?-bits B? ?-mim SIDE? ?-switch W? ?-bars N? ?-columns C? ?-ring T?` draws the bank from four hand-drawn leaves: the MIM unit (mimunit, with its TopMetal1 top plate contact and its Metal5 bottom plate), the lv NMOS finger and its contact column, which the pair and the mirror use too, the rppd bar with a contact head at each end (rppdbar), and a p+ or n+ tap bar.
 
-The slices are stacked in the order below, with a dummy slice at each end, so that every bit's centroid is the centre slice. Bit k is two groups of 2^(k-1) slices on either side of the LSB.
+A slice is drawn as its tankp half and placed a second time flipped about the vertical axis for tankn. The switch is one finger on the axis, its gate running along the slice, so it is its own mirror image. From the axis outward each half holds the drain column, Metal1 fingers (0.3 um at a 1 um pitch) out to a via strip from Metal1 to Metal5 as tall as the switch, 2.0 um to 2.4 um from the axis, the MIM 0.75 um past the strip, a code track for each bit, the bias resistor as a serpentine of bars, and a bias track for each bit. Tracks are 0.3 um Metal3. No track carries a plate, and the plate reaches its resistor through a short Metal2 strap under the code tracks. Each plate is labelled on that strap as ppK_N or pnK_N (bit K, slice N of the bit), the names of the schematic.
 
-| Bits | Order, bottom to top (D is a dummy) |
-|------|-------------------------------------|
-| 3    | D 2 2 1 0 1 2 2 D |
-| 4    | D 3 3 3 3 2 2 1 0 1 2 2 3 3 3 3 D |
+### 2.2 Columns
 
-Every slice of a bit shares the bit's two plate nets through its plate tracks, so one strap across one switch shorts the whole bit (design review R5). A bit's plate track spans its slices and half a pitch past each end, which makes it 2^(k+1) pitches long, exactly twice its slices, so the track's capacitance scales with weight too. The shields give every plate track the same neighbours over its whole length.
+The slices are tiled in C columns around a spine row that holds bit 0's slice alone, on the bank's centre. Every other bit is made of pairs of slots that are each other's image through the centre, so the centroid of every bit is the centre in both axes for any column count. The pairs nearest the spine go to the lowest bits. With C columns each half of a column holds H = ceil((2^(B-1) - 1) / C) rows. Slots left over are dummies, which only ever fall in the outer row of a half, and every column ends in a dummy slice above and below. Bit 0's slice sits in line with the middle column for an odd column count and between the two middle columns for an even one. The plans of the two 4-bit instances are shown below, with x in column pitches from the centre and the rows counted from the spine (D is a dummy).
 
-The dummy slices are whole slices with every net on vss and their MIM shorted through a TopVia1 past its edge, so LVS drops them. A p+ tap bar crosses the bank above every slice and ties into the ring, because the ring alone leaves the switches on the axis more than the 20 um of LU.b from a substrate tie. The inverters and the divider sit in a block above the upper dummy, and a 0.5 um p+ ring from the guard-ring generator surrounds everything on vss.
+| Row | Column -0.5 | Column +0.5 |
+|-----|-------------|-------------|
+| 5   | D           | D           |
+| 4   | 3           | D           |
+| 3   | 3           | 3           |
+| 2   | 2           | 3           |
+| 1   | 1           | 2           |
+| 0 (spine) | bit 0 at x = 0 | |
+| -1  | 2           | 1           |
+| -2  | 3           | 2           |
+| -3  | 3           | 3           |
+| -4  | D           | 3           |
+| -5  | D           | D           |
 
-Magic writes the rppd bodies and their poly heads but no EXTBlock (111/0), and the kit's LVS then finds no resistor. `layout/marks.py`, run by `make layout` after Magic, adds EXTBlock over every resistor and its heads, grown 0.18 um, as Magic's own output rule would draw it.
+capbank_3b_m35 in one column is stacked D 2 2 1 0 1 2 2 D from the bottom, the order of the first bank.
+
+A band of Metal4 tracks lies between the spine row and each half, one track for each code and bias net, joined by vias to the Metal3 tracks of every column and to those of bit 0's slice, which cross the spine row. The code tracks of the leftmost column run up to the block and end in the code pins.
+
+### 2.3 Tank bus
+
+A TopMetal1 strip runs over each column's MIMs on either side, 2.6 um past its end MIMs, so the end slices see the strip over their bottom plates as the inner ones do. Each band also holds two TopMetal2 bars 4.4 um wide and 2.1 um apart, tankp above tankn, that join the strips of every column. A TopVia2 cut is 1.1 ohm in Magic's extraction (2.2 ohm at the high-resistance corner), so every crossing of a bar and a strip of its net holds 2 x 2 cuts in a 3.9 um square, for which the strip widens outward in the band. A single cut (1.9 um, TV2.a plus its enclosure) needs a 1.9 um strip, so the MIM must be 2.3 um or more. No bar runs over a slice. The pins are on the upper band's bars, tankp at the left end and tankn at the right.
+
+The bus is written into the manifest as tank leads for the lead term of the spiral model (design review S2): the TopMetal2 bar from its pin to the farthest strip of its net, and the TopMetal1 strip from its nearest bar to its farthest point, each with its width and the spacing to its partner. The model adds a listed lead in full to each half-coil, while the bus feeds the slices along its length, so the figure is an upper bound on the bus's series L and R.
+
+| Cell           | TopMetal2 bar length / width / spacing (um) | TopMetal1 strip length / width / spacing (um) |
+|----------------|---------------------------------------------|-----------------------------------------------|
+| capbank_4b_m35 | 45.05 / 4.4 / 2.1                           | 68.78 / 3.1 / 6.7                             |
+| capbank_4b_m45 | 47.55 / 4.4 / 2.1                           | 100.78 / 4.1 / 6.7                            |
+| capbank_3b_m35 | 0.55 / 4.4 / 2.1                            | 53.18 / 3.1 / 6.7                             |
+
+The first bank's bus was one TopMetal1 strip pair 250 um long, fed at its middle.
+
+### 2.4 Dummies, taps and block
+
+The dummy slices are whole slices with every net tied to the p+ tap bar above them and their MIM shorted through a TopVia1 past its edge, so LVS drops them. A p+ tap bar crosses the bank above every row and ties into the ring, because the ring alone leaves the switches near the axis more than the 20 um of LU.b from a substrate tie. The inverters and the divider sit in a block above the leftmost column, and a 0.5 um p+ ring from the guard-ring generator surrounds everything on vss.
+
+Magic writes the rppd bodies and their poly heads but no EXTBlock (111/0), and the kit's LVS then finds no resistor. `layout/marks.py`, run by `make layout` after Magic, adds EXTBlock over every resistor and its heads, grown 0.18 um, as Magic's own output rule would draw it. Magic 8.3 also left the pSD out of an rppd bar leaf that an earlier instance of the same build had already written, so `layout/primitives.tcl` reads the bar leaves back from disk before each GDS is written.
 
 The tiler's parameters are listed below.
 
-| Parameter | Default | Range | Meaning |
-|-----------|---------|-------|---------|
-| `-bits`   | 4       | 1 or more | Code bits |
-| `-mim`    | 3.5     | above 0, 1.14 um or more for MIM.a | Side of the square unit MIM in um |
-| `-switch` | 14.0    | above 0 | Width of the unit switch in um, which also sets the slice pitch (W + 2.6 um) |
-| `-bars`   | 9       | odd     | Bars of each bias resistor, each W - 0.2 um long |
-| `-ring`   | 0.5     | 0.40 um or more | Width of the substrate ring |
+| Parameter  | Default | Range | Meaning |
+|------------|---------|-------|---------|
+| `-bits`    | 4       | 1 or more | Code bits |
+| `-mim`     | 3.5     | 2.3 um or more | Side of the square unit MIM in um |
+| `-switch`  | 14.0    | above 0 | Width of the unit switch in um, which also sets the slice pitch (W + 2.6 um) |
+| `-bars`    | 9       | odd     | Bars of each bias resistor, each W - 0.2 um long |
+| `-columns` | 1       | 1 to 2^(B-1) | Columns of slices |
+| `-ring`    | 0.5     | 0.40 um or more | Width of the substrate ring |
 
-The tiler returns `cell`, `bbox`, `pins`, `rings`, `order` (the bit of every slice), `slices` (the slice positions of every bit) and `tank`. The manifest written from it gives the guard-ring check its ring and the symmetry check its tank nets.
+The tiler returns `cell`, `bbox`, `pins`, `rings`, `columns`, `slots` (the plan's slots as bit, x and row), `leads` and `tank`. The manifest written from it gives the guard-ring check its ring and the symmetry check its tank nets.
 
 ## 3. Sizing
 
-The unit is sized for the VCO's coarse step (architecture, section 2.3). With about 1.1 nH the tank holds about 230 fF at 10 GHz, and a step of 1 % in frequency needs about 4.6 fF of differential capacitance. A slice adds its two MIMs in series when on, and the series of MIM and plate capacitance when off, so its step is about half the MIM less its off capacitance. Its Q when on is set by the switch's on-resistance against half the MIM, and its Q when off by the bias resistors against the plate.
+A slice adds its two MIMs in series when on, and the series of MIM and plate capacitance when off. Its Q when on is set by the switch's on-resistance and the series resistance of the plates and bus against half the MIM, and its Q when off by the bias resistors against the plate. The bias resistor must stay far above the plate's reactance, about 7 kOhm at 10 GHz, or it loads the tank when the bit is off.
 
-The sweep `sizing/capbank_slice.sp`, run by `make sizing` at commit 07b157d on the schematic devices of one slice, gives the figures below for a 3.5 um MIM. The bias resistor is given by its rppd body length at 0.5 um width (100 um is about 52 kOhm).
+On the schematic devices of one slice (`sizing/capbank_slice.sp`, run as in `make sizing` with the MIM side, switch width and body edited in the deck's loops), a 4.5 um MIM needs a 22 um switch for the on-state Q of the 3.5 um MIM with its 14 um switch, 24.3 against 24.8 at the slow corner. The 3.5 um slice first got a 14 um switch, which gave a slice ratio of 1.773 at the fast corner, under the ratio row. A 13 um switch gives 1.830 there, and the top code's Q at the slow corner falls from 24.7 to 23.0, with the row at 20. A 12 um switch gave 1.887 and 21.3.
 
-| Switch (um) | Body (um) | Step tt (fF) | Q on tt | Q on slow | Q off tt |
-|-------------|-----------|--------------|---------|-----------|----------|
-| 12          | 25        | 5.79         | 34.2    | 21.1      | 15.6     |
-| 12          | 100       | 5.19         | 34.2    | 21.1      | 67.9     |
-| 14          | 100       | 4.94         | 40.1    | 24.8      | 79.6     |
+The first drawing of the redrawn bank had one TopVia2 cut at each crossing of a bus strip and a bar. Its top code measured a Q of 16.7 at the slow corner on capbank_4b_m45. The same netlist with every tank resistor set to 1 mOhm gave 25.5, and with the plate resistors so set 17.3, so most of the loss was in the bus. With 2 x 2 cuts at every crossing the figure is 21.7.
 
-The bias resistor must be far above the plate's reactance, about 5 kOhm at 10 GHz, or it loads the tank when the bit is off. The bank was first drawn with 12 um switches, and the extracted capbank_4b then measured a Q of 19.96 at code 15 at the slow corner, under its row of 20. The 14 um switch gives 23.1 there, for a step about 5 % smaller. Its bars are then 13.8 um long, so the bias resistor grows to about 64 kOhm.
+## 4. Plate capacitance
 
-## 4. Figures
+The breakdown below splits one plate of the 3.5 um slice into its parts, before and after the redraw, at tt. The device parts come from `sizing/plate_devices.sp`, the wiring parts from flat capacitance-only extractions by `sizing/plate_breakdown.tcl` (variants full and strip, which erases Metal2 to Metal4 of every via strip and labels the pieces), summed by `sizing/plate_sum.tcl`. Each capacitor is weighted by how far its other net moves against the plate, as the bench reads it: 2 for the other plate of the slice, which moves in antiphase, 1 - 1/r for the own tank bus and 1 + 1/r for the far one, with r = V_plate / V_tank, 0 for plates of other slices on the same side, and 1 for the rest.
 
-The figures below come from `signoff run signoff/primitives.toml` at commit 5b6f66c on the extracted netlists with wiring resistance, unless a line says otherwise. The table gives the differential capacitance and Q of capbank_4b at 10 GHz at every code.
+| Part (fF)                        | Before, bit 0 | After, bit 0 | How obtained |
+|----------------------------------|---------------|--------------|--------------|
+| Switch junction                  | 4.56          | 4.23         | plate_devices.sp |
+| Switch gate overlap and fringe   | 6.35          | 5.89         | plate_devices.sp |
+| Bias resistor end                | 1.13          | 1.10         | plate_devices.sp, the bars as drawn |
+| Drain Metal1                     | 4.48          | 5.34         | strip variant, drain piece |
+| Via strip, Metal2 to Metal4      | 4.97          | 2.56         | full less the strip variant's pieces |
+| Bottom plate, Metal5             | 0.88          | 0.35         | strip variant, plate piece |
+| Plate strap                      | 2.10          | 1.56         | strip variant, strap piece |
+| Plate tracks and shields         | 5.06          | none drawn   | full less a variant with them erased |
+| Sum                              | 29.53         | 21.03        | |
+| AC bench on the same extraction  | 29.53         | 21.10        | |
+| Unit MIM                         | 18.93         | 18.93        | |
+| Slice ratio 1 + C_MIM / C_plate  | 1.64          | 1.90         | |
 
-| Code | C tt (fF) | Q tt | C slow (fF) | Q slow | C fast (fF) | Q fast |
-|------|-----------|------|-------------|--------|-------------|--------|
-| 0    | 111.06    | 62.9 | 116.64      | 63.0   | 105.36      | 63.5   |
-| 1    | 115.00    | 58.3 | 121.10      | 53.6   | 108.77      | 61.2   |
-| 2    | 118.93    | 54.4 | 125.55      | 46.9   | 112.17      | 59.0   |
-| 3    | 122.85    | 51.4 | 129.99      | 42.2   | 115.56      | 57.2   |
-| 4    | 126.75    | 49.0 | 134.40      | 38.6   | 118.93      | 55.9   |
-| 5    | 130.69    | 46.8 | 138.85      | 35.7   | 122.33      | 54.5   |
-| 6    | 134.60    | 44.8 | 143.28      | 33.3   | 125.71      | 53.1   |
-| 7    | 138.51    | 43.2 | 147.70      | 31.4   | 129.09      | 52.0   |
-| 8    | 142.24    | 42.6 | 151.94      | 30.2   | 132.30      | 52.3   |
-| 9    | 146.17    | 41.3 | 156.39      | 28.7   | 135.70      | 51.3   |
-| 10   | 150.10    | 39.9 | 160.83      | 27.4   | 139.09      | 50.2   |
-| 11   | 154.01    | 38.9 | 165.26      | 26.4   | 142.47      | 49.3   |
-| 12   | 157.88    | 37.9 | 169.64      | 25.4   | 145.82      | 48.6   |
-| 13   | 161.81    | 37.0 | 174.09      | 24.6   | 149.22      | 47.8   |
-| 14   | 165.71    | 36.2 | 178.50      | 23.8   | 152.59      | 47.0   |
-| 15   | 169.62    | 35.4 | 182.92      | 23.1   | 155.96      | 46.4   |
+The before column is capbank_4b at commit 090afd9 (14 um switch), the after column capbank_4b_m35 at commit 08bfdda (13 um switch), with r of 0.391 and 0.473. Of the 8.5 fF removed, the plate tracks with their shields gave 5.1 fF, the via strip moved from 0.55 um to 2.0 um off the axis 2.4 fF (its coupling to the other plate counts twice), the shorter strap 0.5 fF, the narrower switch 0.8 fF, and the wider Metal1 out to the strip took back 0.9 fF. The Metal1 between the drain and source columns faces the other plate across 0.5 um and is most of the drain Metal1 that is left, with the switch itself at 10.1 fF. A bit-3 slice of capbank_4b_m35 sums to 20.91 fF against 20.97 fF from the bench. At commit 363db70, with the strip 1.3 um off the axis and a 14 um switch, capbank_4b_m45's bit 0 summed to 34.54 fF against 34.51 fF.
 
-capbank_3b measures 29.04 fF (Q 57.1) at code 0 and 41.86 fF (Q 42.4) at code 7 at tt, and its lowest Q is 26.8 at code 7 at the slow corner.
+The runs, from the project root of a clone at the commit named, were:
 
-The weights, off ratios and steps below are printed by `benches/capbank/weights.tcl` from the bench's figures. The weight error of bit k is its capacitance step over 2^k times the step of bit 0, less 1. The off ratio is the plate capacitance of bit k at code 0 (plate current over plate voltage) over 2^k times that of bit 0, and it shows that the switch, resistor and wiring parasitics scale with weight.
+    PLATE_VARIANT=full|strip PLATE_CELL=capbank_4b_m35 \
+      PLATE_TILER='tiler::capbank -bits 4 -mim 3.5 -switch 13.0 -bars 9 -columns 2' \
+      magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+      sizing/plate_breakdown.tcl < /dev/null
+    tclsh sizing/plate_sum.tcl -weight 'pp*=0' -weight 'pn*=2' -weight tankp=-1.115 \
+      -weight tankn=3.115 build/plate/capbank_4b_m35_strip.spice pp0_0_drain
+    sed -e s/@MOS@/mos_tt/ -e s/@RES@/res_typ/ -e s/@TEMP@/27/ -e s/@VDD@/1.2/ \
+      -e s/@SWITCH@/13.0/ -e s/@BARS@/9/ sizing/plate_devices.sp > RUN/d.sp
+    cd RUN && PDK=ihp-sg13g2 ngspice -b d.sp
 
-| Figure                | capbank_4b tt / slow / fast | capbank_3b tt / slow / fast | Row |
-|-----------------------|-----------------------------|-----------------------------|-----|
-| Weight error, bit 1 (%) | -0.12 / -0.11 / -0.12     | -0.20 / -0.18 / -0.21       | within 2.5 |
-| Weight error, bit 2 (%) | -0.47 / -0.45 / -0.50     | -1.28 / -1.20 / -1.36       | within 2.5 |
-| Weight error, bit 3 (%) | -1.12 / -1.07 / -1.21     |                             | within 2.5 |
-| Off ratio, bit 1      | 1.0004 / 1.0003 / 1.0004    | 1.0008 / 1.0007 / 1.0009    | 0.97 to 1.03 |
-| Off ratio, bit 2      | 1.0017 / 1.0016 / 1.0018    | 1.0061 / 1.0058 / 1.0064    | 0.97 to 1.03 |
-| Off ratio, bit 3      | 1.0055 / 1.0051 / 1.0059    |                             | 0.97 to 1.03 |
-| Least step (fF)       | 3.73 / 4.23 / 3.21          | 1.80 / 2.04 / 1.55          | above 0 |
-| Largest over least step | 1.056 / 1.053 / 1.061     | 1.034 / 1.032 / 1.036       | 1.4 at most |
-| Unit MIM (fF)         | 18.93 / 20.78 / 17.09       | 9.78 / 10.72 / 8.84         | |
-| Plate capacitance, bit 0 (fF) | 29.57 / 30.19 / 29.03 | 17.89 / 18.23 / 17.59   | |
+The before column was run the same way at commit 090afd9, where the default cell is capbank_4b and the variant tracks exists.
 
-On the schematic every weight error is under 0.0001 %, so what is left is the layout. The MSB holds the two end slices, which sit beside the dummies, and its step is about 1 % low. Two causes were found and mended on the way: the tank bus ended at the end MIMs, which took TopMetal1 off the outer part of their bottom plates (capbank_3b's MSB read -3.3 %, and -1.6 % once the bus ran 2.6 um further), and in the first layout every weight read about 7 % high while the plate track of bit 0 ran beside a code track, which added 2.2 fF to bit 0's plate in that extraction. The plate tracks now run between vss shields, a change made together with the via strip, so the two are not separated in the figures. The off ratio is read at the centre of each plate track, where the tiler labels the net. Read at one end slice's bottom plate, where the extraction first put the name, bit 3 gave 0.96.
+The slice ratio of every instance at every corner is listed below, from the AC bench (rows on_off_ratio, at least 1.8). The MIM is smallest at the fast corners, and so is the ratio.
 
-The mismatch row holds the weight error of bit 3 of capbank_4b over 40 fixed-seed samples at tt. The samples give a mean of -1.10 % and a sigma of 0.36 %, so the three-sigma band is -2.17 % to -0.02 %, inside the row's 2.5 %. The kit's MIM mismatch (1 % over the square root of the area in um2) gives 0.29 % for one unit and about 0.28 % for the weight error of bit 3, most of it from the two MIMs of bit 0. The rest of the measured sigma is not broken down.
+| Cell           | tt    | slow  | fast  | slow_cold | fast_hot_low | slow_mos_fast_rc | fast_mos_slow_rc |
+|----------------|-------|-------|-------|-----------|--------------|------------------|------------------|
+| capbank_4b_m35 | 1.899 | 1.962 | 1.830 | 1.971     | 1.816        | 1.806            | 1.994            |
+| capbank_4b_m45 | 1.911 | 1.973 | 1.841 | 1.983     | 1.827        | 1.817            | 2.007            |
+| capbank_3b_m35 | 1.907 | 1.971 | 1.837 | 1.980     | 1.824        | 1.813            | 2.003            |
 
-The swing bench drives each tank node with 0.8 V zero-to-peak about vdd at 10 GHz, the largest swing expected at the fast corner (design review S3), and reads the last nanosecond of 4 ns. Its figures for capbank_4b are listed below, with the highest of both instances in the last column.
+## 5. Figures
 
-| Figure                                  | tt    | slow  | fast  | Highest of both | Row |
-|-----------------------------------------|-------|-------|-------|-----------------|-----|
-| Peak device voltage, code 0 (V)         | 0.914 | 0.868 | 0.958 | 0.958           | 1.65 at most |
-| Peak device voltage, code 15 (V)        | 1.222 | 1.116 | 1.336 | 1.336           | 1.65 at most |
-| Peak Vds of an off switch, code 0 (V)   | 0.625 | 0.653 | 0.593 | 0.653           | |
-| Highest Vgs of an off switch (V)        | -0.289 | -0.216 | -0.365 | -0.216        | |
-| Switch threshold at 100 nA W/L (V)      | 0.390 | 0.376 | 0.381 |                 | |
-| Margin under the threshold (V)          | 0.680 | 0.591 | 0.746 | 0.591 (least)   | 0.2 at least |
-| Plate capacitance, bit 3, small signal (fF) | 237.8 | 242.8 | 233.6 |             | |
-| The same, large signal (fF)             | 237.9 | 243.0 | 233.7 |                 | |
-| Large over small signal, any bit (%)    | 0.044 | 0.076 | 0.033 | 0.076           | within 2 |
+The figures below come from `signoff run signoff/primitives.toml` at commit 08bfdda on the extracted netlists with wiring resistance. The table gives the differential capacitance and Q at 10 GHz at code 0 and at the top code.
 
-The highest voltage is the Vgs of an on switch, vdd with its plates at 0 V. An off switch sees at most 0.96 V from gate to drain, against about 1.6 V for plates biased at vdd. Its lower plate stays at least 0.2 V above ground, so its gate sits below its source, and the large-signal plate capacitance stays within 0.1 % of the small-signal one at every bit (design review R4).
+| Cell           | Corner | C code 0 (fF) | Q code 0 | C top code (fF) | Q top code |
+|----------------|--------|---------------|----------|-----------------|------------|
+| capbank_4b_m35 | tt     | 117.97        | 54.8     | 189.10          | 35.2       |
+| capbank_4b_m35 | slow   | 122.46        | 55.8     | 202.40          | 23.0       |
+| capbank_4b_m35 | fast   | 113.47        | 54.5     | 175.44          | 46.1       |
+| capbank_4b_m45 | tt     | 179.01        | 72.8     | 296.70          | 32.2       |
+| capbank_4b_m45 | slow   | 186.49        | 74.1     | 318.75          | 21.7       |
+| capbank_4b_m45 | fast   | 171.52        | 72.3     | 274.12          | 41.2       |
+| capbank_3b_m35 | tt     | 49.38         | 49.3     | 82.72           | 33.2       |
+| capbank_3b_m35 | slow   | 51.47         | 50.5     | 88.93           | 21.8       |
+| capbank_3b_m35 | fast   | 47.29         | 48.8     | 76.35           | 43.4       |
 
-## 5. Checks of the figures
+The weights, off ratios and steps below are printed by `benches/capbank/weights.tcl` from the bench's figures. The weight error of bit k is its capacitance step over 2^k times the step of bit 0, less 1. The off ratio is the plate capacitance of bit k at code 0, summed over its slices, over 2^k times that of bit 0. Each figure is the range over tt, slow and fast.
 
-The code-15 capacitance of capbank_4b is compared with the drawn MIM area. Fifteen slices of two 12.25 um2 MIMs in series at the kit's 1.5 fF/um2 give 137.8 fF. The AC bench gives 141.8 fF on the schematic at tt (`signoff sim signoff/primitives.toml capbank_ac --schematic --corner tt` at commit 5b6f66c), 2.9 % more, from the MIM's edge term of 0.04 fF/um. On the extracted netlist it gives 169.6 fF, 23 % more, because the extraction adds the fixed wiring capacitance of the tank buses. That part is about 24.5 fF, the code-0 capacitance of 111.1 fF less 15 slices of 5.77 fF each (the MIM in series with the 29.57 fF plate, halved for the differential port), and without it the extracted figure is 145.1 fF, 5.3 % over the area estimate. capbank_3b gives 34.17 fF on the schematic against 32.81 fF from its area, 4.1 % more.
+| Figure                  | capbank_4b_m35   | capbank_4b_m45   | capbank_3b_m35   | Row |
+|-------------------------|------------------|------------------|------------------|-----|
+| Weight error, bit 1 (%) | 0.42 to 0.50     | 0.46 to 0.56     | 0.16 to 0.18     | within 2.5 |
+| Weight error, bit 2 (%) | 0.54 to 0.64     | 0.53 to 0.64     | -0.61 to -0.49   | within 2.5 |
+| Weight error, bit 3 (%) | -0.26 to -0.19   | -0.77 to -0.63   |                  | within 2.5 |
+| Off ratio, every bit    | 0.9945 to 0.9997 | 0.9937 to 1.0022 | 0.9986 to 1.0030 | 0.97 to 1.03 |
+| Least step (fF)         | 3.91 to 5.10     | 6.19 to 8.14     | 4.05 to 5.25     | above 0 |
+| Largest over least step | 1.058 to 1.072   | 1.098 to 1.123   | 1.026 to 1.033   | 1.4 at most |
+| MSB weight error, 3 sigma band over 40 samples at tt (%) | -1.11 to 0.54 | -1.33 to 0.00 | -1.64 to 0.49 | within 2.5 |
 
-The post script's figures are checked by the cases in `tests/capbank_weights.test`, among them a 16-code case whose weight errors, steps and ratio were worked by hand.
+The weight errors of the first bank came from the end slices of its one column and from the plate tracks. Here the slices that sit next to a dummy read about 1 % more plate than the others, from their bottom plate's coupling to the end of the tank strip, and bit 0's slice in the spine reads within 0.3 % of the bit-3 slices. With the tank bars first drawn across the spine row, over bit 0's slice, its plate read 3.5 % more than the rest.
 
-## 6. Crossing corners
+The swing bench drives each tank node with 0.95 V zero-to-peak about vdd at 10 GHz, the 0.85 V that the design review (U6) expects at the fast corner plus 10 %, and reads the last nanosecond. Its highest figures over the three instances are listed below.
 
-The AC bench was run once at each crossing corner of the specification, outside CI, as `signoff sim signoff/primitives_crossings.toml capbank_ac --corner NAME --samples 0` at commit 5b6f66c. Every row of the bench held at all four, as the table below shows for capbank_4b. The lowest Q at code 15 over all seven corners stays that of the slow corner, 23.1.
+| Figure                                  | tt    | slow  | fast  | Row |
+|-----------------------------------------|-------|-------|-------|-----|
+| Peak device voltage, code 0 (V)         | 1.057 | 1.013 | 1.098 | 1.65 at most |
+| Peak device voltage, top code (V)       | 1.229 | 1.126 | 1.341 | 1.65 at most |
+| Least margin of an off switch under its threshold (V) | 0.530 | 0.440 | 0.600 | 0.2 at least |
+| Large over small signal plate capacitance, any bit (%) | 0.09 | 0.21 | 0.08 | within 2 |
+| Plate drift between the last two nanoseconds (mV) | 0.37 | 0.16 | 0.41 | 5 at most |
+
+The highest voltage is the gate of an on switch at vdd against plates near 0 V. An off switch sees at most 1.10 V from gate to plate. With less plate capacitance than the first bank, an off plate follows about 47 % of the tank swing instead of 39 %, and its trough still stays more than 0.4 V clear of turning its switch on.
+
+The tank symmetry rows give 0.49 %, 0.39 % and 0.04 % between the wiring capacitance of tankp and tankn (capbank_4b_m35, capbank_4b_m45, capbank_3b_m35), against 1 %.
+
+## 6. Checks of the figures
+
+The unit MIM of the bench, 18.935 fF and 31.095 fF, is the area at the kit's 1.5 fF/um2 plus its 0.04 fF/um edge term exactly. The code-15 capacitance of capbank_4b_m35 at tt is compared with a hand sum. Fifteen slices of two 18.935 fF MIMs in series give 142.0 fF. The off slice with the bench's 21.10 fF plate gives 4.99 fF, so code 0's 117.97 fF holds 74.9 fF of slices and 43.1 fF of fixed wiring, and code 15 is then 185.1 fF against the bench's 189.1 fF, 2.1 % less. The mean code step, (189.10 - 117.97) / 15 = 4.74 fF, is 5 % under the hand figure of half the MIM times 1 - 1/r, 4.98 fF. Neither difference was broken down further. The plate breakdown of section 4 is a second, independent sum of the bench's plate figure and agrees within 0.3 %.
+
+The post script's figures are checked by the cases in `tests/capbank_weights.test`, among them a 16-code case whose weight errors, steps and ratio were worked by hand, and on_off_ratio cases worked by hand and just past its row either side.
+
+## 7. Crossing corners
+
+The AC bench was run once at each crossing corner of the specification, outside CI, as `signoff sim signoff/primitives_crossings.toml capbank_ac --corner NAME --samples 0` at commit 08bfdda. Every one of its 31 rows held at all four. The figures of capbank_4b_m35 are listed below, and the slice ratios of all three instances are in section 4.
 
 | Corner           | C code 0 (fF) | C code 15 (fF) | Q code 0 | Q code 15 | Weight error, bit 3 (%) | Off ratio, bit 3 | Step ratio |
 |------------------|---------------|----------------|----------|-----------|-------------------------|------------------|------------|
-| slow_cold        | 116.32        | 183.19         | 61.8     | 29.6      | -1.05                   | 1.0051           | 1.052      |
-| fast_hot_low     | 105.79        | 155.73         | 65.2     | 29.9      | -1.23                   | 1.0059           | 1.063      |
-| slow_mos_fast_rc | 106.07        | 155.89         | 65.6     | 38.4      | -1.21                   | 1.0059           | 1.062      |
-| fast_mos_slow_rc | 115.62        | 183.31         | 60.6     | 32.0      | -1.05                   | 1.0052           | 1.052      |
+| slow_cold        | 122.04        | 202.67         | 54.5     | 29.2      | -0.18                   | 0.9988           | 1.058      |
+| fast_hot_low     | 114.05        | 175.22         | 56.2     | 30.2      | -0.27                   | 0.9997           | 1.072      |
+| slow_mos_fast_rc | 114.44        | 175.37         | 56.5     | 38.4      | -0.27                   | 0.9998           | 1.072      |
+| fast_mos_slow_rc | 121.09        | 202.79         | 53.4     | 31.5      | -0.17                   | 0.9987           | 1.057      |
 
-capbank_3b held its rows too, with weight errors of bit 2 from -1.22 % to -1.36 % and a least Q of 34.4 at code 7.
+The least Q at the top code over all seven corners is that of the slow corner on every instance (23.0, 21.7 and 21.8). capbank_4b_m45 read 27.3 to 35.1 at its top code at the crossing corners, and capbank_3b_m35 27.7 to 36.1.
 
-## 7. Tests and faults
+`tclsh sizing/tune_data.tcl` wrote the C and Q of every code of the three instances at all seven corners into `sizing/tune/CELL_CORNER.txt` from the same bench at commit 08bfdda, for the band plan. The tables of capbank_4b in `sizing/tune/capbank_CORNER.txt` stay, because the tuning study of the first bank reads them.
 
-The unit tests in `tests/capbank.test` cover the slice plan (1, 2, 4 and 8 slices for four bits, the 3-bit and 5-bit plans, centroids on the centre, refused bit counts and unit sizes), the plate-track lengths of 2^(k+1) pitches, and one bank drawn in Magic. `tests/capbank_weights.test` covers the post script, with a case just past each row, the least step found in either order, and missing, garbled and partial inputs, which must fail.
+## 8. Tests and faults
 
-Two faults act on both bank instances in `signoff run signoff/primitives.toml`. In the run at commit 5b6f66c each failed for its own reason, as read from its `report.json`.
+The unit tests in `tests/capbank.test` cover the slot plan (slot counts and centroids on the centre in both axes for 3, 4 and 5 bits in 1, 2 and 4 columns, point symmetry of every slot, dummies at every column end and fillers only in the outer rows, refused bit and column counts), the written schematic (every plate net on one slice's MIM, switch and resistor alone, and the committed schematics equal to the generator's), and banks drawn in Magic (every bit's centroid from the drawn plate labels on bit 0's in two columns, the result's pins, ring, slots and leads, and refused bar counts, MIM sizes and column counts). `tests/capbank_weights.test` covers the post script, with a case just past each row, the least step found in either order, and missing, garbled and partial inputs, which must fail. `tests/plate_sum.test` covers the breakdown's post script.
+
+Two faults act on the bank instances in `signoff run signoff/primitives.toml`. In the run at commit 08bfdda each failed for its own reason, as read from its `report.json`.
 
 | Fault           | Patch | Must fail | Seen |
 |-----------------|-------|-----------|------|
-| `msb_short_lvs` | a Metal1 strap across the switch of the lowest MSB slice, in layout only | lvs | LVS failed on both banks: the MSB's two plate nets are one net in the layout, and its two groups of bias resistors merge |
-| `spacing_cut`   | the lower contact of the rppd bar 0.15 um from the body, under the 0.2 um of Rppd.c | drc | DRC failed on Rppd.c and Sal.e at every bar of both banks, and on nothing else |
+| `msb_short_lvs` | a Metal1 strap across the switch of every MSB slice, in layout only | lvs | LVS failed on all three banks, and only there: each MSB slice's two plates are one net in the layout (ppK_N with two MIM bottom plates and both switch terminals), and the bit's resistors merge |
+| `spacing_cut`   | the lower contact of the rppd bar 0.15 um from the body, under the 0.2 um of Rppd.c | drc | DRC failed on Rppd.c and Sal.e at every bar of all three banks, and on nothing else |
 
 The band-overlap half of the MSB short is judged on the VCO (design review R5).
