@@ -168,6 +168,10 @@ proc tank_symmetry::parse_text {text {source netlist}} {
 
 # Netlist file to capacitors and nodes
 proc tank_symmetry::read_netlist {path} {
+    return [parse_text [netlist_text $path] $path]
+}
+
+proc tank_symmetry::netlist_text {path} {
     if {![file exists $path]} {
         error "no netlist at $path"
     }
@@ -176,7 +180,7 @@ proc tank_symmetry::read_netlist {path} {
     }
     set text [read $channel]
     close $channel
-    return [parse_text $text $path]
+    return $text
 }
 
 # Node belongs to net or to a piece of it

@@ -148,4 +148,18 @@ namespace eval mt {
             load [lindex $open_cells end] -silent
         }
     }
+
+    # Flat capacitance-only SPICE of the loaded top cell, with every
+    # capacitor kept and the top cell as a subcircuit
+    proc extract_flat {folder out} {
+        select top cell
+        extract path $folder
+        extract no resistance
+        extract all
+        ext2spice lvs
+        ext2spice hierarchy off
+        ext2spice subcircuit top on
+        ext2spice cthresh 0
+        ext2spice -p $folder -o $out
+    }
 }

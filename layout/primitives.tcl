@@ -70,15 +70,7 @@ proc extract_standin {root cell standin} {
     flatten ${standin}_flat
     load ${standin}_flat
     set standin ${standin}_flat
-    select top cell
-    extract path $root/build/ext
-    extract no resistance
-    extract all
-    ext2spice lvs
-    ext2spice hierarchy off
-    ext2spice subcircuit top on
-    ext2spice cthresh 0
-    ext2spice -p $root/build/ext -o $folder/$cell.magic.spice
+    mt::extract_flat $root/build/ext $folder/$cell.magic.spice
 
     set channel [open $folder/$cell.magic.spice r]
     set text [read $channel]

@@ -369,17 +369,9 @@ proc run {root cell tiler variant out defaults} {
         }
     }
 
-    select top cell
-    extract path $work
-    extract no resistance
-    extract all
-    ext2spice lvs
-    ext2spice hierarchy off
-    ext2spice subcircuit top on
-    ext2spice cthresh 0
     set netlist [file join $out ${cell}_$variant.spice]
     file delete $netlist
-    ext2spice -p $work -o $netlist
+    mt::extract_flat $work $netlist
     check_labels $netlist $lines
 
     set channel [open [file join $out ${cell}_$variant.labels] w]

@@ -61,15 +61,7 @@ proc plate_sum::read_text {text {source netlist}} {
 }
 
 proc plate_sum::read_netlist {path} {
-    if {![file exists $path]} {
-        error "no netlist at $path"
-    }
-    if {![file isfile $path] || [catch {open $path r} channel]} {
-        error "cannot read netlist $path"
-    }
-    set text [read $channel]
-    close $channel
-    return [read_text $text $path]
+    return [read_text [tank_symmetry::netlist_text $path] $path]
 }
 
 # ------------------------------------------------------------------
