@@ -235,7 +235,10 @@ proc tune_data::run {group corner schematic} {
 # left from an earlier one and fails.
 proc tune_data::run_bench {kind bench corner schematic} {
     set words [command $kind $bench $corner $schematic]
-    set start [clock seconds]
+    # The kernel stamps a file from a clock that can lag this one by a
+    # tick, so a log written just after a second boundary may carry the
+    # second before. A log from that second counts as this run's.
+    set start [expr {[clock seconds] - 1}]
 
     if {[catch {exec {*}$words 2>@1} output]} {
         error "[join $words] failed:\n$output"

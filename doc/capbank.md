@@ -97,7 +97,7 @@ The tiler returns `cell`, `bbox`, `pins`, `rings`, `columns`, `slots` (the plan'
 
 A slice adds its two MIMs in series when on, and the series of MIM and plate capacitance when off. Its Q when on is set by the switch's on-resistance and the series resistance of the plates and bus against half the MIM, and its Q when off by the bias resistors against the plate. The bias resistor must stay far above the plate's reactance, about 7 kOhm at 10 GHz, or it loads the tank when the bit is off.
 
-On the schematic devices of one slice (`sizing/capbank_slice.sp`, run as in `make sizing` with the MIM side, switch width and body edited in the deck's loops), a 4.5 um MIM needs a 22 um switch for the on-state Q of the 3.5 um MIM with its 14 um switch, 24.3 against 24.8 at the slow corner. The 3.5 um slice first got a 14 um switch, which gave a slice ratio of 1.773 at the fast corner, under the ratio row. A 13 um switch gives 1.830 there, and the top code's Q at the slow corner falls from 24.7 to 23.0, with the row at 20. A 12 um switch gave 1.887 and 21.3.
+On the schematic devices of one slice (`sizing/capbank_slice.sp`, run as in `make sizing` with the MIM side, switch width and body edited in the deck's loops), a 4.5 um MIM needs a 22 um switch for the on-state Q of the 3.5 um MIM with its 14 um switch, 24.3 against 24.8 at the slow corner. The 3.5 um slice first got a 14 um switch, which gave a slice ratio of 1.773 at the fast corner, under the ratio row. A 13 um switch gives 1.830 there, and the top code's Q at the slow corner falls from 24.7 to 23.0, with the row at 20. A 12 um switch gave 1.887 and 21.3. These figures come from a scratch AC deck on signoff's extracted netlists in working trees between commits 363db70 and 08bfdda, not from a committed bench. In the same way the first bank's 3-bit size, a 2.5 um MIM with an 8 um switch, gave a slice ratio of 1.73 at tt with the via strip 1.3 um off the axis, under the ratio row, so the 3-bit instance uses the 3.5 um slice.
 
 The first drawing of the redrawn bank had one TopVia2 cut at each crossing of a bus strip and a bar. Its top code measured a Q of 16.7 at the slow corner on capbank_4b_m45. The same netlist with every tank resistor set to 1 mOhm gave 25.5, and with the plate resistors so set 17.3, so most of the loss was in the bus. With 2 x 2 cuts at every crossing the figure is 21.7.
 
