@@ -152,7 +152,6 @@ proc tiler::capbank_bars {g} {
                  tankp [expr {$lower + $offset}] tankn [expr {$lower - $offset}]]
 }
 
-
 # Vertical bands of the straps above the active, relative to the width
 proc tiler::capbank_bands {width} {
     return [dict create \
