@@ -167,7 +167,7 @@ proc plate_devices {text} {
 }
 
 test capbank-2.1 {every plate net belongs to one slice: its MIM, its switch and its resistor} -body {
-    set devices [plate_devices [tiler::capbank_netlist cb 4 3.5 14 9 2]]
+    set devices [plate_devices [tiler::capbank_netlist cb 4 3.5 14 9]]
     set shapes {}
     dict for {net names} $devices {
         regexp {^p([pn])([0-9]+_[0-9]+)$} $net -> side slice
@@ -178,7 +178,7 @@ test capbank-2.1 {every plate net belongs to one slice: its MIM, its switch and 
 } -result {30 1}
 
 test capbank-2.2 {the 3-bit schematic has seven slices, sizes from the options} -body {
-    set text [tiler::capbank_netlist cb3 3 2.5 8 13 1]
+    set text [tiler::capbank_netlist cb3 3 2.5 8 13]
     list [dict size [plate_devices $text]] [regexp -all {cap_cmim w=2.5u l=2.5u} $text] \
         [regexp -all {sg13_lv_nmos w=8u l=0.13u} $text] [regexp -all {rppd w=0.5u l=101.4u} $text] \
         [lindex [split $text \n] 0]
@@ -190,7 +190,8 @@ test capbank-2.3 {the committed bank schematics are the generator's} -body {
 
 test capbank-2.4 {a bank schematic edited by hand fails the generator's check} -setup {
     set copy [file join $work stale]
-    file mkdir [file join $copy layout tilers] [file join $copy cells]
+    file mkdir [file join $copy layout tilers] [file join $copy cells] [file join $copy checks]
+    file copy [file join $root checks textfile.tcl] [file join $copy checks]
     file copy [file join $root layout capbank_cells.tcl] [file join $copy layout]
     file copy [file join $root layout primitives.tcl] [file join $copy layout]
     file copy [file join $root layout tilers capbank.tcl] [file join $copy layout tilers]

@@ -2,6 +2,11 @@
 # capbank.tcl   Binary cap_cmim bank of slices in columns
 # ------------------------------------------------------------------
 
+# Options of tiler::capbank, which layout/capbank_cells.tcl reads too
+namespace eval tiler {
+    variable capbank_defaults {-bits 4 -mim 3.5 -switch 14.0 -bars 9 -ring 0.5 -columns 1}
+}
+
 # ------------------------------------------------------------------
 # Slot plan
 # ------------------------------------------------------------------
@@ -129,7 +134,7 @@ proc tiler::capbank_geometry {bits width mim bars} {
 
     # A band above and one below the spine row hold the Metal4 tracks
     # that join the columns, one a net, code0 up to the top bit and then
-    # bias0 up, and under them two TopMetal2 bars that join the tank
+    # bias0 up, and over them two TopMetal2 bars that join the tank
     # strips, tankp above tankn, 2.1 um apart. A TopVia2 cut is 1.1 ohm
     # (2.2 ohm at the high-resistance corner), so every crossing of a bar
     # and a strip holds 2 x 2 cuts in a 3.9 um square, for which the
@@ -166,14 +171,13 @@ proc tiler::capbank_join {block bit} {
 }
 
 # Bottom of the slot in row y, with a band between the spine row and
-# each half when there is more than one column
-proc tiler::capbank_row_y {g row band} {
-    set pitch [dict get $g pitch]
+# each half
+proc tiler::capbank_row_y {g row} {
     if {$row == 0} {
         return 0.0
     }
     set sign [expr {$row > 0 ? 1 : -1}]
-    return [expr {$row * $pitch + $sign * $band}]
+    return [expr {$row * [dict get $g pitch] + $sign * [dict get $g band]}]
 }
 
 # Centre line of band track index (code0 first) above or below the spine
@@ -338,7 +342,7 @@ proc tiler::capbank_hrect {layer x sign d1 d2 y1 y2} {
 # Bank
 # ------------------------------------------------------------------
 proc tiler::capbank {name args} {
-    set options [dict merge {-bits 4 -mim 3.5 -switch 14.0 -bars 9 -ring 0.5 -columns 1} $args]
+    set options [dict merge $tiler::capbank_defaults $args]
     set bits    [dict get $options -bits]
     set mim     [dict get $options -mim]
     set switch  [dict get $options -switch]
@@ -364,7 +368,6 @@ proc tiler::capbank {name args} {
     set rows  [dict get $plan rows]
     set g [tiler::capbank_geometry $bits $switch $mim $bars]
     dict with g {}
-    set band_height $band
     set bands [tiler::capbank_bands $width]
     lassign [dict get $bands code] code_low code_high
     lassign [dict get $bands bias] bias_low bias_high
@@ -377,8 +380,8 @@ proc tiler::capbank {name args} {
     set ring_in  [expr {$last_x + $edge + $clearance}]
     set ring_x   [expr {$edge + $clearance + $ring / 2.0}]
     set top_row  [expr {$rows + 1}]
-    set bottom_y [tiler::capbank_row_y $g -$top_row $band_height]
-    set block    [expr {[tiler::capbank_row_y $g $top_row $band_height] + $pitch}]
+    set bottom_y [tiler::capbank_row_y $g -$top_row]
+    set block    [expr {[tiler::capbank_row_y $g $top_row] + $pitch}]
 
     # The block is drawn first, over the leftmost column, as a cell of
     # its own so that it keeps its distances to the ring.
@@ -398,7 +401,7 @@ proc tiler::capbank {name args} {
     # the 20 um of LU.b, which the ring alone misses.
     set tap_cell [leaf::tapbar p [expr {2.0 * $ring_in}] 0.5 horizontal]
     for {set row -$top_row} {$row <= $top_row} {incr row} {
-        set y [tiler::capbank_row_y $g $row $band_height]
+        set y [tiler::capbank_row_y $g $row]
         mt::place $tap_cell -$ring_in [expr {$y + $width + 1.2}]
     }
 
@@ -406,7 +409,7 @@ proc tiler::capbank {name args} {
     foreach slot [dict get $plan slots] slot_name $names {
         lassign $slot bit column row
         set x [expr {$column * $column_pitch}]
-        set y [tiler::capbank_row_y $g $row $band_height]
+        set y [tiler::capbank_row_y $g $row]
         mt::place $slice_cell $x $y
         if {$bit eq "dummy"} {
             tiler::capbank_dummy $g $x $y
@@ -440,39 +443,36 @@ proc tiler::capbank {name args} {
     # half of a column ends at a band of Metal4 tracks beside the spine,
     # and the tracks of bit 0's slice cross the spine between the bands.
     set track_bottom [expr {$bottom_y - 0.5}]
-    set dummy_top    [expr {[tiler::capbank_row_y $g $top_row $band_height] + $pitch - 0.5}]
+    set dummy_top    [expr {[tiler::capbank_row_y $g $top_row] + $pitch - 0.5}]
     set lower_end    [expr {[tiler::capbank_band_y $g [expr {2 * $bits - 1}] -1] + 0.2}]
     set upper_start  [expr {[tiler::capbank_band_y $g 0 1] - 0.2}]
+    # Each span is {x from to block}. The upper half of the leftmost
+    # column runs into the block, its code tracks to the pins and its
+    # bias tracks to their joins.
     set spans {}
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$first_x + $column * $column_pitch}]
-        set code_top [expr {$column == 0 ? $top : $dummy_top}]
+        set block_column [expr {$column == 0}]
+        set upper_to [expr {$block_column ? $top : $dummy_top}]
         if {$columns == 1} {
-            lappend spans [list $x $track_bottom $code_top $column]
+            lappend spans [list $x $track_bottom $upper_to $block_column]
         } else {
-            lappend spans [list $x $track_bottom $lower_end -1] [list $x $upper_start $code_top $column]
+            lappend spans [list $x $track_bottom $lower_end 0] [list $x $upper_start $upper_to $block_column]
         }
     }
     if {$columns > 1} {
         lappend spans [list 0.0 [expr {[tiler::capbank_band_y $g 0 -1] - 0.2}] \
-                           [expr {[tiler::capbank_band_y $g [expr {2 * $bits - 1}] 1] + 0.2}] -1]
+                           [expr {[tiler::capbank_band_y $g [expr {2 * $bits - 1}] 1] + 0.2}] 0]
     }
     foreach span $spans {
-        lassign $span x from to column
+        lassign $span x from to block_column
         foreach sign {-1 1} {
             set s [expr {double($sign)}]
             for {set bit 0} {$bit < $bits} {incr bit} {
                 set c [lindex $code $bit]
                 set b [lindex $bias $bit]
-                set code_to $to
-                set bias_to $to
-                if {$column == 0} {
-                    set bias_to [expr {[tiler::capbank_join $block $bit] + 0.2}]
-                } elseif {$column > 0} {
-                    set code_to $dummy_top
-                    set bias_to $dummy_top
-                }
-                tiler::capbank_hrect m3 $x $s [expr {$c - 0.15}] [expr {$c + 0.15}] $from $code_to
+                set bias_to [expr {$block_column ? [tiler::capbank_join $block $bit] + 0.2 : $to}]
+                tiler::capbank_hrect m3 $x $s [expr {$c - 0.15}] [expr {$c + 0.15}] $from $to
                 tiler::capbank_hrect m3 $x $s [expr {$b - 0.15}] [expr {$b + 0.15}] $from $bias_to
             }
         }
@@ -536,8 +536,13 @@ proc tiler::capbank {name args} {
 
         # farthest point of the strip from a bar of its own net
         foreach net {tankp tankn} {
-            set own [lsort -real [lmap {bar_net bar_y} $bars {expr {$bar_net eq $net ? $bar_y : [continue]}}]]
-            lassign $own lower upper
+            set own {}
+            foreach {bar_net bar_y} $bars {
+                if {$bar_net eq $net} {
+                    lappend own $bar_y
+                }
+            }
+            lassign [lsort -real $own] lower upper
             lappend strip_runs [expr {$lower - $low}] [expr {$high - $upper}] [expr {($upper - $lower) / 2.0}]
         }
     }
@@ -712,10 +717,9 @@ proc tiler::capbank_block {g block ring_x} {
 # ------------------------------------------------------------------
 
 # Subcircuit of a bank with every plate a net of its slice, pp and pn
-# with the bit and the slice's index in the plan
-proc tiler::capbank_netlist {name bits mim switch bars columns} {
-    set plan  [tiler::capbank_plan $bits $columns]
-    set names [tiler::capbank_names $plan]
+# with the bit and the slice's index within the bit, as
+# tiler::capbank_names counts them in the layout
+proc tiler::capbank_netlist {name bits mim switch bars} {
     set body  [format %g [expr {round($bars * ($switch - 0.2) * 1000) / 1000.0}]]
     set side  [format %g $mim]
     set width [format %g $switch]
