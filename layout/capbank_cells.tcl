@@ -19,8 +19,12 @@ source [file join [file dirname $here] checks textfile.tcl]
 # Instances named in the build script's list
 proc capbank_cells::instances {path} {
     set text [textfile::read_whole $path "build script"]
-    if {![regexp {\nset instances \{(.*?)\n\}} $text -> body]} {
+    # A newline in front lets the list open the file.
+    if {![regexp {\nset instances \{(.*?)\n\}} "\n$text" -> body]} {
         error "$path: no instance list"
+    }
+    if {[catch {llength $body}] || [llength $body] % 2} {
+        error "$path: the instance list is not a list of names and commands"
     }
     set found {}
     foreach {cell command} $body {

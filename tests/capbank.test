@@ -214,6 +214,35 @@ test capbank-2.4 {a bank schematic edited by hand fails the generator's check} -
 } -result {1 {capbank_cells: not as written by the generator: cells/capbank_3b_m35.spice
 child process exited abnormally}}
 
+# Generator's check in a copy whose build script is replaced or removed
+proc check_with_build_script {name text} {
+    set copy [file join $::work $name]
+    file mkdir [file join $copy layout tilers] [file join $copy checks]
+    file copy [file join $::root checks textfile.tcl] [file join $copy checks]
+    file copy [file join $::root layout capbank_cells.tcl] [file join $copy layout]
+    file copy [file join $::root layout tilers capbank.tcl] [file join $copy layout tilers]
+    if {$text ne ""} {
+        set channel [open [file join $copy layout primitives.tcl] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    set old [pwd]
+    cd $copy
+    set code [catch {exec tclsh layout/capbank_cells.tcl -check 2>@1} message]
+    cd $old
+    return [list $code [lindex [split $message \n] 0]]
+}
+
+test capbank-2.5 {a missing build script fails the generator's check} -body {
+    check_with_build_script nobuild ""
+} -result {1 {capbank_cells: no build script at layout/primitives.tcl}}
+
+test capbank-2.6 {a build script with no instance list, a garbled one or no bank in it fails} -body {
+    list [check_with_build_script nolist "set cells {}\n"] \
+        [check_with_build_script garbled "set instances \x7b\n    capbank_x \x7btiler::capbank -bits\n\x7d\n"] \
+        [check_with_build_script nobank "set instances \x7b\n    xpair_2x8 \x7btiler::xpair\x7d\n\x7d\n"]
+} -result {{1 {capbank_cells: layout/primitives.tcl: no instance list}} {1 {capbank_cells: layout/primitives.tcl: the instance list is not a list of names and commands}} {1 {capbank_cells: layout/primitives.tcl: no tiler::capbank instance}}}
+
 # ------------------------------------------------------------------
 # Drawn in Magic
 # ------------------------------------------------------------------
