@@ -15,7 +15,8 @@ export KLAYOUT_PATH
 SPIRAL_CELLS   := spiral_pgs_vco spiral_pgs_vco_noshield spiral_pgs_l110
 COILS          := vco l110
 PRIMITIVES     := xpair_2x8 xpair_2x16 xpair_2x8_w2 xpair_2x8_l20 \
-                  mirror_1x8 mirror_2x48 guardring_w05 guardring_w10 \
+                  xpair_2x16_w15 xpair_2x16_w2 xpair_2x24_w2 \
+                  mirror_1x8 mirror_2x48 mirror_2x60 mirror_2x70 guardring_w05 guardring_w10 \
                   capbank_4b_m35 capbank_4b_m45 capbank_3b_m35 varpair_s1_n8 varpair_s2_n20 \
                   $(SPIRAL_CELLS)
 PRIMITIVE_GDS  := $(PRIMITIVES:%=build/gds/%.gds)

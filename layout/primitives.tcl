@@ -16,8 +16,13 @@ set instances {
     xpair_2x16    {tiler::xpair -width 1.0 -fingers 16}
     xpair_2x8_w2  {tiler::xpair -width 2.0 -fingers 8}
     xpair_2x8_l20 {tiler::xpair -width 1.0 -fingers 8 -length 0.20}
+    xpair_2x16_w15 {tiler::xpair -width 1.5 -fingers 16}
+    xpair_2x16_w2  {tiler::xpair -width 2.0 -fingers 16}
+    xpair_2x24_w2  {tiler::xpair -width 2.0 -fingers 24}
     mirror_1x8    {tiler::mirror -width 2.0 -length 0.5 -reference 1 -output 8}
     mirror_2x48   {tiler::mirror -width 4.0 -length 1.0 -reference 2 -output 48}
+    mirror_2x60   {tiler::mirror -width 4.0 -length 1.0 -reference 2 -output 60}
+    mirror_2x70   {tiler::mirror -width 4.0 -length 1.0 -reference 2 -output 70}
     guardring_w05 {tiler::ringtest -width 1.0 -length 0.13 -ring 0.5}
     guardring_w10 {tiler::ringtest -width 4.0 -length 0.5 -ring 1.0 -clearance 1.5}
     capbank_4b_m35 {tiler::capbank -bits 4 -mim 3.5 -switch 13.0 -bars 9 -columns 2}

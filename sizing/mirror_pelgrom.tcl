@@ -15,10 +15,14 @@ namespace eval mirror_pelgrom {
     # gm/Id at tt
     # From the ratio bench on the schematic, signoff sim signoff/primitives.toml
     # ratio --schematic --corner tt. Reference and output share it, as they
-    # run at one gate voltage and one current density.
+    # run at one gate voltage and one current density. The three tail
+    # mirrors share the reference of 2 x 4 um at 100 uA, and the bench
+    # gives 9.3491 for each of them.
     variable gm_id {
         mirror_1x8  6.699
         mirror_2x48 9.349
+        mirror_2x60 9.349
+        mirror_2x70 9.349
     }
 }
 

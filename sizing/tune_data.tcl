@@ -10,8 +10,11 @@ namespace eval tune_data {
     # Kinds of data file
     # Each kind names its configuration, its bench and the figure names
     # it keeps, and writes sizing/tune/KIND_CORNER.txt. A kind with codes
-    # needs each of its stems with every code from 0, and one without
-    # needs its names as they stand. The three banks share one bench.
+    # needs each of its stems with every code from 0, one with cells and
+    # currents needs STEM_CELL_iCURRENT for each of them, and one with
+    # neither needs its names as they stand. The three banks share one
+    # bench. The mirror kind keeps the three tail mirrors and leaves out
+    # mirror_1x8, which the VCO doesn't use.
     variable kinds {
         capbank_4b_m35 {
             config  signoff/primitives_crossings.toml
@@ -34,12 +37,14 @@ namespace eval tune_data {
             needed  {cdiff_ff_capbank_3b_m35_c q_capbank_3b_m35_c}
             codes   8
         }
-        fixed {
-            config  signoff/tune.toml
-            bench   tune_pair_cap
-            keep    {^cdiff_ff_pair$ ^gdiff_ms_pair$}
-            needed  {cdiff_ff_pair gdiff_ms_pair}
-            codes   0
+        pair {
+            config   signoff/tune.toml
+            bench    tune_pair_cap
+            keep     {^cdiff_ff_xpair_[0-9a-z_]+_i[0-9]+$ ^gdiff_ms_xpair_[0-9a-z_]+_i[0-9]+$ ^vtail_v_xpair_[0-9a-z_]+_i[0-9]+$}
+            needed   {cdiff_ff gdiff_ms vtail_v}
+            codes    0
+            cells    {xpair_2x16 xpair_2x8_w2 xpair_2x16_w15 xpair_2x16_w2 xpair_2x24_w2}
+            currents {2000 2500 3000 3500 4000}
         }
         varactor {
             config  signoff/primitives_crossings.toml
@@ -48,9 +53,25 @@ namespace eval tune_data {
             needed  {}
             codes   0
         }
+        mirror {
+            config  signoff/primitives_crossings.toml
+            bench   ratio
+            keep    {^ratio_err_pct_mirror_2x(48|60|70)$ ^iout_ma_v[0-9]+_mirror_2x(48|60|70)$
+                     ^vref_mirror_2x(48|60|70)$}
+            needed  {vref_mirror_2x48 ratio_err_pct_mirror_2x48
+                     iout_ma_v0200_mirror_2x48 iout_ma_v0300_mirror_2x48 iout_ma_v0400_mirror_2x48
+                     iout_ma_v0500_mirror_2x48 iout_ma_v0600_mirror_2x48 iout_ma_v0700_mirror_2x48
+                     vref_mirror_2x60 ratio_err_pct_mirror_2x60
+                     iout_ma_v0200_mirror_2x60 iout_ma_v0300_mirror_2x60 iout_ma_v0400_mirror_2x60
+                     iout_ma_v0500_mirror_2x60 iout_ma_v0600_mirror_2x60 iout_ma_v0700_mirror_2x60
+                     vref_mirror_2x70 ratio_err_pct_mirror_2x70
+                     iout_ma_v0200_mirror_2x70 iout_ma_v0300_mirror_2x70 iout_ma_v0400_mirror_2x70
+                     iout_ma_v0500_mirror_2x70 iout_ma_v0600_mirror_2x70 iout_ma_v0700_mirror_2x70}
+            codes   0
+        }
     }
 
-    variable default_kinds {capbank_4b_m35 capbank_4b_m45 capbank_3b_m35 fixed}
+    variable default_kinds {capbank_4b_m35 capbank_4b_m45 capbank_3b_m35 pair}
 
     variable usage "usage: tclsh sizing/tune_data.tcl ?-kind [join [dict keys $kinds] |]? ... ?-schematic? ?CORNER ...?"
 
@@ -63,8 +84,20 @@ proc tune_data::kind_field {kind field} {
 }
 
 proc tune_data::needed_names {kind} {
+    variable kinds
     set needed [kind_field $kind needed]
     set codes  [kind_field $kind codes]
+    if {[dict exists $kinds $kind cells]} {
+        set names {}
+        foreach cell [kind_field $kind cells] {
+            foreach current [kind_field $kind currents] {
+                foreach stem $needed {
+                    lappend names ${stem}_${cell}_i$current
+                }
+            }
+        }
+        return $names
+    }
     if {!$codes} {
         return $needed
     }

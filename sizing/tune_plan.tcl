@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------
-# tune_plan.tcl   Inputs and search grids of the tuning study
+# tune_plan.tcl   Inputs and search grid of the band plan
 # ------------------------------------------------------------------
 
 # The study runs this file in a safe interpreter and reads the dict plan.
 set plan [dict create]
 
 # ------------------------------------------------------------------
-# Corners
+# Corners and targets
 # ------------------------------------------------------------------
 
 # Every corner of signoff/vco.limits.toml and vco_crossings.limits.toml
@@ -23,129 +23,134 @@ dict set plan vdd {
     fast_mos_slow_rc  1.20
 }
 
+# Sizing targets of architecture 2.3, held at every corner
+# The band carries 50 MHz beyond each edge of the specification for the
+# allowances below. The swing target is 350 mV at slow, and the
+# specification's 300 mV elsewhere.
+dict set plan targets {
+    kvco_min        220
+    kvco_max        560
+    overlap         40
+    band_low        9.45
+    band_high       10.55
+    margin          1.5
+    amplitude_slow  350
+    amplitude       300
+}
+
 # ------------------------------------------------------------------
 # Coil
 # ------------------------------------------------------------------
 
-# Differential L in nH, the first value tried for every candidate
-# It sits near the low end of the 1.0 nH to 1.3 nH of architecture 2.3,
-# where the provisional inputs put every candidate that covers the band.
-dict set plan inductance_nh 1.05
+# Families of sizing/tune/coils.txt searched, named by turns and width
+# The family's L is set to centre the bands, between its least and
+# greatest tabulated coils, and Q and C are taken between its neighbours.
+dict set plan coil_families {t2_w5 t2_w6 t2_w8 t2_w10p2 t2_w12 t2_w15}
 
-# Range and step in nH for candidates whose bands miss the target range
-# Architecture 2.3 gives 1.0 nH to 1.3 nH as a starting point. The
-# measured pair and bank leave too little room for 10.5 GHz there, so
-# the search goes down to 0.7 nH.
-dict set plan inductance_range_nh {0.70 1.30 0.01}
-
-# Coil Q at 10 GHz, an estimate until the spiral model exists
-# The target of 10 at slow is scaled by the coil's resistance, rs_tm2 of
-# the corner times a temperature factor. Each rs_tm2 value belongs to the
-# temperature of the main corner that first uses it (0.011 at 27 C,
-# 0.0145 at 125 C, 0.0075 at -40 C), and the crossing corners move it by
-# 1.84 over 165 K (design review T4), taken as a power law.
-dict set plan coil_q {
-    tt                13.2
-    slow              10.0
-    fast              19.3
-    slow_cold         18.4
-    fast_hot_low      10.5
-    slow_mos_fast_rc  15.1
-    fast_mos_slow_rc  14.4
-}
+# First L in nH, at which the band ends are taken before centring
+dict set plan inductance_nh 0.65
 
 # ------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------
 
-# Tail current in mA, the planned core current of architecture 2.3 at
-# every corner
-dict set plan tail_ma {
-    tt                2.75
-    slow              2.75
-    fast              2.75
-    slow_cold         2.75
-    fast_hot_low      2.75
-    slow_mos_fast_rc  2.75
-    fast_mos_slow_rc  2.75
+# Pairs with fingers of 1.5 um or more (design review U7)
+dict set plan pairs {xpair_2x8_w2 xpair_2x16_w15 xpair_2x16_w2 xpair_2x24_w2}
+
+# Tail mirrors and their ratios, fed from ibias
+dict set plan mirrors {
+    mirror_2x48  24
+    mirror_2x60  30
+    mirror_2x70  35
 }
+dict set plan ibias_ma 0.1
+
+# Tail added per code step in mA, for a tail trimmed by the coarse code
+# (mirror branches switched with the bits, so low-Q codes get more)
+dict set plan trims_ma {0 0.02 0.04}
 
 # Swing ceiling below vdd in V
-# The single-ended swing is held at vdd - 0.3 V. Its trough then sits
-# about 0.3 V above ground, roughly what the pair and tail need, so the
-# swing no longer grows with the tail current.
 dict set plan headroom_v 0.3
 
+# Single-ended swing at the fast corner at which the pair reaches 1.65 V
+dict set plan device_swing_max_mv 700
+
 # ------------------------------------------------------------------
-# Fixed capacitance, differential fF
+# Bank
 # ------------------------------------------------------------------
 
-# The pair comes from fixed_<corner>.txt. The rest are estimates until the
-# buffer, coil and VCO wiring are extracted.
+# Tank leads from build/capbank_*.manifest
+# Each lead runs from a pin to the farthest slice, while the slices load
+# the bus along its whole length. A uniform load would see a third of the
+# run and a load at the far end all of it, so half is taken, with the
+# allowance below covering a third to two thirds.
+dict set plan banks {
+    capbank_4b_m35 {
+        codes       16
+        lead_share  0.5
+        leads {
+            {layer TopMetal2 length 45.050  width 4.4 spacing 2.100}
+            {layer TopMetal1 length 68.775  width 3.1 spacing 6.700}
+        }
+    }
+    capbank_4b_m45 {
+        codes       16
+        lead_share  0.5
+        leads {
+            {layer TopMetal2 length 47.550  width 4.4 spacing 2.100}
+            {layer TopMetal1 length 100.775 width 4.1 spacing 6.700}
+        }
+    }
+}
+
+# ------------------------------------------------------------------
+# Fixed capacitance and leads
+# ------------------------------------------------------------------
+
+# Buffer input at its row limit (design review U8), VCO wiring as an
+# estimate, both differential fF, and the pair's leads in nH
 dict set plan buffer_ff 10.0
-dict set plan coil_ff   15.0
 dict set plan wiring_ff 10.0
+dict set plan lead_nh   0.02
+
+# Allowances of the estimates, each moving the band edges
+# Their sum at either edge must stay inside the 50 MHz between the
+# targets and the specification.
+dict set plan allowances {
+    wiring     {unit fF    allowance 1.0  source "VCO wiring, 10 fF estimate before the VCO is drawn"}
+    coil       {unit fF    allowance 1.0  source "coil Cs and an eighth of Cox, the model's Cox 11 % over Magic's"}
+    pair_leads {unit nH    allowance 0.01 source "pair leads, 20 pH estimate before the VCO is drawn"}
+    bank_leads {unit share allowance 0.17 source "bank bus share, a third to two thirds of the listed run"}
+}
 
 # ------------------------------------------------------------------
-# Varactor coupling
+# Varactor
 # ------------------------------------------------------------------
 
-# Series MIM on each side in fF
-# At 600 fF no candidate held kvco_min at the slow corner (189.9 MHz/V at
-# best), because the series capacitor took too much of the varactor's
-# change. 1000 fF is about 26 um square of cap_cmim a side.
-dict set plan coupling_ff 1000.0
-
-# One coupling capacitor per segment, the total split by gate share
-# (share), or the full value on every segment (each)
+# Series MIM on each side in fF, split between segments by gate share
+dict set plan coupling_ff    1000.0
 dict set plan coupling_split share
 
-# Least distance in V from any segment offset to a multiple of 0.2 V, at
-# every corner's vdd
-# Design review R14 keeps offsets off the 0.2 V Kvco chords. Offsets are
-# ratios of vdd and move by 10 % between corners, so 0.03 V is held at
-# each corner's own vdd.
+# Least distance in V from any segment offset to a multiple of 0.2 V
 dict set plan offset_clearance_v 0.03
 
-# ------------------------------------------------------------------
-# Scheme grids
-# ------------------------------------------------------------------
-
-# Gate counts are per side, gate levels are ratios of vdd from a divider.
-# The grids are kept to about 110 candidates, which run in about 20 s.
-
-# single: one level for the whole varactor
+# One gate level for the whole varactor, the scheme of the first study
 dict set plan schemes single {
-    gates   {24 32 40 48}
-    ratios  {0.15 0.20 0.25 0.30 0.35 0.40 0.45}
-}
-
-# offset: equal segments at levels spaced by step around a centre
-dict set plan schemes offset {
-    gates     {36 48}
-    segments  {2 3}
-    steps     {0.125 0.25}
-    centres   {0.25 0.30 0.35 0.40}
-}
-
-# switched: an always-on segment plus segments on the given code bits,
-# parked at vdd while the bit is clear
-dict set plan schemes switched {
-    base_gates      {8 12 16 20}
-    switched_gates  {4 8}
-    bits            {{3} {2 3}}
-    ratios          {0.25 0.30 0.35}
+    gates   {32 40 48 56}
+    ratios  {0.25 0.30 0.35}
 }
 
 # ------------------------------------------------------------------
 # Design under the oscillator cross-check
 # ------------------------------------------------------------------
 
-# Segments are {gates ratio bit}, with bit always for an unswitched one.
-# This is the candidate the study chooses at the measured inputs in
-# sizing/tune, and the one benches/tune/osc.sp is set to.
 dict set plan design {
     scheme         single
     inductance_nh  0.76
     segments       {{40 0.30 always}}
+    pair           xpair_2x16_w2
+    mirror         mirror_2x60
+    bank           capbank_4b_m45
+    coil           t2_w10p2
+    trim_ma        0.0
 }

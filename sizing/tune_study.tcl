@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------
-# tune_study.tcl   Varactor scheme study of the VCO tank
+# tune_study.tcl   Joint band-plan search of the VCO tank
 # ------------------------------------------------------------------
 
 namespace eval tune_study {
     variable usage [join {
         "usage: tclsh sizing/tune_study.tcl study ?-plan FILE? ?-data DIR?"
         "       tclsh sizing/tune_study.tcl evaluate TABLE"
-        "       tclsh sizing/tune_study.tcl compare OSC_OUTPUT CORNER ?-plan FILE? ?-data DIR?"} \n]
+        "       tclsh sizing/tune_study.tcl compare OSC_OUTPUT CORNER ?-plan FILE? ?-data DIR?"
+        "       tclsh sizing/tune_study.tcl startup BENCH_OUTPUT CORNER ?-plan FILE? ?-data DIR?"} \n]
 
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -45,6 +46,7 @@ namespace eval tune_study {
 # ------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] .. checks textfile.tcl]
+source [file join [file dirname [file normalize [info script]]] .. models spiral.tcl]
 
 proc tune_study::parse_number {path number name value} {
     variable number_pattern
@@ -156,16 +158,15 @@ proc tune_study::read_varactor {path} {
     return [dict create rows $rows q_low $q_low q_high $q_high source [dict get $bench source]]
 }
 
-proc tune_study::read_capbank {path} {
-    variable codes
+proc tune_study::read_capbank {path cell codes} {
     set bench   [read_bench $path "capbank table"]
     set figures [dict get $bench figures]
 
     set capacitance {}
     set quality     {}
     for {set code 0} {$code < $codes} {incr code} {
-        set c [need $path $figures cdiff_ff_capbank_4b_c$code]
-        set q [need $path $figures q_capbank_4b_c$code]
+        set c [need $path $figures cdiff_ff_${cell}_c$code]
+        set q [need $path $figures q_${cell}_c$code]
         if {$c <= 0 || $q <= 0} {
             error "$path: code $code needs C and Q above zero"
         }
@@ -175,20 +176,194 @@ proc tune_study::read_capbank {path} {
     return [dict create capacitance $capacitance quality $quality source [dict get $bench source]]
 }
 
-proc tune_study::read_fixed {path} {
-    set bench [read_bench $path "fixed capacitance"]
-    set pair  [need $path [dict get $bench figures] cdiff_ff_pair]
-    if {$pair < 0} {
-        error "$path: cdiff_ff_pair is negative"
+# Pair admittance at 10 GHz against tail current, per cell
+# Each cell keeps a list of {current_ma c_farad g_siemens vtail_v} in
+# rising current.
+proc tune_study::read_pair {path cells} {
+    set bench   [read_bench $path "pair table"]
+    set figures [dict get $bench figures]
+
+    set pairs {}
+    foreach cell $cells {
+        set points {}
+        dict for {name value} $figures {
+            if {![regexp "^cdiff_ff_${cell}_i(\[0-9\]+)\$" $name -> microamps]} {
+                continue
+            }
+            set tag i$microamps
+            set g     [need $path $figures gdiff_ms_${cell}_$tag]
+            set vtail [need $path $figures vtail_v_${cell}_$tag]
+            if {$value <= 0} {
+                error "$path: $name is $value, not a capacitance"
+            }
+            if {$g >= 0} {
+                error "$path: gdiff_ms_${cell}_$tag is $g, so the pair gives no negative conductance"
+            }
+            lappend points [list [expr {[scan $microamps %d] * 1e-3}] [expr {$value * 1e-15}] \
+                [expr {$g * 1e-3}] $vtail]
+        }
+        if {[llength $points] < 2} {
+            error "$path: $cell needs two tail currents or more"
+        }
+        dict set pairs $cell [lsort -real -index 0 $points]
     }
-    return [dict create pair [expr {$pair * 1e-15}] source [dict get $bench source]]
+    return [dict create cells $pairs source [dict get $bench source]]
 }
 
-proc tune_study::read_corner {folder corner} {
+# Mirror output current against output voltage, per mirror
+proc tune_study::read_mirror {path mirrors} {
+    set bench   [read_bench $path "mirror table"]
+    set figures [dict get $bench figures]
+
+    set table {}
+    foreach mirror $mirrors {
+        set points {}
+        dict for {name value} $figures {
+            if {![regexp "^iout_ma_v(\[0-9\]+)_${mirror}\$" $name -> millivolts]} {
+                continue
+            }
+            if {$value <= 0} {
+                error "$path: $name is $value, not an output current"
+            }
+            lappend points [list [expr {[scan $millivolts %d] * 1e-3}] $value]
+        }
+        if {[llength $points] < 2} {
+            error "$path: $mirror needs two output voltages or more"
+        }
+        dict set table $mirror [lsort -real -index 0 $points]
+    }
+    return [dict create mirrors $table source [dict get $bench source]]
+}
+
+# Coil geometries from the spiral model, one file for every corner
+# Coils are grouped in families of equal turns and width, each a list of
+# {l_henry diameter_um c_farad quality_dict l_ac_dict} in rising L. L is
+# the coil's own and C the capacitance across its pins, which together
+# make the AC inductance l_ac, and Q is the AC Q of that L.
+proc tune_study::read_coils {path corners} {
+    set bench   [read_bench $path "coil table"]
+    set figures [dict get $bench figures]
+
+    set families {}
+    dict for {name value} $figures {
+        if {![regexp {^coil_(\w+)_l_nh$} $name -> coil]} {
+            continue
+        }
+        if {$value <= 0} {
+            error "$path: $name is $value, not an inductance"
+        }
+        set turns    [need $path $figures coil_${coil}_turns]
+        set width    [need $path $figures coil_${coil}_width_um]
+        set diameter [need $path $figures coil_${coil}_diameter_um]
+        set c        [need $path $figures coil_${coil}_cdiff_ff]
+        set quality {}
+        set ac      {}
+        foreach corner $corners {
+            set q [need $path $figures coil_${coil}_q_$corner]
+            set l [need $path $figures coil_${coil}_l_ac_nh_$corner]
+            if {$q <= 0 || $l <= 0} {
+                error "$path: coil $coil needs Q and L above zero at $corner"
+            }
+            dict set quality $corner $q
+            dict set ac $corner [expr {$l * 1e-9}]
+        }
+        set family [format t%d_w%s [expr {int($turns)}] [string map {. p} [format %g $width]]]
+        dict lappend families $family [list [expr {$value * 1e-9}] $diameter [expr {$c * 1e-15}] \
+            $quality $ac]
+    }
+    if {![dict size $families]} {
+        error "$path: no coil"
+    }
+    dict for {family members} $families {
+        dict set families $family [lsort -real -index 0 $members]
+    }
+    return [dict create families $families source [dict get $bench source]]
+}
+
+# Inputs of one corner, with the coil table that serves every corner
+proc tune_study::load_corner {plan folder corner} {
+    set data [read_corner $folder $corner $plan]
+    dict set data coils [read_coils [file join $folder coils.txt] [dict get $plan corners]]
+    return $data
+}
+
+proc tune_study::read_corner {folder corner plan} {
+    set banks {}
+    foreach cell [dict keys [dict get $plan banks]] {
+        dict set banks $cell [read_capbank [file join $folder ${cell}_$corner.txt] $cell \
+            [dict get $plan banks $cell codes]]
+    }
+    set pairs   [dict get $plan pairs]
+    set mirrors [dict keys [dict get $plan mirrors]]
+    if {[dict exists $plan design pair]} {
+        set pairs [lsort -unique [linsert $pairs end [dict get $plan design pair]]]
+    }
     return [dict create \
         varactor [read_varactor [file join $folder varactor_$corner.txt]] \
-        capbank  [read_capbank  [file join $folder capbank_$corner.txt]] \
-        fixed    [read_fixed    [file join $folder fixed_$corner.txt]]]
+        banks    $banks \
+        pair     [read_pair   [file join $folder pair_$corner.txt] $pairs] \
+        mirror   [read_mirror [file join $folder mirror_$corner.txt] $mirrors]]
+}
+
+# ------------------------------------------------------------------
+# Interpolation of the part tables
+# ------------------------------------------------------------------
+
+# Linear in x over points {x y...}, with column picking y
+# Past either end the table is extended by at most a tenth of its span,
+# and further out the point is refused.
+proc tune_study::interpolate {points x column what} {
+    set first [lindex $points 0 0]
+    set last  [lindex $points end 0]
+    set slack [expr {0.1 * ($last - $first)}]
+    if {$x < $first - $slack || $x > $last + $slack} {
+        error [format "%s at %g lies outside the table's %g to %g" $what $x $first $last]
+    }
+    set index 0
+    while {$index < [llength $points] - 2 && $x > [lindex $points $index+1 0]} {
+        incr index
+    }
+    lassign [lindex $points $index] x0
+    lassign [lindex $points $index+1] x1
+    set y0 [lindex $points $index $column]
+    set y1 [lindex $points $index+1 $column]
+    return [expr {$y0 + ($x - $x0) / ($x1 - $x0) * ($y1 - $y0)}]
+}
+
+# Pair C, G and tail voltage at a tail current in mA
+proc tune_study::pair_at {pairs cell current} {
+    set points [dict get $pairs cells $cell]
+    return [list \
+        [interpolate $points $current 1 "$cell tail current (mA)"] \
+        [interpolate $points $current 2 "$cell tail current (mA)"] \
+        [interpolate $points $current 3 "$cell tail current (mA)"]]
+}
+
+# Mirror output in mA at an output voltage
+proc tune_study::mirror_at {mirrors name voltage} {
+    return [interpolate [dict get $mirrors mirrors $name] $voltage 1 "$name output voltage (V)"]
+}
+
+# Coil of one family at an inductance, as {l diameter c q l_ac}
+# Every figure is linear in L between the family's geometries. An L past
+# the family's ends is held at the end geometry, which the caller sees
+# in the L returned.
+proc tune_study::coil_at {coils family inductance corner} {
+    set members [dict get $coils families $family]
+    set least    [lindex $members 0 0]
+    set greatest [lindex $members end 0]
+    set inductance [expr {min(max($inductance, $least), $greatest)}]
+    set points [lmap member $members {
+        lassign $member l diameter c quality ac
+        list $l $diameter $c [dict get $quality $corner] [dict get $ac $corner]
+    }]
+    if {[llength $points] == 1} {
+        return [list $inductance {*}[lrange [lindex $points 0] 1 end]]
+    }
+    set what "$family inductance"
+    return [list $inductance \
+        [interpolate $points $inductance 1 $what] [interpolate $points $inductance 2 $what] \
+        [interpolate $points $inductance 3 $what] [interpolate $points $inductance 4 $what]]
 }
 
 # ------------------------------------------------------------------
@@ -216,22 +391,42 @@ proc tune_study::read_plan {path} {
 proc tune_study::check_plan {path plan} {
     variable families
 
-    foreach key {corners vdd inductance_nh inductance_range_nh coil_q tail_ma headroom_v
-                 buffer_ff coil_ff wiring_ff coupling_ff coupling_split offset_clearance_v
-                 schemes} {
+    foreach key {corners vdd targets inductance_nh headroom_v buffer_ff wiring_ff coupling_ff
+                 coupling_split offset_clearance_v schemes banks pairs mirrors ibias_ma trims_ma
+                 coil_families device_swing_max_mv allowances lead_nh} {
         if {![dict exists $plan $key]} {
             error "$path: plan has no $key"
         }
     }
     foreach corner [dict get $plan corners] {
-        foreach key {vdd coil_q tail_ma} {
-            if {![dict exists $plan $key $corner]} {
-                error "$path: plan has no $key for corner $corner"
-            }
+        if {![dict exists $plan vdd $corner]} {
+            error "$path: plan has no vdd for corner $corner"
+        }
+    }
+    foreach key {kvco_min kvco_max overlap band_low band_high margin amplitude amplitude_slow} {
+        if {![dict exists $plan targets $key]} {
+            error "$path: plan has no target $key"
         }
     }
     if {[dict get $plan coupling_split] ni {share each}} {
         error "$path: coupling_split must be share or each"
+    }
+    dict for {cell bank} [dict get $plan banks] {
+        foreach key {codes leads lead_share} {
+            if {![dict exists $bank $key]} {
+                error "$path: bank $cell has no $key"
+            }
+        }
+    }
+    dict for {mirror ratio} [dict get $plan mirrors] {
+        if {![string is double -strict $ratio] || $ratio <= 0} {
+            error "$path: mirror $mirror needs a ratio above zero"
+        }
+    }
+    foreach key {pairs trims_ma coil_families} {
+        if {![llength [dict get $plan $key]]} {
+            error "$path: plan has an empty $key"
+        }
     }
     set grid_keys {
         single   {gates ratios}
@@ -285,6 +480,18 @@ proc tune_study::check_candidate {path candidate} {
             error "$path: segment \"$segment\" needs a code bit 0 to 3 or always"
         }
     }
+}
+
+# Differential series L of a bank's tank leads, from its manifest's list
+# The manifest lists the run from a pin to the farthest slice, while the
+# bus feeds slices along its length, so the plan scales the sum by a share.
+proc tune_study::bank_lead {plan cell} {
+    set total 0.0
+    foreach lead [dict get $plan banks $cell leads] {
+        set total [expr {$total + [dict get [spiral::lead_pair [dict get $lead layer] \
+            [dict get $lead length] [dict get $lead width] [dict get $lead spacing]] l]}]
+    }
+    return [expr {$total * [dict get $plan banks $cell lead_share]}]
 }
 
 # ------------------------------------------------------------------
@@ -343,19 +550,49 @@ proc tune_study::varactor_c {rows vgw amplitude {tally ""}} {
 # ------------------------------------------------------------------
 
 # Corner setup of one candidate
+# The tail is the mirror's output at the pair's tail voltage, plus the
+# trim per code step, and the pair's C and G follow it code by code.
 proc tune_study::corner_setup {plan corner data candidate {overrides {}}} {
-    set vdd [dict get $plan vdd $corner]
+    variable codes
+    set vdd    [dict get $plan vdd $corner]
+    set bank   [dict get $candidate bank]
+    set pair   [dict get $candidate pair]
+    set mirror [dict get $candidate mirror]
+
+    lassign [coil_at [dict get $data coils] [dict get $candidate coil] \
+        [expr {[dict get $candidate inductance_nh] * 1e-9}] $corner] \
+        inductance diameter coil_c coil_q coil_ac
+
+    set nominal [expr {[dict get $plan mirrors $mirror] * [dict get $plan ibias_ma]}]
+    set vtail   [lindex [pair_at [dict get $data pair] $pair $nominal] 2]
+    set base    [mirror_at [dict get $data mirror] $mirror $vtail]
+    set tails {}
+    set pair_c {}
+    set pair_g {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set current [expr {$base + $code * [dict get $candidate trim_ma]}]
+        lassign [pair_at [dict get $data pair] $pair $current] c g
+        lappend tails  [expr {$current * 1e-3}]
+        lappend pair_c $c
+        lappend pair_g $g
+    }
+
     set setup [dict create \
-        inductance [expr {[dict get $candidate inductance_nh] * 1e-9}] \
-        fixed      [expr {[dict get $data fixed pair] + 1e-15 * ([dict get $plan buffer_ff]
-                          + [dict get $plan coil_ff] + [dict get $plan wiring_ff])}] \
-        bank_c     [dict get $data capbank capacitance] \
-        bank_q     [dict get $data capbank quality] \
+        inductance [expr {$inductance + [dict get $plan lead_nh] * 1e-9}] \
+        coil_l     $inductance \
+        coil_ac    $coil_ac \
+        diameter   $diameter \
+        fixed      [expr {$coil_c + 1e-15 * ([dict get $plan buffer_ff] + [dict get $plan wiring_ff])}] \
+        pair_c     $pair_c \
+        pair_g     $pair_g \
+        bank_c     [dict get $data banks $bank capacitance] \
+        bank_q     [dict get $data banks $bank quality] \
+        bank_lead  [bank_lead $plan $bank] \
         rows       [dict get $data varactor rows] \
         q_low      [dict get $data varactor q_low] \
         q_high     [dict get $data varactor q_high] \
-        coil_q     [dict get $plan coil_q $corner] \
-        tail       [expr {[dict get $plan tail_ma $corner] * 1e-3}] \
+        coil_q     $coil_q \
+        tails      $tails \
         swing_max  [expr {$vdd - [dict get $plan headroom_v]}] \
         vdd        $vdd]
     dict for {key value} $overrides {
@@ -381,9 +618,10 @@ proc tune_study::corner_setup {plan corner data candidate {overrides {}}} {
     return $setup
 }
 
-# Frequency and swing at one code and VCTRL
+# Frequency, swing and tank conductance at one code and VCTRL
 # Swing and frequency are iterated three times from 10 GHz and the small-
 # signal C. A given swing is used as it is, for the oscillator compare.
+# The bank sits behind its lead, so it shows C / (1 - w^2 L C).
 proc tune_study::operating_point {setup code vctrl {swing ""} {tally ""}} {
     variable table_gates
     if {$tally ne ""} {
@@ -394,13 +632,15 @@ proc tune_study::operating_point {setup code vctrl {swing ""} {tally ""}} {
 
     set pi         [expr {acos(-1.0)}]
     set inductance [dict get $setup inductance]
+    set coil_ac    [dict get $setup coil_ac]
     set bank_c     [lindex [dict get $setup bank_c] $code]
     set bank_q     [lindex [dict get $setup bank_q] $code]
+    set bank_lead  [dict get $setup bank_lead]
     set rows       [dict get $setup rows]
     set coil_q     [dict get $setup coil_q]
-    set tail       [dict get $setup tail]
+    set tail       [lindex [dict get $setup tails] $code]
     set swing_max  [dict get $setup swing_max]
-    set fixed      [dict get $setup fixed]
+    set fixed      [expr {[dict get $setup fixed] + [lindex [dict get $setup pair_c] $code]}]
 
     # The bench gives the varactor Q with its cathode at 0.2 V and 1.0 V,
     # and VCTRL between them takes it linearly.
@@ -426,9 +666,10 @@ proc tune_study::operating_point {setup code vctrl {swing ""} {tally ""}} {
     set varactor  [varactor_tank $biased]
     for {set pass 0} {$pass < 3} {incr pass} {
         set omega [expr {2.0 * $pi * $frequency}]
+        set bank  [expr {$bank_c / (1.0 - $omega * $omega * $bank_lead * $bank_c)}]
+        set conductance [expr {$omega * $bank / $bank_q + $omega * [varactor_loss $biased] / $q_var
+                               + 1.0 / ($coil_q * $omega * $coil_ac)}]
         if {$swing eq ""} {
-            set conductance [expr {$omega * $bank_c / $bank_q + $omega * $varactor / $q_var
-                                   + 1.0 / ($coil_q * $omega * $inductance)}]
             set amplitude [expr {$tail / ($pi * $conductance)}]
             if {$amplitude > $swing_max} {
                 set amplitude $swing_max
@@ -447,10 +688,15 @@ proc tune_study::operating_point {setup code vctrl {swing ""} {tally ""}} {
         }
         set biased   $updated
         set varactor [varactor_tank $biased]
-        set frequency [expr {1.0 / (2.0 * $pi * sqrt($inductance
-                             * ($fixed + $bank_c + $varactor)))}]
+        set frequency [expr {1.0 / (2.0 * $pi * sqrt($inductance * ($fixed + $bank + $varactor)))}]
     }
-    return [list $frequency $amplitude]
+
+    # Tank conductance at 10 GHz, where start-up margin is defined
+    set omega [expr {2.0 * $pi * 10e9}]
+    set bank  [expr {$bank_c / (1.0 - $omega * $omega * $bank_lead * $bank_c)}]
+    set reference [expr {$omega * $bank / $bank_q + $omega * [varactor_loss $biased] / $q_var
+                         + 1.0 / ($coil_q * $omega * $coil_ac)}]
+    return [list $frequency $amplitude $conductance $reference]
 }
 
 # Differential C of every segment behind its coupling capacitors
@@ -464,7 +710,22 @@ proc tune_study::varactor_tank {biased} {
     return $total
 }
 
+# Loss of every segment behind its coupling capacitors, over omega / Q
+# The varactor's series resistance sits behind the lossless coupling, so
+# the tank sees its C/Q scaled by Cc / (Cc + Cvar) on each side.
+proc tune_study::varactor_loss {biased} {
+    set total 0.0
+    foreach item $biased {
+        lassign $item scale vgw series diff
+        set side  [expr {2.0 * $diff}]
+        set total [expr {$total + 0.5 * $series * $side / ($series + $side) * $series / ($series + $side)}]
+    }
+    return $total
+}
+
 # Frequency table of one corner, as the evaluate step reads it
+# Start-up margin is -G_pair / G_tank at each point, the least of them
+# kept with the code where it falls.
 proc tune_study::frequency_table {setup {tally ""}} {
     variable codes
     variable vctrl_mv
@@ -475,26 +736,48 @@ proc tune_study::frequency_table {setup {tally ""}} {
     }
 
     set table {}
-    set least Inf
+    set least    Inf
+    set greatest -Inf
+    set margin   Inf
+    set margin_code 0
+    set conductance_max 0.0
+    set tail_max 0.0
     for {set code 0} {$code < $codes} {incr code} {
+        set pair_g [lindex [dict get $setup pair_g] $code]
         foreach millivolts $vctrl_mv {
-            lassign [operating_point $setup $code [expr {$millivolts * 1e-3}] "" count] frequency amplitude
+            lassign [operating_point $setup $code [expr {$millivolts * 1e-3}] "" count] \
+                frequency amplitude conductance reference
             dict set table $code $millivolts [expr {$frequency * 1e-9}]
-            set least [expr {min($least, $amplitude)}]
+            set least    [expr {min($least, $amplitude)}]
+            set greatest [expr {max($greatest, $amplitude)}]
+            set point [expr {-$pair_g / $reference}]
+            if {$point < $margin} {
+                set margin $point
+                set margin_code $code
+            }
+            set conductance_max [expr {max($conductance_max, $conductance)}]
         }
+        set tail_max [expr {max($tail_max, [lindex [dict get $setup tails] $code])}]
     }
-    return [dict create table $table amp_se_mv [expr {$least * 1e3}]]
+    return [dict create table $table amp_se_mv [expr {$least * 1e3}] \
+                amp_max_mv [expr {$greatest * 1e3}] margin $margin margin_code $margin_code \
+                g_max_ms [expr {$conductance_max * 1e3}] tail_ma [expr {$tail_max * 1e3}] \
+                tail_low_ma [expr {[lindex [dict get $setup tails] 0] * 1e3}]]
 }
 
 # ------------------------------------------------------------------
 # Figures of a frequency table
 # ------------------------------------------------------------------
 
-proc tune_study::table_figures {table} {
+# Against the specification's rows, or the study's targets if given
+proc tune_study::table_figures {table {bounds ""}} {
     variable codes
     variable vctrl_mv
     variable chord_mv
     variable limits
+    if {$bounds ne ""} {
+        set limits $bounds
+    }
 
     # Kvco over 0.2 V chords
     set kvco_min Inf
@@ -696,74 +979,84 @@ proc tune_study::candidates {plan family} {
 # Candidate figures over corners
 # ------------------------------------------------------------------
 
-proc tune_study::log_margin {figures} {
-    variable limits
-    # A band that falls with VCTRL has no logarithm, so kvco_min is held at
-    # 1 MHz/V and such a candidate ranks last.
-    set low  [expr {log(max([dict get $figures kvco_min], 1.0) / [dict get $limits kvco_min])}]
-    set high [expr {log([dict get $limits kvco_max] / max([dict get $figures kvco_max], 1.0))}]
-    return [expr {min($low, $high)}]
+# Score terms of one corner, each the log of figure over target, so a
+# term under zero is a missed target
+# The slow corner is held to the swing target and the fast corner to the
+# swing at which the pair reaches its device-voltage rating.
+proc tune_study::score_terms {plan corner figures} {
+    set targets [dict get $plan targets]
+    set terms [dict create \
+        kvco_min  [expr {log(max([dict get $figures kvco_min], 1.0) / [dict get $targets kvco_min])}] \
+        kvco_max  [expr {log([dict get $targets kvco_max] / max([dict get $figures kvco_max], 1.0))}] \
+        overlap   [expr {log(max([dict get $figures overlap], 0.1) / [dict get $targets overlap])}] \
+        band_low  [expr {log([dict get $targets band_low] / [dict get $figures band_low])}] \
+        band_high [expr {log([dict get $figures band_high] / [dict get $targets band_high])}] \
+        margin    [expr {log(max([dict get $figures margin], 1e-3) / [dict get $targets margin])}]]
+    set amplitude [dict get $targets [expr {$corner eq "slow" ? "amplitude_slow" : "amplitude"}]]
+    dict set terms amplitude [expr {log(max([dict get $figures amp_se_mv], 1e-3) / $amplitude)}]
+    if {$corner eq "fast"} {
+        dict set terms device [expr {log([dict get $plan device_swing_max_mv]
+                                         / [dict get $figures amp_max_mv])}]
+    }
+    # A gap between bands inside covered ends is scored apart, since the
+    # end terms do not see it.
+    if {![dict get $figures covered] && [dict get $terms band_low] >= 0
+            && [dict get $terms band_high] >= 0} {
+        dict set terms coverage -1.0
+    }
+    return $terms
 }
 
 proc tune_study::assess {plan data candidate} {
-    variable limits
-
     set corners {}
-    set margin  Inf
+    set score   Inf
+    set binding ""
     set misses  {}
     set tallies {}
     foreach corner [dict get $plan corners] {
         set setup  [corner_setup $plan $corner [dict get $data $corner] $candidate]
         set count  {}
         set result [frequency_table $setup count]
-        set figures [table_figures [dict get $result table]]
-        dict set figures amp_se_mv [dict get $result amp_se_mv]
-        dict set figures table [dict get $result table]
+        set figures [table_figures [dict get $result table] [dict get $plan targets]]
+        foreach key {amp_se_mv amp_max_mv margin margin_code g_max_ms tail_ma tail_low_ma table} {
+            dict set figures $key [dict get $result $key]
+        }
+        dict set figures coil_l_nh [expr {[dict get $setup coil_l] * 1e9}]
+        dict set figures diameter  [dict get $setup diameter]
+        dict set figures coil_q    [dict get $setup coil_q]
         dict set corners $corner $figures
         dict set tallies $corner $count
-        set margin [expr {min($margin, [log_margin $figures])}]
 
-        foreach {row failing} [list \
-                kvco_min  [expr {[dict get $figures kvco_min] < [dict get $limits kvco_min]}] \
-                kvco_max  [expr {[dict get $figures kvco_max] > [dict get $limits kvco_max]}] \
-                overlap   [expr {[dict get $figures overlap] < [dict get $limits overlap]}] \
-                band_low  [expr {[dict get $figures band_low] > [dict get $limits band_low]}] \
-                band_high [expr {[dict get $figures band_high] < [dict get $limits band_high]}] \
-                coverage  [expr {![dict get $figures covered]
-                                 && [dict get $figures band_low] <= [dict get $limits band_low]
-                                 && [dict get $figures band_high] >= [dict get $limits band_high]}] \
-                amplitude [expr {[dict get $figures amp_se_mv] < [dict get $limits amplitude]}]] {
-            if {$failing} {
-                dict lappend misses $row $corner
+        dict for {term value} [score_terms $plan $corner $figures] {
+            if {$value < 0} {
+                dict lappend misses $term $corner
+            }
+            if {$value < $score} {
+                set score $value
+                set binding "$term at $corner"
             }
         }
     }
-    set feasible 1
-    foreach row {overlap band_low band_high coverage} {
-        if {[dict exists $misses $row]} {
-            set feasible 0
-        }
-    }
-    return [dict create candidate $candidate corners $corners margin $margin \
-                feasible $feasible misses $misses tallies $tallies]
+    return [dict create candidate $candidate corners $corners score $score binding $binding \
+                misses $misses tallies $tallies]
 }
 
 # Inductance that centres the union of bands on the target range
 # The bands scale close to 1/sqrt(L), so the window of L that covers the
 # target at every corner follows from the band ends at one L. ends holds
-# the least and greatest frequency of every corner in GHz.
-proc tune_study::centred_inductance {plan length ends} {
-    variable limits
+# the least and greatest frequency of every corner in GHz, range the
+# least and greatest L and the step in nH.
+proc tune_study::centred_inductance {targets range length ends} {
     set floor 0.0
     set roof  Inf
     dict for {corner pair} $ends {
         lassign $pair low high
-        set floor [expr {max($floor, $length * ($low / [dict get $limits band_low])**2)}]
-        set roof  [expr {min($roof, $length * ($high / [dict get $limits band_high])**2)}]
+        set floor [expr {max($floor, $length * ($low / [dict get $targets band_low])**2)}]
+        set roof  [expr {min($roof, $length * ($high / [dict get $targets band_high])**2)}]
     }
-    lassign [dict get $plan inductance_range_nh] least greatest step
+    lassign $range least greatest step
     set centre [expr {round(sqrt($floor * $roof) / $step) * $step}]
-    return [format %.2f [expr {min(max($centre, $least), $greatest)}]]
+    return [format %.3f [expr {min(max($centre, $least), $greatest)}]]
 }
 
 # Band ends from the outer codes and VCTRL ends alone
@@ -783,68 +1076,85 @@ proc tune_study::band_ends {plan data candidate} {
     return $ends
 }
 
-proc tune_study::ends_cover {ends} {
-    variable limits
-    dict for {corner pair} $ends {
-        lassign $pair low high
-        if {$low > [dict get $limits band_low] || $high < [dict get $limits band_high]} {
-            return 0
-        }
-    }
-    return 1
+# Candidate at the L that centres its bands, inside its coil family
+proc tune_study::assess_centred {plan data candidate} {
+    set members [dict get $data [lindex [dict get $plan corners] 0] coils families \
+                     [dict get $candidate coil]]
+    set least    [expr {[lindex $members 0 0] * 1e9}]
+    set greatest [expr {[lindex $members end 0] * 1e9}]
+    set length [expr {min(max([dict get $plan inductance_nh], $least), $greatest)}]
+    dict set candidate inductance_nh $length
+    set ends [band_ends $plan $data $candidate]
+    dict set candidate inductance_nh [centred_inductance [dict get $plan targets] \
+        [list $least $greatest 0.001] $length $ends]
+    return [assess $plan $data $candidate]
 }
 
-proc tune_study::better {first second} {
-    if {[dict get $first feasible] != [dict get $second feasible]} {
-        return [dict get $first feasible]
-    }
-    return [expr {[dict get $first margin] > [dict get $second margin]}]
-}
-
-# Candidate at the plan's L, or at the L that centres its bands
-# A quick look at the band ends picks L before the full run, and one more
-# step is taken if the full run still misses a band row.
-proc tune_study::assess_with_inductance {plan data candidate} {
-    set length [dict get $candidate inductance_nh]
-    set ends   [band_ends $plan $data $candidate]
-    if {![ends_cover $ends]} {
-        set length [centred_inductance $plan $length $ends]
-        dict set candidate inductance_nh $length
-    }
-    set best [assess $plan $data $candidate]
-    if {[dict exists $best misses band_low] || [dict exists $best misses band_high]
-            || [dict exists $best misses coverage]} {
-        set ends {}
-        dict for {corner figures} [dict get $best corners] {
-            dict set ends $corner [list [dict get $figures band_low] [dict get $figures band_high]]
-        }
-        set retry [centred_inductance $plan $length $ends]
-        if {$retry != $length} {
-            dict set candidate inductance_nh $retry
-            set other [assess $plan $data $candidate]
-            if {[better $other $best]} {
-                set best $other
+# Joint grid of pair, mirror, bank, varactor and coil family
+# The tail trim only moves swing and margin, so it is tried afterwards on
+# the best candidate of every pair and mirror.
+proc tune_study::search {plan data} {
+    set best    ""
+    set leaders {}
+    set skipped {}
+    set count   0
+    foreach family [dict keys [dict get $plan schemes]] {
+        foreach varactor [candidates $plan $family] {
+            foreach pair [dict get $plan pairs] {
+                foreach mirror [dict keys [dict get $plan mirrors]] {
+                    foreach bank [dict keys [dict get $plan banks]] {
+                        foreach coil [dict get $plan coil_families] {
+                            set candidate [dict merge $varactor [dict create pair $pair \
+                                mirror $mirror bank $bank coil $coil trim_ma 0.0]]
+                            # A tail past the measured tables is no candidate,
+                            # and is counted with its reason.
+                            if {[catch {assess_centred $plan $data $candidate} assessment]} {
+                                if {![string match "* lies outside the table's *" $assessment]} {
+                                    error $assessment
+                                }
+                                dict incr skipped "$pair $mirror: $assessment"
+                                continue
+                            }
+                            incr count
+                            set key "$pair $mirror"
+                            if {![dict exists $leaders $key]
+                                    || [dict get $assessment score] > [dict get $leaders $key score]} {
+                                dict set leaders $key $assessment
+                            }
+                        }
+                    }
+                }
             }
         }
     }
-    return $best
-}
+    if {!$count} {
+        error "the plan's grid has no candidate inside the part tables"
+    }
 
-proc tune_study::search {plan data family} {
-    set best  ""
-    set count 0
-    foreach candidate [candidates $plan $family] {
-        incr count
-        set assessment [assess_with_inductance $plan $data $candidate]
-        if {$best eq "" || [better $assessment $best]} {
-            set best $assessment
+    dict for {key leader} $leaders {
+        foreach trim [dict get $plan trims_ma] {
+            if {$trim == 0} {
+                continue
+            }
+            set candidate [dict get $leader candidate]
+            dict set candidate trim_ma $trim
+            if {[catch {assess $plan $data $candidate} assessment]} {
+                if {![string match "* lies outside the table's *" $assessment]} {
+                    error $assessment
+                }
+                dict incr skipped "$key: $assessment"
+                continue
+            }
+            incr count
+            if {[dict get $assessment score] > [dict get $leaders $key score]} {
+                dict set leaders $key $assessment
+            }
+        }
+        if {$best eq "" || [dict get $leaders $key score] > [dict get $best score]} {
+            set best [dict get $leaders $key]
         }
     }
-    if {$best eq ""} {
-        error "scheme $family has no candidate in its grid"
-    }
-    dict set best searched $count
-    return $best
+    return [dict create best $best leaders $leaders searched $count skipped $skipped]
 }
 
 # ------------------------------------------------------------------
@@ -873,8 +1183,12 @@ proc tune_study::table_lines {prefix figures} {
 proc tune_study::candidate_lines {prefix plan assessment} {
     set candidate [dict get $assessment candidate]
     set lines {}
-    lappend lines [figure ${prefix}l_nh  %.2f [dict get $candidate inductance_nh]]
-    lappend lines [figure ${prefix}cc_ff %.1f [dict get $plan coupling_ff]]
+    foreach key {pair mirror bank coil} {
+        lappend lines "${prefix}$key = [dict get $candidate $key]"
+    }
+    lappend lines [figure ${prefix}l_nh    %.3f [dict get $candidate inductance_nh]]
+    lappend lines [figure ${prefix}trim_ma %.3f [dict get $candidate trim_ma]]
+    lappend lines [figure ${prefix}cc_ff   %.1f [dict get $plan coupling_ff]]
     set total 0.0
     foreach segment [dict get $candidate segments] {
         set total [expr {$total + [lindex $segment 0]}]
@@ -887,22 +1201,17 @@ proc tune_study::candidate_lines {prefix plan assessment} {
         incr index
         lappend lines [figure ${prefix}segment${index}_gates %.0f $gates]
         lappend lines [figure ${prefix}segment${index}_ratio %.4f $ratio]
-        if {[dict get $plan coupling_split] eq "share"} {
-            lappend lines [figure ${prefix}segment${index}_cc_ff %.1f [expr {[dict get $plan coupling_ff] * $gates / $total}]]
-        } else {
-            lappend lines [figure ${prefix}segment${index}_cc_ff %.1f [dict get $plan coupling_ff]]
-        }
         if {$bit ne "always"} {
             lappend lines [figure ${prefix}segment${index}_bit %d $bit]
         }
     }
-    lappend lines [figure ${prefix}margin %.4f [dict get $assessment margin]]
-    lappend lines [figure ${prefix}meets  %d [meets $assessment]]
+    lappend lines [figure ${prefix}score %.4f [dict get $assessment score]]
+    lappend lines [figure ${prefix}meets %d [meets $assessment]]
     return $lines
 }
 
 proc tune_study::meets {assessment} {
-    return [expr {[dict get $assessment feasible] && ![dict size [dict get $assessment misses]]}]
+    return [expr {[dict get $assessment score] >= 0 && ![dict size [dict get $assessment misses]]}]
 }
 
 proc tune_study::miss_text {assessment} {
@@ -913,83 +1222,155 @@ proc tune_study::miss_text {assessment} {
     return [join $parts "; "]
 }
 
+# Name of a candidate, from its parts
+proc tune_study::candidate_name {candidate} {
+    set gates 0
+    set levels {}
+    foreach segment [dict get $candidate segments] {
+        lassign $segment count ratio
+        incr gates [expr {int($count)}]
+        lappend levels [format %03d [expr {round($ratio * 1000)}]]
+    }
+    set name [format "%s_g%d_r%s_%s_%s_%s_coil_%s" [dict get $candidate scheme] $gates \
+        [join [lsort -unique $levels] _] [dict get $candidate bank] [dict get $candidate pair] \
+        [dict get $candidate mirror] [dict get $candidate coil]]
+    if {[dict get $candidate trim_ma] != 0} {
+        append name [format _trim%03d [expr {round([dict get $candidate trim_ma] * 1000)}]]
+    }
+    return $name
+}
+
 # Worst of every figure over corners
 proc tune_study::worst {assessment} {
     set worst [dict create kvco_min Inf kvco_max -Inf overlap Inf band_low -Inf \
-                   band_high Inf covered 1 amp_se_mv Inf]
+                   band_high Inf covered 1 amp_se_mv Inf margin Inf]
     dict for {corner figures} [dict get $assessment corners] {
         foreach {key pick} {kvco_min min kvco_max max overlap min band_low max
-                            band_high min covered min amp_se_mv min} {
+                            band_high min covered min amp_se_mv min margin min} {
             dict set worst $key [tcl::mathfunc::$pick [dict get $worst $key] [dict get $figures $key]]
         }
     }
     return $worst
 }
 
-proc tune_study::span_text {values} {
-    set least    [tcl::mathfunc::min {*}$values]
-    set greatest [tcl::mathfunc::max {*}$values]
-    if {$least == $greatest} {
-        return [format %g $least]
-    }
-    return [format "%g to %g" $least $greatest]
-}
-
 proc tune_study::sources {data} {
     set lines {}
     dict for {corner inputs} $data {
-        foreach kind {varactor capbank fixed} {
-            lappend lines "# ${kind}_$corner.txt: [dict get $inputs $kind source]"
+        lappend lines "# varactor_$corner.txt: [dict get $inputs varactor source]"
+        dict for {cell bank} [dict get $inputs banks] {
+            lappend lines "# ${cell}_$corner.txt: [dict get $bank source]"
         }
+        lappend lines "# pair_$corner.txt: [dict get $inputs pair source]"
+        lappend lines "# mirror_$corner.txt: [dict get $inputs mirror source]"
     }
+    lappend lines "# coils.txt: [dict get [lindex [dict values $data] 0] coils source]"
     return $lines
 }
 
-proc tune_study::clamp_lines {family assessment} {
+proc tune_study::clamp_lines {assessment} {
     set lines {}
     dict for {corner count} [dict get $assessment tallies] {
         if {[dict exists $count swing]} {
-            lappend lines "# $family at $corner: gate swing above 0.9 V held at the 0.9 V table at [dict get $count swing] points"
+            lappend lines "# at $corner: gate swing above 0.9 V held at the 0.9 V table at [dict get $count swing] points"
         }
         if {[dict exists $count vgw]} {
-            lappend lines "# $family at $corner: V_GW outside -1.6 V to 1.0 V held at the table edge at [dict get $count vgw] points"
+            lappend lines "# at $corner: V_GW outside -1.6 V to 1.0 V held at the table edge at [dict get $count vgw] points"
         }
     }
     return $lines
 }
 
-# Reasons for the choice of scheme
-proc tune_study::choice_lines {chosen results} {
-    set best [dict get $results $chosen]
+# Corner figures of one assessment
+proc tune_study::corner_lines {prefix assessment} {
     set lines {}
-    if {[dict get $best feasible]} {
-        set pool [dict filter $results script {family other} {dict get $other feasible}]
-        lappend lines "# $chosen has the greatest worst-case Kvco margin of the schemes that cover 9.5 to 10.5 GHz with 30 % overlap at every corner"
-    } else {
-        set pool $results
-        lappend lines "# no scheme covers 9.5 to 10.5 GHz with 30 % overlap at every corner, so $chosen is chosen on margin alone"
-    }
-    dict for {family other} $results {
-        if {![dict get $other feasible] && [dict get $other margin] > [dict get $best margin]
-                && [dict get $best feasible]} {
-            lappend lines [format "# %s has more margin (%.4f) but misses %s, so it is not chosen" \
-                $family [dict get $other margin] [miss_text $other]]
-        }
-    }
-    dict for {family other} $pool {
-        if {$family eq $chosen} {
-            continue
-        }
-        set lead [expr {[dict get $best margin] - [dict get $other margin]}]
-        if {$lead < 0.01} {
-            lappend lines [format "# %s leads %s by %.4f, under 1 %% in Kvco, which the estimated inputs do not resolve" \
-                $chosen $family $lead]
-        }
-    }
-    if {![meets $best]} {
-        lappend lines "# the chosen scheme does not meet every row: [miss_text $best]"
+    dict for {corner figures} [dict get $assessment corners] {
+        set stem ${prefix}${corner}_
+        lappend lines {*}[table_lines $stem $figures]
+        lappend lines [figure ${stem}amp_se_mv     %.1f [dict get $figures amp_se_mv]]
+        lappend lines [figure ${stem}amp_max_mv    %.1f [dict get $figures amp_max_mv]]
+        lappend lines [figure ${stem}margin        %.3f [dict get $figures margin]]
+        lappend lines [figure ${stem}margin_code   %d   [dict get $figures margin_code]]
+        lappend lines [figure ${stem}g_max_ms      %.3f [dict get $figures g_max_ms]]
+        lappend lines [figure ${stem}tail_ma       %.3f [dict get $figures tail_low_ma]]
+        lappend lines [figure ${stem}tail_max_ma   %.3f [dict get $figures tail_ma]]
+        lappend lines [figure ${stem}coil_q        %.2f [dict get $figures coil_q]]
     }
     return $lines
+}
+
+# ------------------------------------------------------------------
+# Amplitude window and allowances
+# ------------------------------------------------------------------
+
+# Tail current that the swing target needs at slow, and the current at
+# which the swing at fast reaches the device-voltage limit
+# The swing is the tail over pi G wherever it is not held at the ceiling,
+# so both bounds scale the candidate's own tail.
+proc tune_study::window {plan assessment} {
+    set pi [expr {acos(-1.0)}]
+    set slow [dict get $assessment corners slow]
+    set fast [dict get $assessment corners fast]
+    set low  [expr {$pi * [dict get $plan targets amplitude_slow] * [dict get $slow g_max_ms] * 1e-3}]
+    set high [expr {[dict get $fast tail_low_ma] * [dict get $plan device_swing_max_mv]
+                    / [dict get $fast amp_max_mv]}]
+    set open [expr {[dict get $slow tail_low_ma] >= $low && [dict get $fast tail_ma] <= $high}]
+    return [dict create low $low high $high slow [dict get $slow tail_low_ma] \
+                fast [dict get $fast tail_ma] open $open]
+}
+
+# Edge shift of every allowance at the band's binding ends
+# Each C allowance moves f by f/2 dC/C, each L allowance by f/2 dL/L, at
+# the corner whose top or bottom edge is nearest its target.
+proc tune_study::allowance_shifts {plan data assessment} {
+    set top    ""
+    set bottom ""
+    dict for {corner figures} [dict get $assessment corners] {
+        if {$top eq "" || [dict get $figures band_high] < [dict get $assessment corners $top band_high]} {
+            set top $corner
+        }
+        if {$bottom eq "" || [dict get $figures band_low] > [dict get $assessment corners $bottom band_low]} {
+            set bottom $corner
+        }
+    }
+    set pi [expr {acos(-1.0)}]
+    set length [expr {[dict get $assessment candidate inductance_nh] * 1e-9
+                      + [dict get $plan lead_nh] * 1e-9}]
+    set shifts {}
+    foreach {edge corner key} [list top $top band_high bottom $bottom band_low] {
+        set frequency [expr {[dict get $assessment corners $corner $key] * 1e9}]
+        set total [expr {1.0 / ((2.0 * $pi * $frequency) ** 2 * $length)}]
+        set sum 0.0
+        dict for {name allowance} [dict get $plan allowances] {
+            set amount [dict get $allowance allowance]
+            set omega [expr {2.0 * $pi * $frequency}]
+            switch -- [dict get $allowance unit] {
+                fF {
+                    set shift [expr {0.5 * $frequency * $amount * 1e-15 / $total}]
+                }
+                nH {
+                    set shift [expr {0.5 * $frequency * $amount * 1e-9 / $length}]
+                }
+                share {
+                    # A change of the bank lead's share adds w^2 dL C^2 to
+                    # the bank at the edge's code.
+                    set bank [dict get $assessment candidate bank]
+                    set code [expr {$edge eq "top" ? 0 : [dict get $plan banks $bank codes] - 1}]
+                    set bank_c [lindex [dict get $data $corner banks $bank capacitance] $code]
+                    set lead [expr {[bank_lead $plan $bank] / [dict get $plan banks $bank lead_share]}]
+                    set added [expr {$omega ** 2 * $amount * $lead * $bank_c ** 2}]
+                    set shift [expr {0.5 * $frequency * $added / $total}]
+                }
+                default {
+                    error "allowance $name has unit [dict get $allowance unit], not fF, nH or share"
+                }
+            }
+            dict set shifts $edge $name [expr {$shift * 1e-6}]
+            set sum [expr {$sum + $shift * 1e-6}]
+        }
+        dict set shifts ${edge}_sum $sum
+        dict set shifts ${edge}_corner $corner
+    }
+    return $shifts
 }
 
 # ------------------------------------------------------------------
@@ -997,60 +1378,73 @@ proc tune_study::choice_lines {chosen results} {
 # ------------------------------------------------------------------
 
 proc tune_study::study {plan data} {
-    variable families
     variable codes
     variable vctrl_mv
+    variable limits
+
+    set result [search $plan $data]
+    set best   [dict get $result best]
+    set name   [candidate_name [dict get $best candidate]]
 
     set lines {}
-    set results {}
-    foreach family $families {
-        if {![dict exists $plan schemes $family]} {
-            continue
-        }
-        set best [search $plan $data $family]
-        dict set results $family $best
-        lappend lines [figure ${family}_candidates %d [dict get $best searched]]
-        lappend lines {*}[candidate_lines ${family}_ $plan $best]
-        dict for {corner figures} [dict get $best corners] {
-            lappend lines {*}[table_lines ${family}_${corner}_ $figures]
-            lappend lines [figure ${family}_${corner}_amp_se_mv %.1f [dict get $figures amp_se_mv]]
-        }
-        lappend lines {*}[clamp_lines $family $best]
-        if {![meets $best]} {
-            lappend lines "# $family does not meet every row: [miss_text $best]"
-        }
+    lappend lines "chosen = $name"
+    lappend lines [figure candidates %d [dict get $result searched]]
+    set total 0
+    dict for {reason count} [dict get $result skipped] {
+        incr total $count
+        lappend lines "# skipped $count: $reason"
     }
-    if {![dict size $results]} {
-        error "plan has no scheme to search"
-    }
-
-    # Choice of scheme
-    set chosen ""
-    dict for {family best} $results {
-        if {$chosen eq "" || [better $best [dict get $results $chosen]]} {
-            set chosen $family
-        }
-    }
-    set best  [dict get $results $chosen]
+    lappend lines [figure skipped %d $total]
+    lappend lines {*}[candidate_lines chosen_ $plan $best]
     set worst [worst $best]
-
-    lappend lines "# chosen scheme: $chosen"
-    dict for {family other} $results {
-        set state [expr {[dict get $other feasible] ? "covers the band with overlap" : "misses overlap or coverage"}]
-        lappend lines [format "# %-8s margin %7.4f, %s%s" $family [dict get $other margin] $state \
-            [expr {[meets $other] ? ", meets every row" : ""}]]
-    }
-    lappend lines {*}[choice_lines $chosen $results]
     lappend lines {*}[table_lines chosen_ $worst]
     lappend lines [figure chosen_amp_se_mv %.1f [dict get $worst amp_se_mv]]
-    lappend lines {*}[candidate_lines chosen_ $plan $best]
+    lappend lines [figure chosen_margin    %.3f [dict get $worst margin]]
+    if {[meets $best]} {
+        lappend lines "# the chosen design meets every target at every corner"
+    } else {
+        lappend lines "# the chosen design misses: [miss_text $best]"
+        lappend lines "# its least score is [format %.4f [dict get $best score]], set by [dict get $best binding]"
+    }
+    lappend lines {*}[corner_lines chosen_ $best]
+    lappend lines {*}[clamp_lines $best]
+
+    # Amplitude window
+    if {"slow" in [dict get $plan corners] && "fast" in [dict get $plan corners]} {
+        set window [window $plan $best]
+        lappend lines [figure window_i_low_ma     %.3f [dict get $window low]]
+        lappend lines [figure window_tail_slow_ma %.3f [dict get $window slow]]
+        lappend lines [figure window_i_high_ma    %.3f [dict get $window high]]
+        lappend lines [figure window_tail_fast_ma %.3f [dict get $window fast]]
+        lappend lines [figure window_open         %d   [dict get $window open]]
+    } else {
+        lappend lines "# no amplitude window, as the plan lacks the slow or the fast corner"
+    }
+
+    # Allowances against the edge margin
+    set shifts [allowance_shifts $plan $data $best]
+    foreach edge {top bottom} {
+        dict for {item shift} [dict get $shifts $edge] {
+            lappend lines [figure allowance_${edge}_${item}_mhz %.1f $shift]
+        }
+        lappend lines [figure allowance_${edge}_mhz %.1f [dict get $shifts ${edge}_sum]]
+        lappend lines "# allowances at the $edge edge taken at [dict get $shifts ${edge}_corner]"
+    }
+    set margin_top    [expr {1e3 * ([dict get $plan targets band_high] - [dict get $limits band_high])}]
+    set margin_bottom [expr {1e3 * ([dict get $limits band_low] - [dict get $plan targets band_low])}]
+    lappend lines [figure allowance_held %d [expr {[dict get $shifts top_sum] <= $margin_top
+                                                    && [dict get $shifts bottom_sum] <= $margin_bottom}]]
+
+    # Best of every pair and mirror
+    dict for {key leader} [dict get $result leaders] {
+        lappend lines [format "# %-30s score %8.4f, %s, %s" $key [dict get $leader score] \
+            [candidate_name [dict get $leader candidate]] \
+            [expr {[meets $leader] ? "meets every target" : "binding [dict get $leader binding]"}]]
+    }
 
     # Inputs
-    lappend lines [format "# estimates: buffer input %g fF, coil %g fF, wiring %g fF, coil Q %s, tail current %s mA" \
-        [dict get $plan buffer_ff] [dict get $plan coil_ff] [dict get $plan wiring_ff] \
-        [span_text [dict values [dict get $plan coil_q]]] \
-        [span_text [dict values [dict get $plan tail_ma]]]]
-    lappend lines "# bank C and Q are the measured capbank_4b figures of each corner, read from capbank_<corner>.txt"
+    lappend lines [format "# estimates: buffer input %g fF (its row), wiring %g fF, pair leads %g nH" \
+        [dict get $plan buffer_ff] [dict get $plan wiring_ff] [dict get $plan lead_nh]]
     lappend lines {*}[sources $data]
 
     # Frequency against VCTRL at tt
@@ -1086,7 +1480,7 @@ proc tune_study::compare {plan folder path corner} {
     set figures [read_prefixed $path "oscillator output" osc_]
     set osc {}
     foreach name {code vctrl_lo_v vctrl_hi_v f_ghz_lo f_ghz_hi amp_se_mv_lo amp_se_mv_hi
-                  kvco_mhz_v l_nh cfixed_ff} {
+                  kvco_mhz_v l_nh cfixed_ff itail_ma} {
         dict set osc $name [need $path $figures osc_$name]
     }
     set code [dict get $osc code]
@@ -1097,20 +1491,31 @@ proc tune_study::compare {plan folder path corner} {
     if {[dict get $osc vctrl_hi_v] <= [dict get $osc vctrl_lo_v]} {
         error "$path: osc_vctrl_hi_v must lie above osc_vctrl_lo_v"
     }
-    foreach name {f_ghz_lo f_ghz_hi amp_se_mv_lo amp_se_mv_hi l_nh} {
+    foreach name {f_ghz_lo f_ghz_hi amp_se_mv_lo amp_se_mv_hi l_nh itail_ma} {
         if {[dict get $osc $name] <= 0} {
             error "$path: osc_$name must be above zero"
         }
     }
 
-    set data      [read_corner $folder $corner]
+    set data      [load_corner $plan $folder $corner]
     set candidate [dict get $plan design]
     dict set candidate inductance_nh [dict get $osc l_nh]
+
     # The oscillator's fixed capacitor stands for the bank at its code as
-    # well as the estimates, so the bank table is zeroed here.
+    # well as the estimates, its tail is its own source and its coil is
+    # ideal, so the bank table and leads are zeroed and the pair taken at
+    # the oscillator's tail current.
+    set tail [dict get $osc itail_ma]
+    lassign [pair_at [dict get $data pair] [dict get $candidate pair] $tail] pair_c
     set setup [corner_setup $plan $corner $data $candidate [dict create \
-        fixed  [expr {[dict get $data fixed pair] + 1e-15 * [dict get $osc cfixed_ff]}] \
-        bank_c [lrepeat $codes 0.0]]]
+        inductance [expr {[dict get $osc l_nh] * 1e-9}] \
+        coil_l     [expr {[dict get $osc l_nh] * 1e-9}] \
+        coil_ac    [expr {[dict get $osc l_nh] * 1e-9}] \
+        fixed      [expr {1e-15 * [dict get $osc cfixed_ff]}] \
+        pair_c     [lrepeat $codes $pair_c] \
+        tails      [lrepeat $codes [expr {$tail * 1e-3}]] \
+        bank_c     [lrepeat $codes 0.0] \
+        bank_lead  0.0]]
 
     set study {}
     foreach end {lo hi} {
@@ -1155,6 +1560,75 @@ proc tune_study::compare {plan folder path corner} {
     return [list $lines $faults]
 }
 
+# Study against the whole-tank start-up bench at one corner
+# The bench is small-signal, so the study is taken at zero swing, on the
+# bench's own tail current and on the plan's design, which must hold the
+# bench's parts.
+proc tune_study::startup {plan folder path corner} {
+    variable codes
+
+    if {![dict exists $plan design]} {
+        error "plan has no design to compare"
+    }
+    if {$corner ni [dict get $plan corners]} {
+        error "corner $corner is not in the plan"
+    }
+    set bench   [read_bench $path "start-up bench output"]
+    set figures [dict get $bench figures]
+    set tail    [need $path $figures itail_ma]
+    if {$tail <= 0} {
+        error "$path: itail_ma must be above zero"
+    }
+
+    set data      [load_corner $plan $folder $corner]
+    set candidate [dict get $plan design]
+    lassign [pair_at [dict get $data pair] [dict get $candidate pair] $tail] pair_c pair_g
+    # The bench joins the bank to the tank with no lead.
+    set setup [corner_setup $plan $corner $data $candidate [dict create \
+        bank_lead 0.0 \
+        tails  [lrepeat $codes [expr {$tail * 1e-3}]] \
+        pair_c [lrepeat $codes $pair_c] \
+        pair_g [lrepeat $codes $pair_g]]]
+
+    set lines  {}
+    set faults {}
+    set points 0
+    dict for {name value} $figures {
+        if {![regexp {^margin_c([0-9]+)_v([0-9]{4})$} $name -> code millivolts]} {
+            continue
+        }
+        set code [scan $code %d]
+        set tag  c${code}_v$millivolts
+        if {$code >= $codes} {
+            error "$path: $name names a code past [expr {$codes - 1}]"
+        }
+        set measured [need $path $figures gtank_ms_$tag]
+        lassign [operating_point $setup $code [expr {[scan $millivolts %d] * 1e-3}] 0.0] \
+            frequency amplitude swing_g conductance
+        set study_g [expr {$conductance * 1e3}]
+        set study_margin [expr {-$pair_g / $conductance}]
+        set g_pct      [expr {100.0 * ($study_g / $measured - 1.0)}]
+        set margin_pct [expr {100.0 * ($study_margin / $value - 1.0)}]
+        lappend lines [figure study_gtank_ms_$tag %.4f $study_g]
+        lappend lines [figure dgtank_pct_$tag     %.2f $g_pct]
+        lappend lines [figure study_margin_$tag   %.4f $study_margin]
+        lappend lines [figure dmargin_pct_$tag    %.2f $margin_pct]
+        foreach {what error_pct} [list "tank conductance" $g_pct margin $margin_pct] {
+            if {abs($error_pct) > 10.0} {
+                lappend faults [format "%s at code %d, VCTRL %s mV off by %.2f %%, over 10 %%" \
+                    $what $code $millivolts $error_pct]
+            }
+        }
+        incr points
+    }
+    if {!$points} {
+        error "$path: no margin_cCODE_vMMMM figure"
+    }
+    lappend lines [figure study_gpair_ms %.4f [expr {$pair_g * 1e3}]]
+    lappend lines [figure pass %d [expr {![llength $faults]}]]
+    return [list $lines $faults]
+}
+
 proc tune_study::main {arguments} {
     variable usage
     variable here
@@ -1181,7 +1655,7 @@ proc tune_study::main {arguments} {
         }
     }
 
-    set expected [dict create study 0 evaluate 1 compare 2]
+    set expected [dict create study 0 evaluate 1 compare 2 startup 2]
     if {![dict exists $expected $command] || [llength $positional] != [dict get $expected $command]} {
         puts stderr $usage
         return 1
@@ -1194,7 +1668,7 @@ proc tune_study::main {arguments} {
                 set plan [read_plan $plan_path]
                 set data {}
                 foreach corner [dict get $plan corners] {
-                    dict set data $corner [read_corner $folder $corner]
+                    dict set data $corner [load_corner $plan $folder $corner]
                 }
                 set lines [study $plan $data]
             }
@@ -1204,6 +1678,10 @@ proc tune_study::main {arguments} {
             compare {
                 set plan [read_plan $plan_path]
                 lassign [compare $plan $folder {*}$positional] lines faults
+            }
+            startup {
+                set plan [read_plan $plan_path]
+                lassign [startup $plan $folder {*}$positional] lines faults
             }
         }
     } message]} {

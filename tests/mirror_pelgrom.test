@@ -94,10 +94,23 @@ test pelgrom-2.1 {installed kit gives the hand sum for mirror_1x8} -body {
         [expr {[lindex [split [dict get $run output] \n] 0] eq $hand}] [dict get $run errors]
 } -result {0 {ratio_3sigma_pct_mirror_1x8 = 6.23} 1 {}}
 
-test pelgrom-2.2 {two figure lines and nothing else} -body {
+test pelgrom-2.2 {four figure lines and nothing else} -body {
     set lines [split [string trim [dict get [run_estimate] output]] \n]
-    list [llength $lines] [regexp {^ratio_3sigma_pct_mirror_2x48 = \d+\.\d\d$} [lindex $lines 1]]
-} -result {2 1}
+    list [llength $lines] [lmap line [lrange $lines 1 end] {
+        regexp -inline {^ratio_3sigma_pct_mirror_\w+(?= = \d+\.\d\d$)} $line
+    }]
+} -result {4 {ratio_3sigma_pct_mirror_2x48 ratio_3sigma_pct_mirror_2x60 ratio_3sigma_pct_mirror_2x70}}
+
+# Hand sum for mirror_2x70: the reference of 16 um2 and the output of
+# 560 um2 at gm/Id 9.349, 4 nm over 16 um and 560 um, 2 nm over 1 um.
+test pelgrom-2.3 {installed kit gives the hand sum for mirror_2x70} -body {
+    set vt   [expr {9.349 * 0.0039 * sqrt(1.0 / 16.0 + 1.0 / 560.0)}]
+    set beta [expr {0.005**2 * (1.0 / 16.0 + 1.0 / 560.0) + (4e-9 / 16e-6)**2
+                    + (4e-9 / 560e-6)**2 + 2.0 * (2e-9 / 1e-6)**2}]
+    set hand [format "ratio_3sigma_pct_mirror_2x70 = %.2f" [expr {300.0 * sqrt($vt**2 + $beta)}]]
+    set line [lindex [split [string trim [dict get [run_estimate] output]] \n] end]
+    list $line [expr {$line eq $hand}]
+} -result {{ratio_3sigma_pct_mirror_2x70 = 2.93} 1}
 
 # Missing and garbled kit files
 test pelgrom-3.1 {missing kit file fails} -body {

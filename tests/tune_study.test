@@ -64,11 +64,11 @@ proc broken_folder {kind replacement} {
     set folder [file join [temporaryDirectory] tune_study_inputs]
     file delete -force $folder
     file mkdir $folder
-    foreach name {varactor capbank fixed} {
+    foreach name {varactor_tt capbank_case_tt pair_tt mirror_tt coils} {
         if {$name ne $kind} {
-            file copy [file join $::cases ${name}_tt.txt] $folder
+            file copy [file join $::cases $name.txt] $folder
         } elseif {$replacement ne ""} {
-            file copy [file join $::cases $replacement] [file join $folder ${name}_tt.txt]
+            file copy [file join $::cases $replacement] [file join $folder $name.txt]
         }
     }
     return $folder
@@ -332,26 +332,26 @@ test tune-6.13 {missing oscillator output fails} -body {
 # ------------------------------------------------------------------
 
 test tune-7.1 {garbled bank capacitance fails} -setup {
-    set folder [broken_folder capbank capbank_tt_garbled.txt]
+    set folder [broken_folder capbank_case_tt capbank_case_tt_garbled.txt]
 } -body {
     set run [compare_case osc_match $folder]
     list [dict get $run code] [dict get $run output] \
-        [string match {*capbank_tt.txt:20: cdiff_ff_capbank_4b_c7 is not a number: "1o28"} [dict get $run errors]]
+        [string match {*capbank_case_tt.txt:20: cdiff_ff_capbank_case_c7 is not a number: "1o28"} [dict get $run errors]]
 } -cleanup {
     file delete -force $folder
 } -result {1 {} 1}
 
 test tune-7.2 {bank without code 15 fails} -setup {
-    set folder [broken_folder capbank capbank_tt_fifteen.txt]
+    set folder [broken_folder capbank_case_tt capbank_case_tt_fifteen.txt]
 } -body {
     set run [compare_case osc_match $folder]
-    list [dict get $run code] [string match {*capbank_tt.txt: no cdiff_ff_capbank_4b_c15} [dict get $run errors]]
+    list [dict get $run code] [string match {*capbank_case_tt.txt: no cdiff_ff_capbank_case_c15} [dict get $run errors]]
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
 
 test tune-7.3 {varactor table without one point fails} -setup {
-    set folder [broken_folder varactor varactor_tt_short.txt]
+    set folder [broken_folder varactor_tt varactor_tt_short.txt]
 } -body {
     set run [compare_case osc_match $folder]
     list [dict get $run code] [string match {*varactor_tt.txt: no cvs_a0600_vgw_m0350} [dict get $run errors]]
@@ -360,7 +360,7 @@ test tune-7.3 {varactor table without one point fails} -setup {
 } -result {1 1}
 
 test tune-7.4 {nan in the varactor table fails} -setup {
-    set folder [broken_folder varactor varactor_tt_nan.txt]
+    set folder [broken_folder varactor_tt varactor_tt_nan.txt]
 } -body {
     set run [compare_case osc_match $folder]
     list [dict get $run code] \
@@ -370,7 +370,7 @@ test tune-7.4 {nan in the varactor table fails} -setup {
 } -result {1 1}
 
 test tune-7.5 {stray line in the varactor table fails} -setup {
-    set folder [broken_folder varactor varactor_tt_unparsed.txt]
+    set folder [broken_folder varactor_tt varactor_tt_unparsed.txt]
 } -body {
     set run [compare_case osc_match $folder]
     list [dict get $run code] \
@@ -379,11 +379,11 @@ test tune-7.5 {stray line in the varactor table fails} -setup {
     file delete -force $folder
 } -result {1 1}
 
-test tune-7.6 {missing pair capacitance file fails} -setup {
-    set folder [broken_folder fixed ""]
+test tune-7.6 {missing pair table fails} -setup {
+    set folder [broken_folder pair_tt ""]
 } -body {
     set run [compare_case osc_match $folder]
-    list [dict get $run code] [string match {*no fixed capacitance at *fixed_tt.txt} [dict get $run errors]]
+    list [dict get $run code] [string match {*no pair table at *pair_tt.txt} [dict get $run errors]]
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
@@ -394,9 +394,9 @@ test tune-7.7 {unknown scheme in the plan fails} -body {
 } -result {1 {} 1}
 
 test tune-7.8 {file without a source comment fails} -setup {
-    set path [scratch_file "cdiff_ff_pair = 20\n"]
+    set path [scratch_file "cdiff_ff_xpair_case_i2000 = 20\n"]
 } -body {
-    catch {tune_study::read_fixed $path} message
+    catch {tune_study::read_pair $path xpair_case} message
     string match {*no comment naming the command that made it} $message
 } -cleanup {
     file delete $path
@@ -480,47 +480,331 @@ test tune-9.3 {study table read back by evaluate gives the same figures} -setup 
     file delete $path
 } -result {0 272 1}
 
-# The switched candidate alone covers the band with overlap at this plan,
-# so it is chosen although it misses kvco_min.
-test tune-9.4 {scheme that covers the band is chosen and its misses are named} -body {
+# At this plan the switched candidate has the greatest least score, set
+# by its Kvco, and the study names it and its misses.
+test tune-9.4 {candidate with the greatest least score is chosen and its misses are named} -body {
     set run [run_study study -plan $plan -data $cases]
     set output [dict get $run output]
-    list [dict get $run code] [string match "*# chosen scheme: switched\n*" $output] \
-        [string match "*# the chosen scheme does not meet every row: kvco_min at tt*" $output] \
+    list [dict get $run code] \
+        [string match "chosen = switched_g16_r500_capbank_case_xpair_case_mirror_case_coil_t2_w10p2\n*" $output] \
+        [string match "*# the chosen design misses: kvco_min at tt; overlap at tt\n*" $output] \
         [values $run {chosen_segments chosen_segment2_bit chosen_meets}]
 } -result {0 1 1 {2 3 0}}
 
 # Worst figures over corners, in either order
-proc corner_figures {kvco_min kvco_max overlap band_low band_high amplitude} {
+proc corner_figures {kvco_min kvco_max overlap band_low band_high amplitude margin} {
     return [dict create kvco_min $kvco_min kvco_max $kvco_max overlap $overlap band_low $band_low \
-                band_high $band_high covered 1 amp_se_mv $amplitude]
+                band_high $band_high covered 1 amp_se_mv $amplitude margin $margin]
 }
 
 test tune-9.5 {worst over corners is the same in either order} -body {
-    set first  [corner_figures 210 450 40 9.40 10.60 420]
-    set second [corner_figures 230 430 35 9.45 10.55 380]
+    set first  [corner_figures 210 450 40 9.40 10.60 420 1.62]
+    set second [corner_figures 230 430 35 9.45 10.55 380 1.71]
     set forward  [tune_study::worst [dict create corners [dict create slow $first fast $second]]]
     set backward [tune_study::worst [dict create corners [dict create fast $second slow $first]]]
     list [expr {$forward eq $backward}] [dict values $forward]
-} -result {1 {210 450 35 9.45 10.55 1 380}}
+} -result {1 {210 450 35 9.45 10.55 1 380 1.62}}
 
-test tune-9.6 {a candidate that covers the band ranks above a larger margin} -body {
-    set covering [dict create feasible 1 margin 0.02]
-    set missing  [dict create feasible 0 margin 0.30]
-    set wider    [dict create feasible 1 margin 0.05]
-    list [tune_study::better $covering $missing] [tune_study::better $missing $covering] \
-        [tune_study::better $wider $covering] [tune_study::better $covering $wider]
-} -result {1 0 1 0}
-
-# At 1.1 nH, bands of 9.6 to 10.9 GHz need 1.1233 nH or more and allow
-# 1.1854 nH at most, centred at 1.1539 nH. A second corner at 9.4 to
-# 10.6 GHz lowers the roof to 1.1211 nH, and the centre to 1.1222 nH.
+# At 1.1 nH, bands of 9.6 to 10.9 GHz need 9.6^2 / 9.45^2 x 1.1 =
+# 1.1352 nH or more and allow 10.9^2 / 10.55^2 x 1.1 = 1.1742 nH at most,
+# centred at 1.1546 nH. A second corner at 9.4 to 10.6 GHz lowers the
+# roof to 1.1104 nH, under the floor, and the centre to 1.1227 nH.
 test tune-9.7 {inductance centres the bands of every corner} -body {
-    set grid [dict create inductance_range_nh {1.00 1.30 0.01}]
-    list [tune_study::centred_inductance $grid 1.1 {slow {9.6 10.9}}] \
-        [tune_study::centred_inductance $grid 1.1 {slow {9.6 10.9} fast {9.4 10.6}}] \
-        [tune_study::centred_inductance $grid 1.1 {fast {9.4 10.6} slow {9.6 10.9}}] \
-        [tune_study::centred_inductance $grid 1.1 {slow {12.0 13.0}}]
-} -result {1.15 1.12 1.12 1.30}
+    set targets [dict create band_low 9.45 band_high 10.55]
+    set range {1.00 1.30 0.001}
+    list [tune_study::centred_inductance $targets $range 1.1 {slow {9.6 10.9}}] \
+        [tune_study::centred_inductance $targets $range 1.1 {slow {9.6 10.9} fast {9.4 10.6}}] \
+        [tune_study::centred_inductance $targets $range 1.1 {fast {9.4 10.6} slow {9.6 10.9}}] \
+        [tune_study::centred_inductance $targets $range 1.1 {slow {12.0 13.0}}]
+} -result {1.155 1.123 1.123 1.300}
+
+# ------------------------------------------------------------------
+# Targets of the joint search
+# ------------------------------------------------------------------
+
+set case_plan [tune_study::read_plan $plan]
+
+# Figures of one corner that meet every target, with one changed
+proc corner_case {args} {
+    set figures [dict create kvco_min 300 kvco_max 450 overlap 60 band_low 9.40 band_high 10.60 \
+                     covered 1 margin 2.0 amp_se_mv 400 amp_max_mv 600]
+    return [dict merge $figures $args]
+}
+
+# Targets missed at one corner, from the sign of each term
+proc missed {corner args} {
+    set terms [tune_study::score_terms $::case_plan $corner [corner_case {*}$args]]
+    set names {}
+    dict for {name value} $terms {
+        if {$value < 0} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+test tune-10.1 {band ends just past 9.45 GHz and 10.55 GHz miss, just inside meet} -body {
+    list [missed tt band_low 9.451] [missed tt band_low 9.449] \
+        [missed tt band_high 10.549] [missed tt band_high 10.551]
+} -result {band_low {} band_high {}}
+
+test tune-10.2 {margin of 1.49 misses and 1.51 meets} -body {
+    list [missed slow margin 1.49] [missed slow margin 1.51]
+} -result {margin {}}
+
+test tune-10.3 {swing of 349 mV misses at slow, meets elsewhere over 300 mV} -body {
+    list [missed slow amp_se_mv 349] [missed slow amp_se_mv 351] [missed tt amp_se_mv 349] \
+        [missed tt amp_se_mv 299]
+} -result {amplitude {} {} amplitude}
+
+# The case plan puts the pair at 1.65 V at a fast swing of 900 mV.
+test tune-10.4 {fast swing just past the device limit misses, only at fast} -body {
+    list [missed fast amp_max_mv 901] [missed fast amp_max_mv 899] [missed tt amp_max_mv 901]
+} -result {device {} {}}
+
+test tune-10.5 {Kvco and overlap just past the targets miss} -body {
+    list [missed tt kvco_min 219.9] [missed tt kvco_min 220.1] [missed tt kvco_max 560.1] \
+        [missed tt kvco_max 559.9] [missed tt overlap 39.9] [missed tt overlap 40.1]
+} -result {kvco_min {} kvco_max {} overlap {}}
+
+test tune-10.6 {a gap between bands misses coverage, a short end only its end} -body {
+    list [missed tt covered 0] [missed tt covered 0 band_low 9.46]
+} -result {coverage band_low}
+
+# Window from two corners: 350 mV at slow over pi G of 4 mS needs
+# 4.3982 mA, and 2.5 mA swinging 600 mV at fast reaches 900 mV at
+# 3.75 mA.
+proc window_case {slow_tail fast_tail} {
+    set slow [corner_case g_max_ms 4.0 tail_low_ma $slow_tail tail_ma $slow_tail]
+    set fast [corner_case amp_max_mv 600 tail_low_ma $fast_tail tail_ma $fast_tail]
+    set window [tune_study::window $::case_plan [dict create corners [dict create slow $slow fast $fast]]]
+    return [lmap key {low high open} {format %.4f [dict get $window $key]}]
+}
+
+test tune-10.7 {tail window open and empty} -body {
+    list [window_case 4.5 2.5] [window_case 4.3 2.5]
+} -result {{4.3982 3.7500 1.0000} {4.3982 3.7500 0.0000}}
+
+test tune-10.8 {tail above the fast bound closes the window} -body {
+    set slow [corner_case g_max_ms 4.0 tail_low_ma 4.5 tail_ma 4.5]
+    set fast [corner_case amp_max_mv 950 tail_low_ma 2.5 tail_ma 2.6]
+    dict get [tune_study::window $case_plan [dict create corners [dict create slow $slow fast $fast]]] open
+} -result 0
+
+# Setup of one corner for the margin cases: every code alike but for the
+# pair's conductance
+set varactor_rows [dict get [tune_study::read_varactor [file join $cases varactor_tt.txt]] rows]
+proc margin_setup {conductances} {
+    return [dict create inductance 1.2e-9 coil_l 1.2e-9 diameter 100 \
+        bank_c [lrepeat 16 100e-15] bank_q [lrepeat 16 50.0] bank_lead 0.0 \
+        coil_ac 1.2e-9 rows $::varactor_rows q_low 50.0 q_high 50.0 coil_q 13.0 \
+        tails [lrepeat 16 2.5e-3] swing_max 0.9 vdd 1.2 fixed 30e-15 \
+        pair_c [lrepeat 16 20e-15] pair_g $conductances \
+        segments [list [list 8 0.6 always 600e-15]]]
+}
+
+test tune-10.9 {least margin found at the first code and at the last} -body {
+    set first [tune_study::frequency_table [margin_setup [list -3e-3 {*}[lrepeat 15 -6e-3]]]]
+    set last  [tune_study::frequency_table [margin_setup [list {*}[lrepeat 15 -6e-3] -3e-3]]]
+    list [dict get $first margin_code] [dict get $last margin_code] \
+        [expr {abs([dict get $first margin] - [dict get $last margin]) < 1e-9}]
+} -result {0 15 1}
+
+# At code 0 and 0.2 V the segment's 8 gates hold 22 fF, 44 fF a side
+# behind 600 fF, so the tank sees 0.5 x 600 x 44 / 644 = 20.497 fF, with
+# its C/Q scaled by 600 / 644. The tank's G is w 100 fF / 50 + w
+# 20.497 fF x 0.9317 / 50 + 1 / (13 w 1.2 nH), at the oscillation
+# frequency for the swing and at 10 GHz for the margin.
+proc hand_conductance {frequency} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set varactor [expr {0.5 * 600e-15 * 44e-15 / 644e-15}]
+    return [expr {$omega * 100e-15 / 50 + $omega * $varactor * 600.0 / 644.0 / 50
+                  + 1 / (13 * $omega * 1.2e-9)}]
+}
+
+test tune-10.10 {tank G and margin by hand} -body {
+    set setup [margin_setup [lrepeat 16 -6e-3]]
+    lassign [tune_study::operating_point $setup 0 0.2] frequency amplitude conductance reference
+    set hand [hand_conductance $frequency]
+    set total [expr {150e-15 + 0.5 * 600e-15 * 44e-15 / 644e-15}]
+    set margin [dict get [tune_study::frequency_table [margin_setup [lrepeat 16 -6e-3]]] margin]
+    list [expr {abs($frequency * 2 * acos(-1) * sqrt(1.2e-9 * $total) - 1) < 1e-9}] \
+        [expr {abs($conductance / $hand - 1) < 1e-9}] \
+        [expr {abs($reference / [hand_conductance 10e9] - 1) < 1e-9}] \
+        [expr {abs($amplitude - 2.5e-3 / (acos(-1) * $hand)) < 1e-12}] \
+        [expr {abs($margin - 6e-3 / [hand_conductance 10e9]) < 1e-3}]
+} -result {1 1 1 1 1}
+
+# ------------------------------------------------------------------
+# Part tables
+# ------------------------------------------------------------------
+
+test tune-11.1 {interpolation inside, within the slack and past it} -body {
+    set points {{2.0 10.0} {3.0 20.0} {4.0 40.0}}
+    list [tune_study::interpolate $points 2.5 1 x] [tune_study::interpolate $points 3.5 1 x] \
+        [tune_study::interpolate $points 4.2 1 x] [tune_study::interpolate $points 1.8 1 x] \
+        [catch {tune_study::interpolate $points 4.21 1 x}] [catch {tune_study::interpolate $points 1.79 1 x}]
+} -result {15.0 30.0 44.0 8.0 1 1}
+
+# The case pair at 2.45 mA: G -4.9 mS, tail at 0.245 V
+test tune-11.2 {pair, mirror and coil at a point} -body {
+    set folder $cases
+    set pair   [tune_study::read_pair [file join $cases pair_tt.txt] xpair_case]
+    set mirror [tune_study::read_mirror [file join $cases mirror_tt.txt] mirror_case]
+    set coils  [tune_study::read_coils [file join $cases coils.txt] tt]
+    list [lmap value [tune_study::pair_at $pair xpair_case 2.45] {format %.4g $value}] \
+        [format %.4f [tune_study::mirror_at $mirror mirror_case 0.25]] \
+        [lmap value [tune_study::coil_at $coils t2_w10p2 1.1e-9 tt] {format %.4g $value}] \
+        [lmap value [tune_study::coil_at $coils t2_w10p2 2.0e-9 tt] {format %.4g $value}]
+} -result {{2e-14 -0.0049 0.245} 2.4500 {1.1e-09 110 1.5e-14 13 1.122e-09} {1.4e-09 140 1.5e-14 16 1.428e-09}}
+
+set tables [file join [temporaryDirectory] tune_study_tables]
+file mkdir $tables
+
+proc table_case {name text} {
+    set path [file join $::tables $name]
+    set channel [open $path w]
+    puts -nonewline $channel "# made for tests/tune_study.test\n$text"
+    close $channel
+    return $path
+}
+
+test tune-11.3 {pair table faults fail} -body {
+    set positive [table_case pair_positive.txt \
+        "cdiff_ff_p_i2000 = 20\ngdiff_ms_p_i2000 = 4\nvtail_v_p_i2000 = 0.2\ncdiff_ff_p_i3000 = 20\ngdiff_ms_p_i3000 = -6\nvtail_v_p_i3000 = 0.3\n"]
+    set single [table_case pair_single.txt "cdiff_ff_p_i2000 = 20\ngdiff_ms_p_i2000 = -4\nvtail_v_p_i2000 = 0.2\n"]
+    set nogdiff [table_case pair_nogdiff.txt "cdiff_ff_p_i2000 = 20\nvtail_v_p_i2000 = 0.2\n"]
+    set garbled [table_case pair_garbled.txt "cdiff_ff_p_i2000 = 2o\n"]
+    lmap path [list $positive $single $nogdiff $garbled [file join $tables absent.txt]] {
+        catch {tune_study::read_pair $path p} message
+        string map [list $tables TABLES] $message
+    }
+} -result {{TABLES/pair_positive.txt: gdiff_ms_p_i2000 is 4.0, so the pair gives no negative conductance} {TABLES/pair_single.txt: p needs two tail currents or more} {TABLES/pair_nogdiff.txt: no gdiff_ms_p_i2000} {TABLES/pair_garbled.txt:2: cdiff_ff_p_i2000 is not a number: "2o"} {no pair table at TABLES/absent.txt}}
+
+test tune-11.4 {mirror and coil table faults fail} -body {
+    set mirror [table_case mirror_one.txt "iout_ma_v0300_m = 2.5\n"]
+    set noq [table_case coil_noq.txt \
+        "coil_a_turns = 2\ncoil_a_width_um = 10\ncoil_a_diameter_um = 90\ncoil_a_l_nh = 0.8\ncoil_a_cdiff_ff = 8\n"]
+    set none [table_case coil_none.txt "other = 1\n"]
+    list [catch {tune_study::read_mirror $mirror m} first] $first \
+        [catch {tune_study::read_coils $noq {tt slow}} second] [regsub {^.*: } $second ""] \
+        [catch {tune_study::read_coils $none tt} third] [regsub {^.*: } $third ""]
+} -result [list 1 "[file join $tables mirror_one.txt]: m needs two output voltages or more" \
+    1 {no coil_a_q_tt} 1 {no coil}]
+
+# Every candidate of the case plan then lies past the pair table, so the
+# study has nothing left to choose from.
+test tune-11.5 {tail current outside the pair table leaves no candidate and fails} -setup {
+    set folder [broken_folder mirror_tt ""]
+    set path [file join $folder mirror_tt.txt]
+    set channel [open $path w]
+    puts $channel "# made for tests/tune_study.test\niout_ma_v0200_mirror_case = 3.4\niout_ma_v0400_mirror_case = 3.6"
+    close $channel
+} -body {
+    set run [run_study study -plan $plan -data $folder]
+    list [dict get $run code] [dict get $run output] \
+        [string match {*the plan's grid has no candidate inside the part tables} [dict get $run errors]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {} 1}
+
+# A second mirror of ratio 40 puts the pair at 4 mA, past the
+# pair table's 2 to 3 mA, so its three candidates (one a scheme) are
+# counted and left out.
+test tune-11.6 {candidates past the part tables are counted and the rest searched} -setup {
+    set folder [broken_folder mirror_tt ""]
+    set channel [open [file join $folder mirror_tt.txt] w]
+    puts $channel "# made for tests/tune_study.test"
+    puts $channel "iout_ma_v0200_mirror_case = 2.4\niout_ma_v0400_mirror_case = 2.6"
+    puts $channel "iout_ma_v0200_mirror_far = 3.9\niout_ma_v0400_mirror_far = 4.1"
+    close $channel
+    set channel [open $plan]
+    set text [string map {"{mirror_case 25}" "{mirror_case 25 mirror_far 40}"} [read $channel]]
+    close $channel
+    set wider [table_case plan_far.tcl $text]
+} -body {
+    set run [run_study study -plan $wider -data $folder]
+    list [dict get $run code] [value $run skipped] [value $run chosen_mirror] \
+        [string match "*# skipped 3: xpair_case mirror_far: xpair_case tail current (mA) at 4 lies outside the table's 2 to 3*" \
+            [dict get $run output]]
+} -cleanup {
+    file delete -force $folder
+} -result {0 3 mirror_case 1}
+
+# ------------------------------------------------------------------
+# Start-up bench compare
+# ------------------------------------------------------------------
+
+# The case files hold the tank's G worked by hand at code 0 and 0.2 V at
+# zero swing on 10 GHz (startup_match.txt gives the sum), so the match
+# case shows the study and the hand figure agree.
+proc startup_case {name} {
+    return [run_study startup [file join $::cases startup_$name.txt] tt -plan $::plan -data $::cases]
+}
+
+test tune-13.1 {matching bench gives the hand figures} -body {
+    set run [startup_case match]
+    list [dict get $run code] [values $run {study_gtank_ms_c0_v0200 dgtank_pct_c0_v0200
+        study_margin_c0_v0200 dmargin_pct_c0_v0200 study_gpair_ms pass}]
+} -result {0 {1.0844 0.00 4.6107 0.00 -5.0000 1}}
+
+test tune-13.2 {tank G 10.1 % off fails, 9.9 % passes} -body {
+    set past   [startup_case g_past]
+    set inside [startup_case g_inside]
+    list [dict get $past code] [values $past {dgtank_pct_c0_v0200 pass}] \
+        [string match {*tank conductance at code 0, VCTRL 0200 mV off by 10.10 %*} [dict get $past errors]] \
+        [dict get $inside code] [values $inside {dgtank_pct_c0_v0200 pass}]
+} -result {1 {10.10 0} 1 0 {9.90 1}}
+
+test tune-13.3 {margin 10.1 % off fails, 9.9 % passes} -body {
+    set past   [startup_case margin_past]
+    set inside [startup_case margin_inside]
+    list [dict get $past code] [values $past {dmargin_pct_c0_v0200 pass}] \
+        [dict get $inside code] [values $inside {dmargin_pct_c0_v0200 pass}]
+} -result {1 {-10.10 0} 0 {-9.90 1}}
+
+test tune-13.4 {bench output without its tail current or margins fails} -setup {
+    set notail [table_case startup_notail.txt "gtank_ms_c0_v0200 = 1.08\nmargin_c0_v0200 = 4.6\n"]
+    set nomargin [table_case startup_nomargin.txt "itail_ma = 2.5\ngtank_ms_c0_v0200 = 1.08\n"]
+} -body {
+    set first  [run_study startup $notail tt -plan $plan -data $cases]
+    set second [run_study startup $nomargin tt -plan $plan -data $cases]
+    list [dict get $first code] [dict get $first output] [string match {*: no itail_ma} [dict get $first errors]] \
+        [dict get $second code] [string match {*: no margin_cCODE_vMMMM figure} [dict get $second errors]]
+} -result {1 {} 1 1 1}
+
+# ------------------------------------------------------------------
+# Allowances
+# ------------------------------------------------------------------
+
+# At 10 GHz on 1.0 nH the tank holds 253.30 fF, so 1 fF moves f by
+# 10 GHz / 2 / 253.30 = 19.74 MHz and 0.01 nH by 50 MHz.
+test tune-12.1 {allowance shifts by hand} -body {
+    set figures [dict create band_low 10.0 band_high 10.0]
+    set assessment [dict create candidate [dict create inductance_nh 1.0 bank capbank_case] \
+                        corners [dict create tt $figures]]
+    set shifts [tune_study::allowance_shifts $case_plan {} $assessment]
+    list [format %.2f [dict get $shifts top wiring]] [format %.2f [dict get $shifts top leads]] \
+        [format %.2f [dict get $shifts top_sum]] [dict get $shifts bottom_corner]
+} -result {19.74 50.00 69.74 tt}
+
+test tune-12.2 {binding edge corner picked in either order} -body {
+    set high [dict create band_low 9.40 band_high 10.70]
+    set low  [dict create band_low 9.30 band_high 10.60]
+    set candidate [dict create inductance_nh 1.0 bank capbank_case]
+    set forward  [tune_study::allowance_shifts $case_plan {} \
+        [dict create candidate $candidate corners [dict create a $high b $low]]]
+    set backward [tune_study::allowance_shifts $case_plan {} \
+        [dict create candidate $candidate corners [dict create b $low a $high]]]
+    list [dict get $forward top_corner] [dict get $forward bottom_corner] \
+        [dict get $backward top_corner] [dict get $backward bottom_corner]
+} -result {b a b a}
+
+test tune-12.3 {candidate name} -body {
+    tune_study::candidate_name [dict create scheme single segments {{40 0.30 always}} \
+        bank capbank_4b_m45 pair xpair_2x16_w2 mirror mirror_2x60 coil t2_w10p2 trim_ma 0.02]
+} -result single_g40_r300_capbank_4b_m45_xpair_2x16_w2_mirror_2x60_coil_t2_w10p2_trim020
+
+file delete -force $tables
 
 cleanupTests

@@ -84,5 +84,19 @@ test xpair-2.3 {right half is the left half turned by 180 degrees} -body {
     lsort $turns
 } -result {{-1 0 0 -1} {1 0 0 1}}
 
+# tankn is joined to its drain bus by the left link, tankp by the right one
+test xpair-2.4 {each tank pin is at the end of its own crossing link} -body {
+    lassign [draw_pair tp {-fingers 16}] answer
+    set result [lindex $answer 1]
+    lassign [dict get $result bbox] left bottom right top
+    set middle [expr {($left + $right) / 2.0}]
+    set sides {}
+    foreach pin {tankn tankp} {
+        lassign [dict get $result pins $pin] layer x0 y0 x1 y1
+        lappend sides $pin [expr {($x0 + $x1) / 2.0 < $middle ? "left" : "right"}]
+    }
+    set sides
+} -result {tankn left tankp right}
+
 file delete -force $work
 cleanupTests

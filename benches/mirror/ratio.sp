@@ -27,13 +27,31 @@ Iref2x48 sup ref2x48 100u
 Xdut2x48 ref2x48 out2x48 0 mirror_2x48
 Vout2x48 out2x48 0 0.4
 
+* ------------------------------------------------------------------
+* mirror_2x60, ratio 30
+* ------------------------------------------------------------------
+Iref2x60 sup ref2x60 100u
+Xdut2x60 ref2x60 out2x60 0 mirror_2x60
+Vout2x60 out2x60 0 0.4
+
+* ------------------------------------------------------------------
+* mirror_2x70, ratio 35
+* ------------------------------------------------------------------
+Iref2x70 sup ref2x70 100u
+Xdut2x70 ref2x70 out2x70 0 mirror_2x70
+Vout2x70 out2x70 0 0.4
+
 .control
 set num_threads=1
 set iref   = 100e-6
-set ratios = ( 8 24 )
+set ratios = ( 8 24 30 35 )
 
 * Quoted, as set reads an unquoted 1x8 as the number 1
-set sizes = ( "1x8" "2x48" )
+set sizes = ( "1x8" "2x48" "2x60" "2x70" )
+
+* Output voltages over the VCO's tail range, and their names in mV
+set tail_volts = ( 0.2 0.3 0.4 0.5 0.6 0.7 )
+set tail_names = ( "0200" "0300" "0400" "0500" "0600" "0700" )
 
 * Reference drain voltages
 op
@@ -43,7 +61,7 @@ foreach size $sizes
 end
 destroy all
 
-foreach k 1 2
+foreach k 1 2 3 4
   set size = "$sizes[$k]"
 
   * Ratio at the reference's own drain voltage
@@ -75,6 +93,15 @@ foreach k 1 2
   echo "iout_low_ma_mirror_$size = $&low"
   echo "iout_high_ma_mirror_$size = $&high"
   destroy all
+
+  * Output current at each tail voltage
+  foreach j 1 2 3 4 5 6
+    alter vout$size dc = $tail_volts[$j]
+    op
+    let iout_ma = -1000 * i(vout$size)
+    echo "iout_ma_v$tail_names[$j]_mirror_$size = $&iout_ma"
+    destroy all
+  end
 end
 .endc
 .end

@@ -147,10 +147,15 @@ proc tiler::xpair {name args} {
     set right [expr {2.0 * $centre_x - $ring_outer}]
     set top   [expr {$width + $ring_high}]
     set pins [dict create \
-        tankp [list m2 0 [expr {$width + $drain_low}] 0.5 [expr {$width + $drain_high}]] \
+        tankp [list m2 [expr {2.0 * $centre_x - 0.5}] [expr {$width + $drain_low}] [expr {2.0 * $centre_x}] [expr {$width + $drain_high}]] \
         tankn [list m2 0 [expr {$width + $gate_low}] 0.5 [expr {$width + $gate_high}]] \
         tail  [list m2 0 [expr {$via_low - 0.05}] 0.5 [expr {$via_high + 0.05}]] \
         vss   [list m1 0 [expr {$width + $ring_low}] 0.5 $top]]
+
+    # Each tank pin is placed at the end where its crossing link joins the
+    # gate bus to the drain bus. A tankp pin at the left end would let the
+    # drain current of A drop along the whole bus before it reached the
+    # gates of B, which the nres bench reads as a negative gds.
     foreach pin {tankp tankn tail vss} {
         mt::pin $pin {*}[dict get $pins $pin]
     }

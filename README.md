@@ -12,8 +12,13 @@ Six primitives are built: the cross-coupled pair, the tail mirror, the guard-rin
 | xpair_2x16    | xpair     | 2 x 16 fingers                       | 1.0    | 0.13   |
 | xpair_2x8_w2  | xpair     | 2 x 8 fingers                        | 2.0    | 0.13   |
 | xpair_2x8_l20 | xpair     | 2 x 8 fingers                        | 1.0    | 0.20   |
+| xpair_2x16_w15 | xpair    | 2 x 16 fingers                       | 1.5    | 0.13   |
+| xpair_2x16_w2 | xpair     | 2 x 16 fingers                       | 2.0    | 0.13   |
+| xpair_2x24_w2 | xpair     | 2 x 24 fingers                       | 2.0    | 0.13   |
 | mirror_1x8    | mirror    | 1 : 8 units of 2 fingers             | 2.0    | 0.5    |
-| mirror_2x48   | mirror    | 2 : 48 units of 2 fingers (VCO tail) | 4.0    | 1.0    |
+| mirror_2x48   | mirror    | 2 : 48 units of 2 fingers (VCO tail, 2.4 mA) | 4.0 | 1.0 |
+| mirror_2x60   | mirror    | 2 : 60 units of 2 fingers (VCO tail, 3.0 mA) | 4.0 | 1.0 |
+| mirror_2x70   | mirror    | 2 : 70 units of 2 fingers (VCO tail, 3.5 mA) | 4.0 | 1.0 |
 | guardring_w05 | guardring | 1 finger in 0.5 um p+ and n+ rings   | 1.0    | 0.13   |
 | guardring_w10 | guardring | 1 finger in 1.0 um p+ and n+ rings   | 4.0    | 0.5    |
 | capbank_4b_m35 | capbank  | 4 bits, 15 slices in 2 columns, 3.5 um MIM units | 14.0 | 0.13 |

@@ -12,18 +12,20 @@ The ports are listed below in schematic order.
 | out  | output    | Output drain, N times the reference current |
 | vss  | supply    | Sources, bulk and substrate ring |
 
-Two test instances are signed off against hand-written schematics. mirror_2x48 is the VCO's tail, which gives about 2.4 mA from the 100 uA reference.
+Four test instances are signed off against hand-written schematics. mirror_2x48, mirror_2x60 and mirror_2x70 are the candidate VCO tails, and give about 2.4 mA, 3.0 mA and 3.5 mA from the 100 uA reference. They differ only in the number of output units, so they share the reference device and its operating point. The instances are listed below.
 
 | Cell        | Units (ref:out) | N  | Finger W (um) | L (um) | Reference W (um) | Output W (um) |
 |-------------|-----------------|----|---------------|--------|------------------|---------------|
 | mirror_1x8  | 1:8             | 8  | 2             | 0.5    | 4                | 32            |
 | mirror_2x48 | 2:48            | 24 | 4             | 1.0    | 16               | 384           |
+| mirror_2x60 | 2:60            | 30 | 4             | 1.0    | 16               | 480           |
+| mirror_2x70 | 2:70            | 35 | 4             | 1.0    | 16               | 560           |
 
-The tiler `tiler::mirror NAME ?-width W? ?-length L? ?-reference R? ?-output O? ?-ring T?` places all units in one row of sg13_lv_nmos fingers. Neighbouring units share their source columns, and a dummy finger ends the row on each side, its gate tied to the outer column so that it is shorted on every terminal. The reference units are spread evenly along the row, each at the centre of its share, and the order is a palindrome, so both devices have their centroid on the centre column. mirror_2x48 puts its two reference units at positions 12 and 37 of 50 and mirror_1x8 its one unit in the centre. A reference and an output count that are both odd have no symmetric order and are refused.
+The tiler `tiler::mirror NAME ?-width W? ?-length L? ?-reference R? ?-output O? ?-ring T?` places all units in one row of sg13_lv_nmos fingers. Neighbouring units share their source columns, and a dummy finger ends the row on each side, its gate tied to the outer column so that it is shorted on every terminal. The reference units are spread evenly along the row, each at the centre of its share, and the order is a palindrome, so both devices have their centroid on the centre column. mirror_2x48 puts its two reference units at positions 12 and 37 of 50, mirror_2x60 at 15 and 46 of 62, mirror_2x70 at 18 and 53 of 72, and mirror_1x8 its one unit in the centre. A reference and an output count that are both odd have no symmetric order and are refused.
 
 All gates sit on one poly strap below the row, contacted over every source column into a Metal2 plate. The reference drains drop in Metal1 to the same plate, which makes the diode connection. The output drains rise to a Metal2 bus above the row. Every source column and both outer columns run up in Metal1 into the top of a 0.5 um p+ substrate ring from the guard-ring generator, which carries vss. All three pins sit at the centre of the row.
 
-The output bus is 1.5 um wide, three times the other buses, because it carries the whole output current to its pin. The drop along it lowers the drain voltage of the far output devices, and a 0.5 um bus fed from one end gave mirror_2x48 a ratio error of -0.66 % at the fast corner (section 3.1). The instances measure 178.6 um2 (mirror_1x8) and 1556.5 um2 (mirror_2x48) in `signoff run signoff/primitives.toml` at commit 87bc0ca. The tiler's parameters are listed below.
+The output bus is 1.5 um wide, three times the other buses, because it carries the whole output current to its pin. The drop along it lowers the drain voltage of the far output devices, and a 0.5 um bus fed from one end gave mirror_2x48 a ratio error of -0.66 % at the fast corner (section 3.1). The instances measure 178.6 um2 (mirror_1x8) and 1556.5 um2 (mirror_2x48) in `signoff run signoff/primitives.toml` at commit 87bc0ca, and 1916.1 um2 (mirror_2x60) and 2215.9 um2 (mirror_2x70) in the same command on base commit adc0a08 with the two instances added. The tiler's parameters are listed below.
 
 | Parameter    | Default | Range           | Meaning |
 |--------------|---------|-----------------|---------|
@@ -49,7 +51,7 @@ The sweep `sizing/mirror_sweep.sp`, run by `make sizing` at commit 6a8d380 on th
 
 L = 1 um with 4 um fingers is chosen for the tail. Only L = 2 um with 8 um fingers does better, at four times the gate area and the gate capacitance on the bias node.
 
-The two instances bracket the choice. mirror_1x8 runs its reference at 25 uA per um of width at L = 0.5 um, and mirror_2x48 at 6.25 uA per um at L = 1 um. The table below gives the schematic figures of both at every corner, from `signoff sim signoff/primitives.toml ratio --schematic --corner NAME` at commit 87bc0ca. The drop at 0.2 V is the output current at 0.2 V against its value at the reference's own drain voltage.
+mirror_1x8 and mirror_2x48 bracket the choice. mirror_1x8 runs its reference at 25 uA per um of width at L = 0.5 um, and mirror_2x48 at 6.25 uA per um at L = 1 um. The table below gives the schematic figures of both at every corner, from `signoff sim signoff/primitives.toml ratio --schematic --corner NAME` at commit 87bc0ca. The drop at 0.2 V is the output current at 0.2 V against its value at the reference's own drain voltage.
 
 | Cell        | Corner | Vref (V) | Drop at 0.2 V (%) | Change 0.2 V to 0.6 V (%) | gm/Id (1/V) |
 |-------------|--------|----------|-------------------|---------------------------|-------------|
@@ -60,13 +62,13 @@ The two instances bracket the choice. mirror_1x8 runs its reference at 25 uA per
 | mirror_2x48 | slow   | 0.461    | -12.8             | 16.5                      | 6.99        |
 | mirror_2x48 | fast   | 0.398    | -9.2              | 16.8                      | 11.59       |
 
-The tail's sizing keeps more than 87 % of its current at 0.2 V at every corner and holds the change over 0.2 V to 0.6 V near 16 %. Its larger gm/Id also costs some matching, which the larger area repays (section 4).
+The tail's sizing keeps more than 87 % of its current at 0.2 V at every corner and holds the change over 0.2 V to 0.6 V near 16 %. mirror_2x60 and mirror_2x70 run at the same current density, so their schematic Vref, change and gm/Id equal those of mirror_2x48 to the printed digits, and their currents scale by 30/24 and 35/24. Its larger gm/Id also costs some matching, which the larger area repays (section 4).
 
 ## 3. Figures
 
 The ratio bench feeds each instance 100 uA from vdd into ref and holds out with a voltage source. An operating point gives the reference's drain voltage, the hold source is set to it, and a second operating point gives the ratio error, (Iout / (N x 100 uA) - 1) x 100. A 2 uA step of the reference current gives gm/Id of the output device. A DC sweep of the hold source from 0.2 V to 0.6 V gives the change of the output current, over its value at the reference's drain voltage.
 
-Every figure below is from commit 87bc0ca. The schematic figures are from `signoff sim signoff/primitives.toml ratio --schematic --corner NAME`, and the extracted ones from `signoff sim signoff/primitives.toml ratio --corner NAME`, which simulates Magic's extraction of the layout with wiring resistance and capacitance.
+Every figure of mirror_1x8 and mirror_2x48 below is from commit 87bc0ca. Those of mirror_2x60 and mirror_2x70 are from the same commands on base commit adc0a08 with the two instances added, a tree on which the figures of the first two instances came out unchanged. The schematic figures are from `signoff sim signoff/primitives.toml ratio --schematic --corner NAME`, and the extracted ones from `signoff sim signoff/primitives.toml ratio --corner NAME`, which simulates Magic's extraction of the layout with wiring resistance and capacitance.
 
 ### 3.1 Ratio error
 
@@ -78,8 +80,12 @@ The ratio error at the reference's own drain voltage is listed below with its ro
 | mirror_1x8  | extracted | -0.097   | -0.075   | -0.116   | -0.5 to 0.5  |
 | mirror_2x48 | schematic | -4.5e-4  | -2.5e-4  | -8.0e-4  | -0.5 to 0.5  |
 | mirror_2x48 | extracted | 0.074    | 0.052    | 0.094    | -0.5 to 0.5  |
+| mirror_2x60 | schematic | -5.6e-4  | -3.1e-4  | -9.9e-4  | -0.5 to 0.5  |
+| mirror_2x60 | extracted | 0.041    | 0.025    | 0.056    | -0.5 to 0.5  |
+| mirror_2x70 | schematic | -6.8e-4  | -3.5e-4  | -1.2e-3  | -0.5 to 0.5  |
+| mirror_2x70 | extracted | 0.009    | -0.001   | 0.018    | -0.5 to 0.5  |
 
-With both drains at one voltage the schematic leaves no error. The extracted error comes from the wiring, chiefly the drop along the output bus, which lowers the drain voltage of the output devices far from the pin. With the 1.5 um bus and the pin at the centre it stays under 0.12 % at every corner. The first layout of mirror_2x48, with a 0.5 um bus fed from its left end, measured -0.57 % at tt and -0.66 % at fast in the same bench.
+With both drains at one voltage the schematic leaves no error. The extracted error comes from the wiring, chiefly the drop along the output bus, which lowers the drain voltage of the output devices far from the pin. With the 1.5 um bus and the pin at the centre it stays under 0.12 % at every corner. The first layout of mirror_2x48, with a 0.5 um bus fed from its left end, measured -0.57 % at tt and -0.66 % at fast in the same bench. The error falls by about 0.03 points from each tail to the next larger one (0.074 %, 0.041 % and 0.009 % at tt), which fits a longer output bus that carries more current.
 
 ### 3.2 Output current change
 
@@ -99,8 +105,20 @@ The output current at both ends of the sweep, and its change over the sweep, are
 | mirror_2x48 | extracted | tt     | 2.1599             | 2.5325             | 15.52      | 20 or less |
 | mirror_2x48 | extracted | slow   | 2.0850             | 2.4898             | 16.86      | 20 or less |
 | mirror_2x48 | extracted | fast   | 2.1782             | 2.5841             | 16.90      | 20 or less |
+| mirror_2x60 | schematic | tt     | 2.7030             | 3.1648             | 15.39      | 20 or less |
+| mirror_2x60 | schematic | slow   | 2.6170             | 3.1118             | 16.49      | 20 or less |
+| mirror_2x60 | schematic | fast   | 2.7235             | 3.2288             | 16.84      | 20 or less |
+| mirror_2x60 | extracted | tt     | 2.6974             | 3.1645             | 15.56      | 20 or less |
+| mirror_2x60 | extracted | slow   | 2.6017             | 3.1112             | 16.98      | 20 or less |
+| mirror_2x60 | extracted | fast   | 2.7208             | 3.2287             | 16.92      | 20 or less |
+| mirror_2x70 | schematic | tt     | 3.1535             | 3.6922             | 15.39      | 20 or less |
+| mirror_2x70 | schematic | slow   | 3.0532             | 3.6304             | 16.49      | 20 or less |
+| mirror_2x70 | schematic | fast   | 3.1775             | 3.7669             | 16.84      | 20 or less |
+| mirror_2x70 | extracted | tt     | 3.1442             | 3.6905             | 15.61      | 20 or less |
+| mirror_2x70 | extracted | slow   | 3.0301             | 3.6287             | 17.10      | 20 or less |
+| mirror_2x70 | extracted | fast   | 3.1721             | 3.7653             | 16.94      | 20 or less |
 
-The extracted change lies within 0.4 points of the schematic's. The tail's worst case is 16.90 % at the fast corner, 3.1 points under its row. The VCO's own current and amplitude rows judge the effect of this change at each corner.
+The extracted change lies within 0.7 points of the schematic's, and the gap grows with the output count. The worst case of mirror_2x48 is 16.90 % at the fast corner, 3.1 points under its row, and that of mirror_2x70 is 17.10 % at the slow corner. The VCO's own current and amplitude rows judge the effect of this change at each corner.
 
 ### 3.3 Operating point
 
@@ -112,6 +130,10 @@ The reference's drain voltage and gm/Id of the output device are listed below. T
 | mirror_1x8  | extracted | 0.5647      | 0.6232        | 0.5151        | 6.664          | 5.089            | 8.056            |
 | mirror_2x48 | schematic | 0.4308      | 0.4613        | 0.3982        | 9.349          | 6.989            | 11.594           |
 | mirror_2x48 | extracted | 0.4326      | 0.4631        | 0.3999        | 9.196          | 6.903            | 11.361           |
+| mirror_2x60 | schematic | 0.4308      | 0.4613        | 0.3982        | 9.349          | 6.989            | 11.594           |
+| mirror_2x60 | extracted | 0.4329      | 0.4634        | 0.4003        | 9.164          | 6.884            | 11.312           |
+| mirror_2x70 | schematic | 0.4308      | 0.4613        | 0.3982        | 9.349          | 6.989            | 11.594           |
+| mirror_2x70 | extracted | 0.4332      | 0.4637        | 0.4006        | 9.137          | 6.869            | 11.271           |
 
 ## 4. Mismatch
 
@@ -128,18 +150,20 @@ The estimate is computed by `tclsh sizing/mirror_pelgrom.tcl` (commit 87bc0ca), 
 
 The reference and the output are independent, so sigma(dI/I)^2 = (gm/Id)^2 (sigma(Vt,ref)^2 + sigma(Vt,out)^2) plus the beta terms of both devices, each (factuo / sqrt(W L))^2 + (dw / W)^2 + (dl / L)^2. The global process spreads of the kit's statistical library move both devices together and drop out of the ratio.
 
-The estimate and the simulated figures are listed below as 3-sigma spreads, the half-width of the band that the row judges. The extracted figure at 40 seeds is the row's own, from `signoff run signoff/primitives.toml`. The schematic figure at 40 seeds is from `signoff sim signoff/primitives.toml ratio --schematic --samples 40`, and those at 200 seeds from `signoff sim signoff/primitives.toml ratio --samples 200`, with and without `--schematic`. All are at commit 87bc0ca.
+The estimate and the simulated figures are listed below as 3-sigma spreads, the half-width of the band that the row judges. The extracted figure at 40 seeds is the row's own, from `signoff run signoff/primitives.toml`. The schematic figure at 40 seeds is from `signoff sim signoff/primitives.toml ratio --schematic --samples 40`, and those at 200 seeds from `signoff sim signoff/primitives.toml ratio --samples 200`, with and without `--schematic`. Those of mirror_1x8 and mirror_2x48 are at commit 87bc0ca, and those of mirror_2x60 and mirror_2x70 at base commit adc0a08 with the two instances added, where the runs repeated the figures of the first two exactly.
 
 | Cell        | Estimate (%) | Schematic, 40 seeds (%) | Extracted, 40 seeds (%) | Schematic, 200 seeds (%) | Extracted, 200 seeds (%) | Row band (%) |
 |-------------|--------------|-------------------------|-------------------------|--------------------------|--------------------------|--------------|
 | mirror_1x8  | 6.23         | 5.19                    | 4.40                    | 5.96                     | 5.82                     | -8 to 8      |
 | mirror_2x48 | 2.94         | 2.83                    | 3.23                    | 3.03                     | 2.92                     | -4.5 to 4.5  |
+| mirror_2x60 | 2.93         | 3.17                    | 2.95                    | 2.82                     | 3.07                     | -4.5 to 4.5  |
+| mirror_2x70 | 2.93         | 3.11                    | 2.64                    | 3.00                     | 2.84                     | -4.5 to 4.5  |
 
-The row's own figures, the mean minus and plus three sigma on the extracted netlists at 40 seeds, are -4.81 % and 3.99 % for mirror_1x8 and -2.97 % and 3.48 % for mirror_2x48.
+The row's own figures, the mean minus and plus three sigma on the extracted netlists at 40 seeds, are -4.81 % and 3.99 % for mirror_1x8, -2.97 % and 3.48 % for mirror_2x48, -3.13 % and 2.78 % for mirror_2x60 and -2.53 % and 2.75 % for mirror_2x70.
 
-The threshold term is most of the spread. Alone it gives a sigma of 1.96 % for mirror_1x8, against 2.08 % with the beta terms, and 0.93 % for mirror_2x48, against 0.98 %. The tolerance between the estimate and a simulated spread is 30 %, which catches a factor of 2 and a factor of sqrt 2. At 40 seeds mirror_2x48 agrees within 10 % on both netlists. mirror_1x8 is 20 % above the schematic figure and 42 % above the extracted figure at 40 seeds. That figure is low by chance. A spread measured on 40 samples is uncertain by about 11 % of itself at one sigma, and the 200-seed figures of the same netlists agree with the estimate within 7 %.
+The threshold term is most of the spread. Alone it gives a sigma of 1.96 % for mirror_1x8, against 2.08 % with the beta terms, and 0.93 % for mirror_2x48, against 0.98 %. mirror_2x60 and mirror_2x70 share that reference, whose area of 16 um2 carries most of the spread, so a larger output barely lowers their estimate. The tolerance between the estimate and a simulated spread is 30 %, which catches a factor of 2 and a factor of sqrt 2. At 40 seeds the three tails agree within 10 % on both netlists, and at 200 seeds within 5 %. mirror_1x8 is 20 % above the schematic figure and 42 % above the extracted figure at 40 seeds. That figure is low by chance. A spread measured on 40 samples is uncertain by about 11 % of itself at one sigma, and the 200-seed figures of the same netlists agree with the estimate within 7 %.
 
-The extracted netlist has one device per finger, so its width and length errors average over the fingers and its spread is a little lower than the schematic's. The estimate in that form is 6.07 % for mirror_1x8 and 2.84 % for mirror_2x48.
+The extracted netlist has one device per finger, so its width and length errors average over the fingers and its spread is a little lower than the schematic's. The estimate in that form is 6.07 % for mirror_1x8 and 2.84 % for mirror_2x48, and 2.83 % for mirror_2x60 and 2.82 % for mirror_2x70, worked by hand with each finger as its own device.
 
 ## 5. Crossing corners
 
@@ -153,3 +177,42 @@ The ratio bench was run once at each crossing corner of the specification, outsi
 | fast_mos_slow_rc | -0.098              | 0.072                | 18.23          | 15.69           | 0.389         |
 
 The widest output current change of the tail, 17.05 %, is at fast_hot_low, where the low supply and the high temperature meet. mirror_1x8 comes closest to its row there, at 23.56 % against 25 %.
+
+mirror_2x60 and mirror_2x70 were run by the same command on base commit adc0a08 with the two instances added. Every row held, and their extracted figures are listed below.
+
+| Corner           | Ratio error 2x60 (%) | Ratio error 2x70 (%) | Change 2x60 (%) | Change 2x70 (%) | Vref 2x70 (V) |
+|------------------|----------------------|----------------------|-----------------|-----------------|---------------|
+| slow_cold        | 0.060                | 0.026                | 16.39           | 16.41           | 0.489         |
+| fast_hot_low     | 0.016                | -0.016               | 17.18           | 17.30           | 0.373         |
+| slow_mos_fast_rc | 0.044                | 0.013                | 15.37           | 15.41           | 0.479         |
+| fast_mos_slow_rc | 0.038                | 0.004                | 15.73           | 15.78           | 0.389         |
+
+The widest change of the three tails is 17.30 %, for mirror_2x70 at fast_hot_low, 2.7 points under its row.
+
+## 6. Tail current
+
+The band-plan search of the tuning study takes the tail current of each candidate tail at every corner from the ratio bench. With 100 uA into ref, the bench holds out at 0.3 V, 0.4 V and 0.5 V, the range of the VCO's tail node, and prints the output current in mA (`iout_ma_v0300_mirror_2x60` and so on). `tclsh sizing/tune_data.tcl -kind mirror` runs `signoff sim signoff/primitives_crossings.toml ratio --corner NAME --samples 0` at the seven corners and writes `sizing/tune/mirror_CORNER.txt`, which also holds Vref and the ratio error of each tail. The extracted currents, from that command on base commit adc0a08 with the two instances added, are listed below.
+
+| Corner           | 2x48 0.3 V (mA) | 2x48 0.4 V (mA) | 2x48 0.5 V (mA) | 2x60 0.3 V (mA) | 2x60 0.4 V (mA) | 2x60 0.5 V (mA) | 2x70 0.3 V (mA) | 2x70 0.4 V (mA) | 2x70 0.5 V (mA) |
+|------------------|-----------------|-----------------|-----------------|-----------------|-----------------|-----------------|-----------------|-----------------|-----------------|
+| tt               | 2.281           | 2.374           | 2.457           | 2.850           | 2.966           | 3.070           | 3.323           | 3.459           | 3.580           |
+| slow             | 2.269           | 2.355           | 2.426           | 2.835           | 2.943           | 3.032           | 3.306           | 3.432           | 3.536           |
+| fast             | 2.298           | 2.402           | 2.497           | 2.871           | 3.001           | 3.120           | 3.347           | 3.500           | 3.638           |
+| slow_cold        | 2.219           | 2.320           | 2.412           | 2.772           | 2.899           | 3.014           | 3.233           | 3.381           | 3.515           |
+| fast_hot_low     | 2.336           | 2.423           | 2.495           | 2.918           | 3.028           | 3.118           | 3.402           | 3.531           | 3.636           |
+| slow_mos_fast_rc | 2.245           | 2.337           | 2.419           | 2.805           | 2.920           | 3.022           | 3.271           | 3.405           | 3.525           |
+| fast_mos_slow_rc | 2.318           | 2.412           | 2.496           | 2.896           | 3.013           | 3.118           | 3.376           | 3.514           | 3.637           |
+
+Every tail stays within -7.6 % and +4.0 % of N x 100 uA over the seven corners and the three voltages. The lowest current is at slow_cold with the output at 0.3 V, and the highest at fast with the output at 0.5 V. The reference current itself is taken as exact here, so the bias generator's own spread adds to these figures.
+
+Mismatch adds a spread at each corner. The 3-sigma spread at tt of the current at 0.4 V is listed below, from the 200 sample logs of `signoff sim signoff/primitives.toml ratio --samples 200` on the extracted netlists, at the same base.
+
+| Cell        | Mean at 0.4 V (mA) | 3 sigma (mA) | 3 sigma (%) |
+|-------------|--------------------|--------------|-------------|
+| mirror_2x48 | 2.376              | 0.067        | 2.83        |
+| mirror_2x60 | 2.962              | 0.088        | 2.98        |
+| mirror_2x70 | 3.464              | 0.095        | 2.74        |
+
+The spread at 0.3 V and 0.5 V differs from that at 0.4 V by less than 0.1 point.
+
+The bench was checked by hand at one point. At tt mirror_2x60 has a ratio error of 0.0415 % at Vref = 0.4329 V, so it must carry 30 x 100 uA x 1.000415 = 3.0012 mA at that voltage. Linear interpolation between its printed currents at 0.4 V and 0.5 V (2.9659 mA and 3.0698 mA) gives 3.0001 mA there, 0.04 % low. The schematic shows the same 0.04 % between the interpolated and the exact current, which is the curvature of the output characteristic over 0.1 V.
