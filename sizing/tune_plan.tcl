@@ -73,7 +73,11 @@ dict set plan trims_ma {0 0.02 0.04}
 dict set plan headroom_v 0.3
 
 # Single-ended swing at the fast corner at which the pair reaches 1.65 V
-dict set plan device_swing_max_mv 700
+# From the window bench at fast, code 0, the lesser of its two VCTRL ends
+# (tclsh sizing/window.tcl on signoff sim signoff/tune.toml tune_window
+# --corner fast --samples 0). The crest of Vgs and Vds is vdd plus the
+# swing less the tail node's dip, so it follows the swing with the pair.
+dict set plan device_swing_max_mv 759.7
 
 # ------------------------------------------------------------------
 # Bank
@@ -141,16 +145,19 @@ dict set plan schemes single {
 }
 
 # ------------------------------------------------------------------
-# Design under the oscillator cross-check
+# Design under the oscillator and start-up cross-checks
 # ------------------------------------------------------------------
+
+# The study's chosen design (sizing/tune/study.txt), which
+# benches/tune/osc.sp, startup.sp and window.sp are set to
 
 dict set plan design {
     scheme         single
-    inductance_nh  0.76
-    segments       {{40 0.30 always}}
-    pair           xpair_2x16_w2
+    inductance_nh  0.783
+    segments       {{32 0.25 always}}
+    pair           xpair_2x8_w2
     mirror         mirror_2x60
-    bank           capbank_4b_m45
+    bank           capbank_4b_m35
     coil           t2_w10p2
-    trim_ma        0.0
+    trim_ma        0.04
 }

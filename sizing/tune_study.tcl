@@ -4,7 +4,7 @@
 
 namespace eval tune_study {
     variable usage [join {
-        "usage: tclsh sizing/tune_study.tcl study ?-plan FILE? ?-data DIR?"
+        "usage: tclsh sizing/tune_study.tcl study ?-plan FILE? ?-data DIR? ?-set KEY VALUE ...?"
         "       tclsh sizing/tune_study.tcl evaluate TABLE"
         "       tclsh sizing/tune_study.tcl compare OSC_OUTPUT CORNER ?-plan FILE? ?-data DIR?"
         "       tclsh sizing/tune_study.tcl startup BENCH_OUTPUT CORNER ?-plan FILE? ?-data DIR?"} \n]
@@ -372,7 +372,9 @@ proc tune_study::coil_at {coils family inductance corner} {
 
 # The plan runs in a safe interpreter, so it can set values and nothing
 # else.
-proc tune_study::read_plan {path} {
+# Settings given on the command line replace the plan's keys of the same
+# name, for the recorded attempts, and are checked as the plan is.
+proc tune_study::read_plan {path {settings {}}} {
     set text  [textfile::read_whole $path plan]
     set child [interp create -safe]
     set status [catch {$child eval $text} message]
@@ -384,6 +386,12 @@ proc tune_study::read_plan {path} {
         error "$path: $message"
     }
     set plan $message
+    dict for {key value} $settings {
+        if {![dict exists $plan $key]} {
+            error "$path: -set names $key, which the plan does not hold"
+        }
+        dict set plan $key $value
+    }
     check_plan $path $plan
     return $plan
 }
@@ -1010,6 +1018,7 @@ proc tune_study::score_terms {plan corner figures} {
 proc tune_study::assess {plan data candidate} {
     set corners {}
     set score   Inf
+    set band    Inf
     set binding ""
     set misses  {}
     set tallies {}
@@ -1035,10 +1044,31 @@ proc tune_study::assess {plan data candidate} {
                 set score $value
                 set binding "$term at $corner"
             }
+            if {$term in {band_low band_high overlap coverage}} {
+                set band [expr {min($band, $value)}]
+            }
         }
     }
-    return [dict create candidate $candidate corners $corners score $score binding $binding \
-                misses $misses tallies $tallies]
+    return [dict create candidate $candidate corners $corners score $score band $band \
+                binding $binding misses $misses tallies $tallies]
+}
+
+# Ranking of two assessments
+# Bands that cover the target range with the overlap target at every
+# corner rank first, because a frequency miss of a few per cent is a
+# tank that misses its band, while the log terms would weigh it like a
+# few per cent of margin. Between two that miss, the nearer band ranks
+# first, and between two that cover, the greater least score.
+proc tune_study::better {first second} {
+    set first_covers  [expr {[dict get $first band] >= 0}]
+    set second_covers [expr {[dict get $second band] >= 0}]
+    if {$first_covers != $second_covers} {
+        return $first_covers
+    }
+    if {!$first_covers} {
+        return [expr {[dict get $first band] > [dict get $second band]}]
+    }
+    return [expr {[dict get $first score] > [dict get $second score]}]
 }
 
 # Inductance that centres the union of bands on the target range
@@ -1118,7 +1148,7 @@ proc tune_study::search {plan data} {
                             incr count
                             set key "$pair $mirror"
                             if {![dict exists $leaders $key]
-                                    || [dict get $assessment score] > [dict get $leaders $key score]} {
+                                    || [better $assessment [dict get $leaders $key]]} {
                                 dict set leaders $key $assessment
                             }
                         }
@@ -1146,11 +1176,11 @@ proc tune_study::search {plan data} {
                 continue
             }
             incr count
-            if {[dict get $assessment score] > [dict get $leaders $key score]} {
+            if {[better $assessment [dict get $leaders $key]]} {
                 dict set leaders $key $assessment
             }
         }
-        if {$best eq "" || [dict get $leaders $key score] > [dict get $best score]} {
+        if {$best eq "" || [better [dict get $leaders $key] $best]} {
             set best [dict get $leaders $key]
         }
     }
@@ -1638,6 +1668,7 @@ proc tune_study::main {arguments} {
     set positional {}
     set plan_path  [file join $here tune_plan.tcl]
     set folder     [file join $here tune]
+    set settings   {}
     while {[llength $rest]} {
         set rest [lassign $rest word]
         switch -- $word {
@@ -1648,6 +1679,11 @@ proc tune_study::main {arguments} {
             -data {
                 if {![llength $rest]} { puts stderr $usage; return 1 }
                 set rest [lassign $rest folder]
+            }
+            -set {
+                if {[llength $rest] < 2} { puts stderr $usage; return 1 }
+                set rest [lassign $rest key value]
+                dict set settings $key $value
             }
             default {
                 lappend positional $word
@@ -1665,7 +1701,7 @@ proc tune_study::main {arguments} {
     if {[catch {
         switch -- $command {
             study {
-                set plan [read_plan $plan_path]
+                set plan [read_plan $plan_path $settings]
                 set data {}
                 foreach corner [dict get $plan corners] {
                     dict set data $corner [load_corner $plan $folder $corner]

@@ -571,6 +571,16 @@ test tune-10.6 {a gap between bands misses coverage, a short end only its end} -
     list [missed tt covered 0] [missed tt covered 0 band_low 9.46]
 } -result {coverage band_low}
 
+test tune-10.11 {covering bands rank first, then the nearer band or the greater score} -body {
+    set covering [dict create band 0.001 score -0.30]
+    set wide     [dict create band 0.020 score -0.10]
+    set short    [dict create band -0.002 score 0.20]
+    set shorter  [dict create band -0.010 score 0.40]
+    list [tune_study::better $covering $short] [tune_study::better $short $covering] \
+        [tune_study::better $short $shorter] [tune_study::better $shorter $short] \
+        [tune_study::better $wide $covering] [tune_study::better $covering $wide]
+} -result {1 0 1 0 1 0}
+
 # Window from two corners: 350 mV at slow over pi G of 4 mS needs
 # 4.3982 mA, and 2.5 mA swinging 600 mV at fast reaches 900 mV at
 # 3.75 mA.

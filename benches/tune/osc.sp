@@ -1,4 +1,4 @@
-* Study oscillator: xpair_2x16, varpair_s2_n20 and an ideal tank
+* Study oscillator: xpair_2x8_w2, four varpair_s1_n8 and an ideal tank
 * ------------------------------------------------------------------
 * osc.sp   Study oscillator for the tuning-study cross-check
 * ------------------------------------------------------------------
@@ -12,22 +12,24 @@
 * ------------------------------------------------------------------
 
 * Bank code and fixed capacitance in fF
-* cbank is capbank_4b at code 8 at tt. cest holds the buffer input (10),
-* the coil (15) and the wiring (10).
+* cbank is capbank_4b_m35 at code 8 at tt. cest holds the buffer input
+* (10), the wiring (10) and the coil's own 8.88 fF at 0.783 nH.
 .param code    = 8
-.param cbank   = 142.24
-.param cest    = 35
+.param cbank   = 155.81
+.param cest    = 28.88
 
-* Coil in nH, and its loss for a tank Q of qtank at 10 GHz
-.param lnh     = 0.76
-.param qtank   = 10
+* Coil in nH, and its loss for the coil's Q at tt at 10 GHz
+.param lnh     = 0.783
+.param qtank   = 13.45
 .param omega   = 6.28318531e10
 .param rloss   = {qtank * omega * lnh * 1e-9}
 
-* Varactor coupling per side and gate levels
-.param cc_seg  = 500f
-.param vg0     = {0.30 * vdd}
-.param vg1     = {0.30 * vdd}
+* Tail at code 8, mirror_2x60 at tt and 8 steps of 40 uA
+.param itail   = 3.249m
+
+* Varactor coupling per instance and side, and gate level
+.param cc_seg  = 250f
+.param vgate   = {0.25 * vdd}
 
 * Control levels and transient
 .param vlo     = 0.4
@@ -38,6 +40,7 @@
 * Values read by the control section
 .csparam code    = {code}
 .csparam cfixed  = {cbank + cest}
+.csparam itail   = {itail}
 .csparam lnh     = {lnh}
 .csparam vlo     = {vlo}
 .csparam vhi     = {vhi}
@@ -60,26 +63,35 @@ Ikick  tankn tankp pulse(0 1m 10p 5p 5p 20p 1)
 * ------------------------------------------------------------------
 * Pair and tail
 * ------------------------------------------------------------------
-Xpair  tankp tankn tail 0 xpair_2x16
-Itail  tail  0     2.75m
+Xpair  tankp tankn tail 0 xpair_2x8_w2
+Itail  tail  0     {itail}
 
 * ------------------------------------------------------------------
 * Varactor segments
 * ------------------------------------------------------------------
 Vctrl  vctrl 0 {vlo}
-Xvar   g1_0 g2_0 g1_1 g2_1 vctrl 0 varpair_s2_n20
+Vgate  bias  0     {vgate}
+Xvar0  g1_0 g2_0 vctrl 0 varpair_s1_n8
+Xvar1  g1_1 g2_1 vctrl 0 varpair_s1_n8
+Xvar2  g1_2 g2_2 vctrl 0 varpair_s1_n8
+Xvar3  g1_3 g2_3 vctrl 0 varpair_s1_n8
 
-Vg0    bias0 0     {vg0}
 Cp0    tankp g1_0  {cc_seg}
 Cn0    tankn g2_0  {cc_seg}
-Rp0    g1_0  bias0 50k
-Rn0    g2_0  bias0 50k
-
-Vg1    bias1 0     {vg1}
+Rp0    g1_0  bias  50k
+Rn0    g2_0  bias  50k
 Cp1    tankp g1_1  {cc_seg}
 Cn1    tankn g2_1  {cc_seg}
-Rp1    g1_1  bias1 50k
-Rn1    g2_1  bias1 50k
+Rp1    g1_1  bias  50k
+Rn1    g2_1  bias  50k
+Cp2    tankp g1_2  {cc_seg}
+Cn2    tankn g2_2  {cc_seg}
+Rp2    g1_2  bias  50k
+Rn2    g2_2  bias  50k
+Cp3    tankp g1_3  {cc_seg}
+Cn3    tankn g2_3  {cc_seg}
+Rp3    g1_3  bias  50k
+Rn3    g2_3  bias  50k
 
 .control
 set num_threads=1
@@ -92,14 +104,18 @@ let osc_cfixed_ff  = cfixed
 let osc_l_nh       = lnh
 let osc_vctrl_lo_v = vlo
 let osc_vctrl_hi_v = vhi
-print osc_code osc_cfixed_ff osc_l_nh osc_vctrl_lo_v osc_vctrl_hi_v
+let osc_itail_ma   = 1e3 * itail
+print osc_code osc_cfixed_ff osc_l_nh osc_vctrl_lo_v osc_vctrl_hi_v osc_itail_ma
 
 let stop  = tstop
 let step  = maxstep
 let start = tstop - 3n
 
+* Each run starts from a fresh operating point, because a second tran
+* in one session can start from the first one's last state.
 foreach side lo hi
   let level = v$side
+  reset
   alter vctrl dc = $&level
   tran $&step $&stop 0 $&step
 

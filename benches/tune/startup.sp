@@ -16,10 +16,13 @@
 
 * Reference current, varactor coupling and bias, buffer input
 .param ibias   = 100u
-.param cc_seg  = 500f
+.param cc_seg  = 250f
 .param rg_seg  = 50k
-.param vgate   = {0.30 * vdd}
+.param vgate   = {0.25 * vdd}
 .param cbuf    = 10f
+
+* Tail added per code step, for the tail trimmed by the coarse code
+.param trim    = 40u
 
 * Bank size, codes, control levels and frequency
 .param bits    = 4
@@ -29,12 +32,13 @@
 .param vhi     = 1.0
 .param fosc    = 10g
 
-* Pair and its gain twin, tail mirror, bank, varactor and coil
-Xpair  pairp pairn tail 0 xpair_2x16
-Xtwin  twp twn twtail 0 xpair_2x16
-Xtail  ref tailm 0 mirror_2x48
-Xbank  tankp tankn code0 code1 code2 code3 sup 0 capbank_4b_m45
-Xvar   g1_0 g2_0 g1_1 g2_1 vctrl 0 varpair_s2_n20
+* Pair and its gain twin, tail mirror, bank and coil
+* The coil is the drawn spiral_pgs_vco, 0.772 nH, the coil of the
+* chosen family nearest the study's 0.783 nH.
+Xpair  pairp pairn tail 0 xpair_2x8_w2
+Xtwin  twp twn twtail 0 xpair_2x8_w2
+Xtail  ref tailm 0 mirror_2x60
+Xbank  tankp tankn code0 code1 code2 code3 sup 0 capbank_4b_m35
 Xcoil  tankp tankn sup 0 spiral_pgs_vco
 
 * Values read by the control section
@@ -65,20 +69,36 @@ Vpairp tankp pairp 0
 Vpairn tankn pairn 0
 Vtail  tail  tailm 0
 
+* The code-switched branches of the trimmed tail are not drawn yet, so
+* an ideal source beside the mirror stands for them at the worst code.
+Itrim  tailm 0     {trim * code_hi}
+
 * ------------------------------------------------------------------
 * Varactor coupling and bias
 * ------------------------------------------------------------------
 Vgate  bias  0     {vgate}
 
+Xvar0  g1_0 g2_0 vctrl 0 varpair_s1_n8
+Xvar1  g1_1 g2_1 vctrl 0 varpair_s1_n8
+Xvar2  g1_2 g2_2 vctrl 0 varpair_s1_n8
+Xvar3  g1_3 g2_3 vctrl 0 varpair_s1_n8
+
 Cp0    tankp g1_0  {cc_seg}
 Cn0    tankn g2_0  {cc_seg}
 Rp0    g1_0  bias  {rg_seg}
 Rn0    g2_0  bias  {rg_seg}
-
 Cp1    tankp g1_1  {cc_seg}
 Cn1    tankn g2_1  {cc_seg}
 Rp1    g1_1  bias  {rg_seg}
 Rn1    g2_1  bias  {rg_seg}
+Cp2    tankp g1_2  {cc_seg}
+Cn2    tankn g2_2  {cc_seg}
+Rp2    g1_2  bias  {rg_seg}
+Rn2    g2_2  bias  {rg_seg}
+Cp3    tankp g1_3  {cc_seg}
+Cn3    tankn g2_3  {cc_seg}
+Rp3    g1_3  bias  {rg_seg}
+Rn3    g2_3  bias  {rg_seg}
 
 * ------------------------------------------------------------------
 * Buffer input and drive
