@@ -73,11 +73,11 @@ dict set plan trims_ma {0 0.02 0.04}
 dict set plan headroom_v 0.3
 
 # Single-ended swing at the fast corner at which the pair reaches 1.65 V
-# From the window bench at fast, code 0, the lesser of its two VCTRL ends
-# (tclsh sizing/window.tcl on signoff sim signoff/tune.toml tune_window
-# --corner fast --samples 0). The crest of Vgs and Vds is vdd plus the
-# swing less the tail node's dip, so it follows the swing with the pair.
-dict set plan device_swing_max_mv 759.7
+# From the window bench on the chosen parts at fast, code 0, the lesser
+# of its two VCTRL ends (tclsh sizing/window.tcl on
+# sizing/tune/window_fast.txt). The crest of Vgs and Vds is vdd plus the
+# swing less the tail node's dip, so it follows the swing.
+dict set plan device_swing_max_mv 775.0
 
 # ------------------------------------------------------------------
 # Bank

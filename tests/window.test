@@ -75,6 +75,14 @@ test window-1.2 {no flag on a curve that crosses between two currents} -body {
         lowest_over_v1000 none_over_v1000 monotonic_v1000}
 } -result {0 0 1 0 0 1}
 
+# The swing is read at the same point of each step as the current,
+# 450 + 0.375 * 75 = 478.125 mV at 0.2 V and 450 + 75 * 0.05 / 0.06 =
+# 512.5 mV at 1.0 V, and the lesser is kept whichever end holds it.
+test window-1.3 {swing at the device limit by hand, the lesser at either end} -body {
+    list [values [window_case first_binds] {swing_high_mv_v0200 swing_high_mv_v1000 swing_high_mv}] \
+        [values [window_case last_binds] {swing_high_mv_v0200 swing_high_mv_v1000 swing_high_mv}]
+} -result {{478.1 512.5 478.1} {512.5 478.1 478.1}}
+
 # ------------------------------------------------------------------
 # Binding end
 # ------------------------------------------------------------------
