@@ -1413,7 +1413,8 @@ proc tune_study::source_commit {} {
     if {[catch {exec git -C $here rev-parse --short HEAD} commit]} {
         return "outside a git work tree"
     }
-    if {[catch {exec git -C $here status --porcelain -- . ../checks ../models} changes]} {
+    # The data folder is left out, as the study's own output lands there.
+    if {[catch {exec git -C $here status --porcelain -- . ../checks ../models :!tune} changes]} {
         return "at commit $commit"
     }
     if {$changes ne ""} {

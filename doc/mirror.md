@@ -191,19 +191,33 @@ The widest change of the three tails is 17.30 %, for mirror_2x70 at fast_hot_low
 
 ## 6. Tail current
 
-The band-plan search of the tuning study takes the tail current of each candidate tail at every corner from the ratio bench. With 100 uA into ref, the bench holds out at 0.3 V, 0.4 V and 0.5 V, the range of the VCO's tail node, and prints the output current in mA (`iout_ma_v0300_mirror_2x60` and so on). `tclsh sizing/tune_data.tcl -kind mirror` runs `signoff sim signoff/primitives_crossings.toml ratio --corner NAME --samples 0` at the seven corners and writes `sizing/tune/mirror_CORNER.txt`, which also holds Vref and the ratio error of each tail. The extracted currents, from that command on base commit adc0a08 with the two instances added, are listed below.
+The band-plan search of the tuning study takes the tail current of each candidate tail at every corner from the ratio bench. With 100 uA into ref, the bench holds out at 0.2 V to 0.7 V in 0.1 V steps, the range of the VCO's tail node over the candidate pairs and corners, and prints the output current in mA (`iout_ma_v0300_mirror_2x60` and so on). `tclsh sizing/tune_data.tcl -kind mirror` runs `signoff sim signoff/primitives_crossings.toml ratio --corner NAME --samples 0` at the seven corners and writes `sizing/tune/mirror_CORNER.txt`, which also holds Vref and the ratio error of each tail. The extracted currents, from that command at commit cdc5fae, are listed below.
 
-| Corner           | 2x48 0.3 V (mA) | 2x48 0.4 V (mA) | 2x48 0.5 V (mA) | 2x60 0.3 V (mA) | 2x60 0.4 V (mA) | 2x60 0.5 V (mA) | 2x70 0.3 V (mA) | 2x70 0.4 V (mA) | 2x70 0.5 V (mA) |
-|------------------|-----------------|-----------------|-----------------|-----------------|-----------------|-----------------|-----------------|-----------------|-----------------|
-| tt               | 2.281           | 2.374           | 2.457           | 2.850           | 2.966           | 3.070           | 3.323           | 3.459           | 3.580           |
-| slow             | 2.269           | 2.355           | 2.426           | 2.835           | 2.943           | 3.032           | 3.306           | 3.432           | 3.536           |
-| fast             | 2.298           | 2.402           | 2.497           | 2.871           | 3.001           | 3.120           | 3.347           | 3.500           | 3.638           |
-| slow_cold        | 2.219           | 2.320           | 2.412           | 2.772           | 2.899           | 3.014           | 3.233           | 3.381           | 3.515           |
-| fast_hot_low     | 2.336           | 2.423           | 2.495           | 2.918           | 3.028           | 3.118           | 3.402           | 3.531           | 3.636           |
-| slow_mos_fast_rc | 2.245           | 2.337           | 2.419           | 2.805           | 2.920           | 3.022           | 3.271           | 3.405           | 3.525           |
-| fast_mos_slow_rc | 2.318           | 2.412           | 2.496           | 2.896           | 3.013           | 3.118           | 3.376           | 3.514           | 3.637           |
+| Corner           | Tail | 0.2 V (mA) | 0.3 V (mA) | 0.4 V (mA) | 0.5 V (mA) | 0.6 V (mA) | 0.7 V (mA) |
+|------------------|------|------------|------------|------------|------------|------------|------------|
+| tt               | 2x48 | 2.160      | 2.281      | 2.374      | 2.457      | 2.533      | 2.602      |
+| tt               | 2x60 | 2.697      | 2.850      | 2.966      | 3.070      | 3.164      | 3.252      |
+| tt               | 2x70 | 3.144      | 3.323      | 3.459      | 3.580      | 3.690      | 3.792      |
+| slow             | 2x48 | 2.085      | 2.269      | 2.355      | 2.426      | 2.490      | 2.547      |
+| slow             | 2x60 | 2.602      | 2.835      | 2.943      | 3.032      | 3.111      | 3.183      |
+| slow             | 2x70 | 3.030      | 3.306      | 3.432      | 3.536      | 3.629      | 3.713      |
+| fast             | 2x48 | 2.178      | 2.298      | 2.402      | 2.497      | 2.584      | 2.664      |
+| fast             | 2x60 | 2.721      | 2.871      | 3.001      | 3.120      | 3.229      | 3.329      |
+| fast             | 2x70 | 3.172      | 3.347      | 3.500      | 3.638      | 3.765      | 3.883      |
+| slow_cold        | 2x48 | 2.103      | 2.219      | 2.320      | 2.412      | 2.496      | 2.574      |
+| slow_cold        | 2x60 | 2.627      | 2.772      | 2.899      | 3.014      | 3.119      | 3.216      |
+| slow_cold        | 2x70 | 3.063      | 3.233      | 3.381      | 3.515      | 3.637      | 3.751      |
+| fast_hot_low     | 2x48 | 2.151      | 2.336      | 2.423      | 2.495      | 2.560      | 2.619      |
+| fast_hot_low     | 2x60 | 2.683      | 2.918      | 3.028      | 3.118      | 3.199      | 3.272      |
+| fast_hot_low     | 2x70 | 3.125      | 3.402      | 3.531      | 3.636      | 3.731      | 3.817      |
+| slow_mos_fast_rc | 2x48 | 2.125      | 2.245      | 2.337      | 2.419      | 2.493      | 2.562      |
+| slow_mos_fast_rc | 2x60 | 2.654      | 2.805      | 2.920      | 3.022      | 3.116      | 3.202      |
+| slow_mos_fast_rc | 2x70 | 3.094      | 3.271      | 3.405      | 3.525      | 3.634      | 3.734      |
+| fast_mos_slow_rc | 2x48 | 2.196      | 2.318      | 2.412      | 2.496      | 2.572      | 2.643      |
+| fast_mos_slow_rc | 2x60 | 2.742      | 2.896      | 3.013      | 3.118      | 3.214      | 3.302      |
+| fast_mos_slow_rc | 2x70 | 3.196      | 3.376      | 3.514      | 3.637      | 3.748      | 3.851      |
 
-Every tail stays within -7.6 % and +4.0 % of N x 100 uA over the seven corners and the three voltages. The lowest current is at slow_cold with the output at 0.3 V, and the highest at fast with the output at 0.5 V. The reference current itself is taken as exact here, so the bias generator's own spread adds to these figures.
+Between 0.3 V and 0.5 V every tail stays within -7.6 % and +4.0 % of N x 100 uA over the seven corners. At 0.2 V the output device leaves saturation, and mirror_2x70 at slow gives 13.4 % under its ratio, while at 0.7 V mirror_2x48 at fast gives 11.0 % over it. The reference current itself is taken as exact here, so the bias generator's own spread adds to these figures.
 
 Mismatch adds a spread at each corner. The 3-sigma spread at tt of the current at 0.4 V is listed below, from the 200 sample logs of `signoff sim signoff/primitives.toml ratio --samples 200` on the extracted netlists, at the same base.
 
