@@ -274,10 +274,11 @@ effort of the fix.
      - medium
      - The sizing targets use 1.5, segment offsets stay off the 0.2 V grid,
        and the design notes plot f against VCTRL at 0.05 V steps.
-     - Covered in part. The tuning study (doc/tuning.md) tabulates f
-       against VCTRL at 0.05 V steps for every code at tt, and its offset
-       scheme keeps every segment 0.03 V off the 0.2 V grid at each corner's
-       vdd. Open, step 6 (the full-form tune run on the VCO).
+     - Covered in part. The band plan (*tuning: band plan of the VCO*,
+       section 11, commit 98801d7) tabulates f against VCTRL at 0.05 V
+       steps for every code at tt, and the study's offset scheme keeps
+       every segment 0.03 V off the 0.2 V grid at each corner's vdd. Open,
+       step 6 (the full-form tune run on the VCO).
    * - R15
      - The full-form mismatch run gated nothing, so a release could be cut
        while an inner code pair missed overlap under mismatch. ``.ci/run``
@@ -450,9 +451,11 @@ and T5 is covered in part by the spiral of step 5.
      - Covered by the tuning study, ``tclsh sizing/tune_study.tcl study``
        on the large-signal tables of ``varpair_lscv`` at all seven corners,
        and its check against the study oscillator (``tune_osc`` at tt:
-       -0.2 % in frequency, -1.0 % in Kvco), both at commit 9abb33e
-       (doc/tuning.md, sections 5 and 7). ``tests/tune_study.test`` holds
-       the comparison just past each tolerance.
+       -0.2 % in frequency, -1.0 % in Kvco), both at commit 9abb33e. The
+       joint band plan re-ran the check on its chosen parts (-0.31 % in
+       frequency, -0.74 % in Kvco, commit a295836, *tuning: band plan of
+       the VCO*, section 10). ``tests/tune_study.test`` holds the
+       comparison just past each tolerance.
    * - T4
      - The worst Kvco sits at a crossing corner. fast_hot_low has fast
        devices and best-case capacitors with a hot coil (about 1.84 times the
@@ -462,10 +465,10 @@ and T5 is covered in part by the spiral of step 5.
        the VCO is drawn.
      - medium
      - The C-V bench and the tuning study run at all seven corners.
-     - Covered by the tuning study at all seven corners at commit
-       9abb33e: the greatest Kvco sits at fast (486.0 MHz/V) and
-       fast_hot_low (474.6 MHz/V), and the coil Q of fast_hot_low is scaled
-       for its hot coil (doc/tuning.md, section 5).
+     - Covered by the band plan at all seven corners at commit 98801d7,
+       with the coil's Q of each corner from the spiral model: the
+       greatest Kvco sits at fast_mos_slow_rc (456.1 MHz/V) and the least
+       at slow (200.1 MHz/V) (*tuning: band plan of the VCO*, section 5).
    * - T5
      - A 1,000 um by 10 um TopMetal2 coil has about 95 fF in Magic's
        extraction. With the coil as a black box the own netlist holds a few
@@ -492,9 +495,9 @@ and T5 is covered in part by the spiral of step 5.
 The review of the band plan and the VCO's first steps (the design review
 of the plan, section 6) found U1 to U8 in the measured tuning study, the
 bank and the work orders for steps 6.1 to 6.3. The table below lists the
-two findings that the redrawn bank covers. U3 stands on the VCO's
-``tool:`` rows, and U4 to U8 are taken up by the joint band plan and the
-buffer and bias cells of step 6.
+findings that the redrawn bank and the joint band plan take up. U3
+stands on the VCO's ``tool:`` rows, and U7 on the pair-width fault of
+step 10.
 
 .. list-table::
    :header-rows: 1
@@ -518,8 +521,10 @@ buffer and bias cells of step 6.
        commit 08bfdda the three instances gave 1.806 (``capbank_4b_m35`` at
        slow_mos_fast_rc, run outside CI) to 2.007 at the seven corners
        (doc/capbank.md, section 4). ``sizing/tune/CELL_CORNER.txt`` holds the three
-       instances' tables. Open, step 6.1 (the joint band plan on them, and
-       the band rows).
+       instances' tables. The joint band plan on them (*tuning: band plan of
+       the VCO*, section 5, commit 98801d7) covers 9.45 GHz to 10.55 GHz at every
+       corner with 63 % overlap or more, but its allowances exceed the
+       50 MHz edge margin (section 8), so the band rows stay open.
    * - U2
      - Plate tracks and shields shared by the slices of a bit, drawn so that
        one strap would short the whole MSB, add to every plate's
@@ -533,3 +538,56 @@ buffer and bias cells of step 6.
        ``tests/capbank.test`` 2.1 holds every plate net of the written
        schematic to one slice, and the fault ``msb_short_lvs`` failed LVS
        on the MSB slices' plate nets of all three banks at commit 08bfdda.
+   * - U4
+     - The start-up target was the bare threshold, and xpair_2x16 at
+       2.75 mA has a margin of about 1.07 at slow.
+     - high
+     - Margin defined as -Re(Y_pair)/Re(Y_tank) at 10 GHz, from an AC
+       bench of the whole tank with the real mirror, 1.5 or more at slow
+       and the worst code.
+     - Covered in part. ``benches/tune/startup.sp`` (``tune_startup``)
+       gives 1.198 at slow on the chosen parts at commit a295836, and
+       ``tclsh sizing/tune_study.tcl startup`` holds the study within
+       10 % of it at all seven corners (within 4 %, *tuning: band plan of the
+       VCO*, section 6; ``tests/tune_study.test`` 10.2, 10.9, 10.10, 13.1 to
+       13.4). The target is unmet and stays on ``vco:spec:startup``.
+   * - U5
+     - A pair with real margin holds enough capacitance to break the
+       band.
+     - high
+     - One joint search over coil, pair width, tail, bank and varactor,
+       with three recorded attempts and the best figure on the band rows
+       if it does not close.
+     - Covered. ``sizing/tune/study.txt`` (commit 98801d7) searched 1748
+       candidates over four pairs of 1.5 um or wider fingers, three
+       mirrors, two banks, twelve varactors and six coil families, with
+       four attempts in *tuning: band plan of the VCO*, section 9. Pairs over 16 um a side
+       cover the band only on coils of Q 4.5 to 7 at slow. Best margin
+       1.216 at slow, written on ``vco:spec:startup``.
+   * - U6
+     - No fixed tail may fit between 350 mV at slow and 1.65 V at fast.
+     - high
+     - The tail sized in the window from a transient at fast, code 0,
+       both VCTRL ends, and a tail trimmed by the code tried where it is
+       empty.
+     - Covered. ``benches/tune/window.sp`` (``tune_window``, commit
+       a295836) and ``sizing/window.tcl`` give 1.65 V at 775 mV and
+       2.861 mA at fast (``tests/window.test``). The window is empty for
+       the fixed tail and for the trimmed one, because the mirror loses
+       11 % at slow with a 0.22 V tail node (*tuning: band plan of the VCO*,
+       section 7;
+       ``tests/tune_study.test`` 10.4, 10.7, 10.8). Open on
+       ``vco:spec:amplitude`` and ``vco_own:device_voltage``.
+   * - U8
+     - The buffer's input-capacitance limit exceeded the band's edge
+       margin.
+     - medium
+     - The band plan closed on each undrawn part's row limit, the buffer
+       at 10 fF, and every other estimate with a written allowance inside
+       the margin.
+     - Covered in part. The buffer enters at 10 fF (``sizing/tune_plan.tcl``)
+       and the allowance table of *tuning: band plan of the VCO*,
+       section 8, sums
+       119.1 MHz and 104.8 MHz at the two edges, over the 50 MHz margin,
+       most of it the pair leads' 10 pH (``tests/tune_study.test`` 12.1,
+       12.2). Open on the band rows until the VCO's leads are drawn.

@@ -4,7 +4,7 @@ mektank-tiles is a library of layout primitives for LC oscillators on the IHP SG
 
 ## 1. Status
 
-Six primitives are built: the cross-coupled pair, the tail mirror, the guard-ring generator, the binary capacitor bank, the common-cathode varicap pair and the spiral over a patterned ground shield. Each is described in its note in the `doc` folder (*xpair: cross-coupled lv NMOS pair*, *mirror: tail current mirror*, *guardring: tap ring generator and guard-ring check*, *capbank: binary MIM capacitor bank*, *varpair: common-cathode svaricap pair* and *spiral_pgs: spiral over a patterned ground shield*). The tuning study that fixes the VCO's varactor and its findings on the band plan are in *tuning: band plan and varactor bias of the VCO*. The test instances below are signed off by `signoff run signoff/primitives.toml`. Every one of them but the spirals carries a guard ring that the project's guard-ring check holds closed; a closed ring around a coil would be a loop in its field, so the spirals have a single substrate tie instead, and the project's shield check holds their shields open.
+Six primitives are built: the cross-coupled pair, the tail mirror, the guard-ring generator, the binary capacitor bank, the common-cathode varicap pair and the spiral over a patterned ground shield. Each is described in its note in the `doc` folder (*xpair: cross-coupled lv NMOS pair*, *mirror: lv NMOS tail current mirror*, *guardring: tap ring generator and guard-ring check*, *capbank: binary MIM capacitor bank*, *varpair: common-cathode svaricap pair* and *spiral_pgs: spiral over a patterned ground shield*). The joint search of the VCO's band plan over coil, pair, tail, bank and varactor, and the targets it does not reach, are in *tuning: band plan of the VCO*. The test instances below are signed off by `signoff run signoff/primitives.toml`. Every one of them but the spirals carries a guard ring that the project's guard-ring check holds closed; a closed ring around a coil would be a loop in its field, so the spirals have a single substrate tie instead, and the project's shield check holds their shields open.
 
 | Cell          | Primitive | Devices                              | W (um) | L (um) |
 |---------------|-----------|--------------------------------------|--------|--------|
@@ -41,7 +41,7 @@ Two commands are used, from the project root.
 | `make`      | Builds every layout and netlist from source into `build/`, then runs `signoff run` on `signoff/primitives.toml` and `signoff/vco.toml`. It fails when either run ends in SIGNOFF FAIL or SIGNOFF ERROR. |
 | `make test` | Runs the unit tests, which need no built file, and ends with a line `N passed, N failed`. |
 
-`make layout` builds the GDS and Magic views alone, with the spiral leaves (`layout/spiral/spiral.py`, run by `klayout -zz`), the own netlists of the varicap cells (`layout/ownnet.py`) and of the spiral cells (`models/spiral.tcl`, from the shield check's output), `make cells` writes the bank schematics `cells/capbank_*.spice` from the tiler's slot plan (`layout/capbank_cells.tcl`), and `make sizing` runs the sizing sweeps on schematic devices, outside CI. The tuning study runs outside CI as `tclsh sizing/tune_study.tcl study`, on data files that `tclsh sizing/tune_data.tcl` makes with `signoff sim`, and its study oscillator as `signoff sim signoff/tune.toml tune_osc --corner tt --samples 0`. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`. The crossing corners of the specification are run outside CI, one bench and corner at a time, as `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME --samples 0`.
+`make layout` builds the GDS and Magic views alone, with the spiral leaves (`layout/spiral/spiral.py`, run by `klayout -zz`), the own netlists of the varicap cells (`layout/ownnet.py`) and of the spiral cells (`models/spiral.tcl`, from the shield check's output), `make cells` writes the bank schematics `cells/capbank_*.spice` from the tiler's slot plan (`layout/capbank_cells.tcl`), and `make sizing` runs the sizing sweeps on schematic devices, outside CI. The band plan runs outside CI as `tclsh sizing/tune_study.tcl study`, on data files in `sizing/tune` that `tclsh sizing/tune_data.tcl` makes with `signoff sim` and that `tclsh sizing/coil_table.tcl table` makes from the spiral model. Its study benches run as `signoff sim signoff/tune.toml BENCH --corner NAME --samples 0` (`tune_osc`, `tune_startup` and `tune_window`), and `tclsh sizing/tune_study.tcl compare`, `tclsh sizing/tune_study.tcl startup` and `tclsh sizing/window.tcl` read their output. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`. The crossing corners of the specification are run outside CI, one bench and corner at a time, as `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME --samples 0`.
 
 The project's own checks that need built files run inside `signoff run` as command benches (the crossing symmetry of the pair and the bank, the guard-ring check of every ringed instance and the shield check of every shielded spiral), so a failing own check fails `make`.
 

@@ -207,7 +207,7 @@ The AC bench was run once at each crossing corner of the specification, outside 
 
 The least Q at the top code over all seven corners is that of the slow corner on every instance (23.0, 21.7 and 21.8). capbank_4b_m45 read 27.3 to 35.1 at its top code at the crossing corners, and capbank_3b_m35 27.7 to 36.1.
 
-`tclsh sizing/tune_data.tcl` wrote the C and Q of every code of the three instances at all seven corners into `sizing/tune/CELL_CORNER.txt` from the same bench at commit 08bfdda, for the band plan. The band plan reads them (the tuning note, section 2), and the tables of the first bank were removed with it.
+`tclsh sizing/tune_data.tcl` wrote the C and Q of every code of the three instances at all seven corners into `sizing/tune/CELL_CORNER.txt` from the same bench at commit 08bfdda, for the band plan. The band plan reads them (*tuning: band plan of the VCO*, section 2), and the tables of the first bank were removed with it.
 
 ## 8. Tests and faults
 

@@ -1,106 +1,171 @@
-# tuning: band plan and varactor bias of the VCO
+# tuning: band plan of the VCO
 
 ## 1. Result
 
-The tuning study fixes the VCO's varactor before the VCO is drawn: one gate level for the whole varactor (scheme `single`), 40 gates a side of sg13_hv_svaricap (w 3.74 um, l 0.3 um) at 0.30 of vdd, behind 1000 fF of MIM coupling on each side, with a coil of 0.76 nH. Its test instance is `varpair_s2_n20`, two rows of 20 gates a side that the VCO joins at one gate level (doc/varpair.md). On the measured bank, pair and varactor tables, Kvco stays between 248 and 486 MHz/V at every code, VCTRL segment and corner, inside the 200 to 600 MHz/V of the specification, and adjacent bands overlap by 74 % or more.
+The band plan is searched jointly over the coil, the cross-coupled pair, the tail mirror, the coarse bank and the varactor, on measured tables of every part at all seven corners. The best design found uses one gate level for a 32-gate varactor, the 3.5 um bank and the narrowest wide-finger pair. It covers 9.45 GHz to 10.55 GHz at every corner with 63 % overlap or more, but it does not close the plan. The start-up margin at the slow corner is 1.22 against 1.5, the least Kvco is 200.1 MHz/V at slow against 220 MHz/V, the fast corner swings 866 mV where the pair reaches its 1.65 V rating at 775 mV, and no fixed or code-trimmed tail fits between the swing target at slow and the device rating at fast. The four recorded attempts of section 9 show that each remedy inside the search trades one of these targets against another, so the VCO's band, start-up and amplitude rows stay open in `signoff/pending` with the best figures.
 
-The bands do not cover 9.5 GHz to 10.5 GHz at every corner. No scheme, gate count or coil from 0.70 nH to 1.30 nH does, because the span of the bank between code 0 and code 15 is too narrow for the spread of the corners. That finding stays open on the VCO's band rows in `signoff/pending` (section 5).
+The chosen design is listed below. Its name in `sizing/tune/study.txt` is `single_g32_r250_capbank_4b_m35_xpair_2x8_w2_mirror_2x60_coil_t2_w10p2_trim040`.
 
-The figures come from `tclsh sizing/tune_study.tcl study`, run on the sources of commit 9abb33e before they were committed, on the data files in `sizing/tune/`, which name the `signoff sim` runs that made them (commit 91322fb). The study's whole output is kept in `sizing/tune/study.txt`.
+| Part | Choice |
+|------|--------|
+| Coil | 2 turns, 10.2 um TopMetal2, 0.783 nH, about 94.6 um inside (between the tabulated 93.44 um and 100 um coils) |
+| Pair | xpair_2x8_w2, 2 x 8 fingers of 2.0 um |
+| Tail | mirror_2x60 (1:30 from 100 uA), plus 40 uA per code step from branches switched with the code |
+| Bank | capbank_4b_m35 |
+| Varactor | 32 gates a side of sg13_hv_svaricap at 0.25 of vdd, behind 1000 fF of MIM a side |
+
+The figures come from `tclsh sizing/tune_study.tcl study` at commit 98801d7, whose whole output is `sizing/tune/study.txt`.
 
 ## 2. Inputs
 
-The study reads, for every corner of the specification (tt, slow, fast and the four crossing corners):
+Every part enters as a table measured on extracted netlists at each corner. The parts not drawn yet enter at their row limits or as estimates with an allowance (section 8).
 
-| Input | Source |
-|-------|--------|
-| Varactor C against gate-to-cathode voltage, -1.6 V to 1.0 V in 0.05 V steps, small signal and at 0.3, 0.6 and 0.9 V zero-to-peak on the gates, and its Q at both ends of VCTRL | `varpair_cv` and `varpair_lscv` on the extracted varpair_s1_n8 (8 gates a side), scaled by gate count |
-| Bank C and Q at every code | `capbank_ac` on the extracted capbank_4b |
-| Pair capacitance | `tune_pair_cap`, xpair_2x16 at the planned 2.75 mA tail current, differential C at 10 GHz (40.2 fF at tt) |
-| Buffer input, coil and VCO wiring | estimates, 10, 15 and 10 fF differential |
-| Coil Q | estimate: 10 at slow, scaled by rs_tm2 and by the coil's temperature (1.84 over 165 K, design review T4), 10.0 to 19.3 |
-| Tail current | 2.75 mA at every corner, the planned core current (architecture 2.3) |
+| Input | Source | Run |
+|-------|--------|-----|
+| Varactor C against V_GW, small signal and at 0.3, 0.6 and 0.9 V zero-to-peak, and its Q | `varpair_cv`, `varpair_lscv` on varpair_s1_n8, scaled by gate count | commit 91322fb |
+| Bank C and Q at every code | `capbank_ac` on capbank_4b_m35 and capbank_4b_m45 | commit 08bfdda |
+| Pair C, G and tail voltage at 10 GHz, tail 2.0 mA to 4.0 mA | `tune_pair_cap` on xpair_2x8_w2, xpair_2x16_w15, xpair_2x16_w2, xpair_2x24_w2 (and xpair_2x16) | commit cdc5fae |
+| Mirror output current, output at 0.2 V to 0.7 V | `ratio` on mirror_2x48, mirror_2x60, mirror_2x70 | commit cdc5fae |
+| Coil L, AC L and Q at 10 GHz, capacitance across its pins | `tclsh sizing/coil_table.tcl table`, the spiral model's elements under AC for 25 two-turn geometries | commit cdc5fae |
+| Buffer input | its row limit, 10 fF differential (design review U8) | |
+| VCO wiring, pair leads | estimates, 10 fF and 20 pH | |
+| Bank leads | the manifests' lead lists of the two banks, at half their listed length | |
+| Device limit at fast | the swing at 1.65 V from the window bench (section 7) | commit a295836 |
 
-The plan (`sizing/tune_plan.tcl`) holds every estimate with its source. The gate levels are fractions of vdd, because a divider off vdd makes them, so they move with vdd at each corner.
+Each data file names the command and commit that made it. The banks' and varactor's tables come from `tclsh sizing/tune_data.tcl`, the pair's and mirror's from `tclsh sizing/tune_data.tcl -kind pair` and `-kind mirror`. The first bank's tables (capbank_4b) and the old pair table were removed, because nothing reads them now.
 
 ## 3. Model
 
-At each code and VCTRL point the swing and the frequency are iterated three times from 10 GHz. The single-ended swing is the tail current times the tank's parallel resistance over pi, from the bank's, the varactor's and the coil's losses, and is held at vdd - 0.3 V. Each varactor segment sees that swing divided by its coupling capacitor against its own capacitance, and its capacitance is read from the large-signal table at that swing, interpolated in V_GW and in amplitude (design review T3). Its contribution to the tank is the coupling capacitor in series with it. The frequency is 1/(2 pi sqrt(L C)), Kvco is taken over each 0.2 V segment of VCTRL from 0.2 V to 1.0 V, and the overlap of two adjacent codes is the share of the wider fine range that both bands hold.
+At each code and VCTRL point the swing and frequency are iterated three times from 10 GHz. The tank holds the coil's L in parallel with its own capacitance, the bank behind its lead (C / (1 - w^2 L C)), the varactor segments behind their coupling capacitors (their C/Q scaled by Cc / (Cc + Cvar)), the pair's C at its tail current, the buffer input and the wiring. The single-ended swing is the tail current over pi times the tank's conductance, held at vdd - 0.3 V, and each varactor segment's C is read from the large-signal table at its own gate swing (design review T3).
 
-## 4. Schemes compared
+The tail is the mirror's output at the pair's tail voltage, plus the trim per code step. The start-up margin is -G_pair / G_tank at 10 GHz (architecture 2.1), with G_pair from the pair table at the tail current of each code and G_tank the losses of the bank, the varactor and the coil. It is taken at every code and VCTRL point of every corner, and the least is reported with its code.
 
-Three schemes were searched over a fixed grid of gate counts and gate levels. For each candidate the coil was set to centre the bands on 10 GHz, in 0.01 nH steps. A candidate is scored by its least margin to the Kvco limits over all seven corners, ln(kvco_min/200) or ln(600/kvco_max), whichever is smaller. The table gives the best candidate of each scheme.
+## 4. Search
 
-| Scheme | Best candidate | Coil (nH) | Kvco over all corners (MHz/V) | Least overlap | Margin |
-|--------|----------------|-----------|-------------------------------|---------------|--------|
-| single | 40 gates at 0.30 vdd | 0.76 | 248.2 to 486.0 | 74.4 % | 0.211 |
-| offset | 24 gates at 0.125 vdd and 24 at 0.375 vdd | 0.72 | 246.3 to 480.6 | 75.7 % | 0.208 |
-| switched | 20 gates at 0.30 vdd, 4 more on bit 2 and 4 on bit 3, parked at vdd | 0.83 | 213.4 to 360.9 | 62.9 % | 0.065 |
+The grid holds 4 pairs, 3 mirrors, 2 banks, 12 varactors (32 to 56 gates, 0.25 to 0.35 of vdd) and 6 coil families (widths of 5 um to 15 um, two turns). In each family the coil's L is set to centre the bands on the target range at every corner, and its Q and capacitance are interpolated between the family's tabulated coils. The best candidate of every pair and mirror is then tried with a tail trimmed by 20 uA and 40 uA per code step, so the low-Q codes get more current. 1748 candidates were assessed, and 4 whose tail fell past the pair table were counted and left out.
 
-`single` is chosen. It leads `offset` by 0.003 in margin, under 1 % in Kvco, which the estimated inputs cannot resolve, and it needs one divider tap and one coupling capacitor a side instead of two. The offset segments flatten the slope but spread the same total capacitance change over a wider VCTRL range, so they gain nothing at the least Kvco, which sits at the lowest band of the slow corner. The switched scheme has the flattest Kvco (a spread of 1.69 against 1.96), but a parked segment still adds capacitance and so lowers every band, and its least Kvco is 213 MHz/V. The offsets of the offset scheme are 0.3 V apart at tt and stay at least 0.03 V off every multiple of 0.2 V at each corner's vdd (design review R14).
+Each target gives a score term at every corner, the log of the figure over its target, so a term under zero is a miss. The targets are those of architecture 2.3: coverage from 9.45 GHz to 10.55 GHz, overlap 40 % or more, Kvco from 220 MHz/V to 560 MHz/V, a margin of 1.5 or more, a swing of 350 mV or more at slow (300 mV elsewhere), and a fast swing under the one at which the pair reaches 1.65 V. Candidates whose bands cover the range with the overlap target rank above every other, and among them the greater least term wins. A band miss of 1 % is a tank that misses its range, while its log term would weigh as much as 1 % of margin.
 
-Two of the study's levers were set by runs of the study before this one, each recorded in the plan. With 600 fF of coupling a side no candidate held kvco_min at the slow corner (189.9 MHz/V at best), so the coupling was raised to 1000 fF. A tail current of 3.5 mA in place of 2.75 mA raised the least swing from 325 mV to 414 mV but left the least Kvco at 189.9 MHz/V, so the planned current was kept.
+The best candidate of each pair and mirror shows the trade. Every pair wider than 16 um a side holds 52 fF to 98 fF, and its bands reach 10.55 GHz only on coils of 5 um or 6 um trace, whose Q at slow is 4.5 to 7. Those candidates miss the swing and margin at slow by far more (scores -0.69 to -1.19) than the narrow pair, whose bands fit on the 10.2 um coil at Q 9.6.
 
-## 5. Figures of the chosen design
+## 5. Chosen design at every corner
 
-The table gives the chosen design at each corner. The band is the lowest and the highest frequency over every code.
+The table gives the chosen design's figures at each corner. The band is the lowest and highest frequency over every code, and the margin the least over codes and VCTRL.
 
-| Corner | Kvco min (MHz/V) | Kvco max (MHz/V) | Least overlap | Band (GHz) | Covers 9.5 to 10.5 GHz | Least swing (mV) |
-|--------|------------------|------------------|---------------|------------|------------------------|------------------|
-| tt | 279.7 | 462.0 | 79.5 % | 9.371 to 10.525 | yes | 419.8 |
-| slow | 248.2 | 405.2 | 74.4 % | 9.260 to 10.463 | no | 310.1 |
-| fast | 300.6 | 486.0 | 83.1 % | 9.495 to 10.577 | yes | 599.5 |
-| slow_cold | 259.8 | 420.2 | 75.5 % | 9.226 to 10.445 | no | 515.2 |
-| fast_hot_low | 307.6 | 474.6 | 82.6 % | 9.551 to 10.624 | no | 348.6 |
-| slow_mos_fast_rc | 278.4 | 435.1 | 81.2 % | 9.573 to 10.624 | no | 485.5 |
-| fast_mos_slow_rc | 279.7 | 471.0 | 77.6 % | 9.181 to 10.428 | no | 432.0 |
+| Corner | Band (GHz) | Least overlap (%) | Kvco (MHz/V) | Margin | Least swing (mV) | Greatest swing (mV) | Tail, code 0 to 15 (mA) | Coil Q |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.2349 to 10.6319 | 69.52 | 236.27 to 425.29 | 2.225 | 565.0 | 587.2 | 2.929 to 3.529 | 13.45 |
+| slow | 9.1067 to 10.5818 | 62.98 | 200.09 to 393.02 | 1.216 | 364.2 | 392.4 | 2.657 to 3.257 | 9.59 |
+| fast | 9.3792 to 10.6712 | 73.84 | 272.46 to 418.85 | 3.461 | 813.8 | 866.1 | 3.129 to 3.729 | 19.02 |
+| slow_cold | 9.0757 to 10.5732 | 65.61 | 206.54 to 432.95 | 2.153 | 497.4 | 531.1 | 2.617 to 3.217 | 13.76 |
+| fast_hot_low | 9.4232 to 10.7086 | 73.26 | 246.33 to 423.31 | 1.959 | 577.1 | 606.2 | 2.955 to 3.555 | 13.64 |
+| slow_mos_fast_rc | 9.4440 to 10.7130 | 71.54 | 240.40 to 392.55 | 2.498 | 651.9 | 683.1 | 2.825 to 3.425 | 16.26 |
+| fast_mos_slow_rc | 9.0369 to 10.5567 | 67.67 | 232.84 to 456.11 | 2.000 | 496.7 | 529.7 | 3.036 to 3.636 | 11.61 |
 
-The greatest Kvco sits at the fast corner and at fast_hot_low, where the frequency is high and the swing small, as design review T4 expected. The least swing, 310 mV at slow, is just above the 300 mV of the amplitude row.
+The bands cover 9.45 GHz to 10.55 GHz at every corner with 5.6 MHz to spare at the top (fast_mos_slow_rc, 10.5567 GHz) and 6.0 MHz at the bottom (slow_mos_fast_rc, 9.4440 GHz). The least Kvco misses 220 MHz/V at slow and slow_cold, while the specification's 200 MHz/V is met by 0.09 MHz/V. The least margin, 1.216 at slow, falls at code 15, where the bank's Q is lowest.
 
-The band of each corner spans 1.05 GHz to 1.25 GHz, 1.154 GHz at tt. The corners move it by up to 2.2 % upward (slow_mos_fast_rc at its low end) and 0.9 % downward (fast_mos_slow_rc at its high end), so the tt band would have to reach from about 9.30 GHz to 10.60 GHz, 1.30 GHz or 13 % wider, to cover 9.5 GHz to 10.5 GHz at every corner. The bank adds 58.6 fF from code 0 to code 15 at tt on top of 111.1 fF at code 0. The least overlap of 74 % leaves room for a code step more than twice as large before it falls to 30 %. So the remedy belongs to the bank (a larger step, or a larger on-to-off ratio per slice) and to the fixed capacitance of the pair, not to the varactor, and it is left to the VCO's sizing with the band rows pending.
+## 6. Start-up margin
 
-The coil of 0.76 nH lies below the 1.0 nH to 1.3 nH that architecture section 2.3 gives as a starting point, because the measured pair (40 fF) and the bank at code 0 (111 fF) leave too little room for 10.5 GHz with a larger coil. The spiral of work-plan step 5 is to be sized for it, and the start-up margin of the pair at this coil is for the VCO to check.
+The whole-tank bench `benches/tune/startup.sp` (`signoff sim signoff/tune.toml tune_startup --corner NAME --samples 0`) runs AC at 10 GHz on the extracted pair, the extracted mirror_2x60 fed 100 uA, the extracted bank at codes 0 and 15, four extracted varpair_s1_n8 behind 250 fF a side each, the coil spiral_pgs_vco (0.772 nH, the drawn coil of the chosen family) and 10 fF for the buffer. The pair's drains reach the tank through zero-volt sources, so one analysis gives the pair's and the tank's admittances apart. An ideal source beside the mirror stands for the trim branches at code 15. The runs were made at commit a295836 and their figures are kept in `sizing/tune/startup_CORNER.txt`.
 
-## 6. Frequency against VCTRL at tt
+The table gives the bench's figures at code 15 and VCTRL 0.2 V, the worst point at every corner, and the study's at the same point, from `tclsh sizing/tune_study.tcl startup sizing/tune/startup_CORNER.txt CORNER`.
+
+| Corner | Tail (mA) | Tail node (V) | G_pair (mS) | G_tank (mS) | Margin, bench | Margin, study | G_tank, study against bench (%) | Margin, study against bench (%) |
+|--------|-----------|---------------|-------------|-------------|---------------|---------------|------------------------------|------------------------------|
+| tt | 3.498 | 0.340 | -4.197 | 1.940 | 2.164 | 2.227 | -2.84 | 2.93 |
+| slow | 3.227 | 0.206 | -3.280 | 2.738 | 1.198 | 1.219 | -1.86 | 1.75 |
+| fast | 3.691 | 0.474 | -4.755 | 1.412 | 3.366 | 3.498 | -3.82 | 3.91 |
+| slow_cold | 3.193 | 0.181 | -4.217 | 2.004 | 2.105 | 2.161 | -2.71 | 2.67 |
+| fast_hot_low | 3.520 | 0.302 | -3.703 | 1.943 | 1.906 | 1.960 | -2.78 | 2.85 |
+| slow_mos_fast_rc | 3.397 | 0.294 | -3.948 | 1.631 | 2.421 | 2.501 | -3.24 | 3.27 |
+| fast_mos_slow_rc | 3.600 | 0.389 | -4.377 | 2.242 | 1.953 | 2.002 | -2.50 | 2.51 |
+
+The bench gives 1.198 at slow, under the 1.5 target, and the study agrees within 4 % at every corner. The study's conductance is lower by 1.9 % to 3.8 %, of which about 1.4 % is the study's 0.783 nH coil against the bench's 0.772 nH. The compare fails beyond 10 % in either figure. The tail node sits at 0.18 V to 0.21 V at slow and slow_cold, where the mirror's output device has left saturation and its current is 5 % to 11 % under its ratio (*mirror: lv NMOS tail current mirror*, section 6).
+
+## 7. Amplitude window
+
+The window bench `benches/tune/window.sp` (`signoff sim signoff/tune.toml tune_window --corner fast --samples 0`, commit a295836) runs the study oscillator on the chosen parts at fast, code 0, at both ends of VCTRL, with an ideal tail of 2.0 mA to 4.0 mA. It reads the swing and the peak |Vgs|, |Vgd| and |Vds| of the pair at its ports over the last 3 ns of a 10 ns transient, and its figures are kept in `sizing/tune/window_fast.txt`. `tclsh sizing/window.tcl -low 3.134 sizing/tune/window_fast.txt` interpolates the current and swing at 1.65 V.
+
+| Tail (mA) | Swing, 0.2 V (mV) | Peak device voltage, 0.2 V (V) | Swing, 1.0 V (mV) | Peak device voltage, 1.0 V (V) |
+|-----------|-------------------|-------------------------------|-------------------|-------------------------------|
+| 2.0 | 527.2 | 1.162 | 564.6 | 1.224 |
+| 2.5 | 648.6 | 1.396 | 689.8 | 1.470 |
+| 3.0 | 769.0 | 1.638 | 812.9 | 1.719 |
+| 3.5 | 888.6 | 1.882 | 934.3 | 1.967 |
+| 4.0 | 1007.7 | 2.127 | 1054.2 | 2.214 |
+
+|Vgs| and |Vds| are equal and set the peak, and |Vgd| is twice the swing. The pair reaches 1.65 V at 2.861 mA and 778.7 mV at VCTRL 1.0 V, and at 3.025 mA and 775.0 mV at 0.2 V, so the search holds the fast swing to 775.0 mV.
+
+At code 15, where the tank loses most at both corners, its conductance is 2.847 mS at slow and 1.412 mS at fast. The swing target at slow then needs pi x 350 mV x 2.847 mS = 3.130 mA, and the rating at fast allows pi x 775 mV x 1.412 mS = 3.438 mA, so a tail may rise by at most 9.8 % from slow to fast. A tail that held its value over the corners would fit. The chosen mirror, however, gives 11 % under its ratio at slow, where the tail node sits at 0.22 V and its output device has left saturation, and 4 % over it at fast, so with the trim the tail at code 15 rises by 14.5 % (3.257 mA to 3.729 mA) and the window is empty. At code 0 the study gives the same verdict (3.130 mA needed at slow against 2.800 mA allowed at fast), and so does the bench: 2.861 mA at fast against the 3.134 mA that the fixed tail of attempt 1 needs at slow.
+
+The trim moves current from the high-Q codes to the low-Q ones of one corner, and it raised the least swing at slow to 364 mV against 336 mV for the best fixed tail (section 9). The spread that empties the window lies between corners, in the tank's Q and in the mirror's headroom at slow. A tail source that keeps its current with 0.2 V across it, or amplitude control, which architecture 2.3 names as the next remedy, belongs to the VCO's bias network.
+
+## 8. Allowances
+
+The estimates that the band plan is closed on carry the allowances below. Each moves the band edges by f/2 times its share of the tank's C or L, taken at the corner whose edge is nearest its target.
+
+| Estimate | Value | Allowance | Top edge, fast_mos_slow_rc (MHz) | Bottom edge, slow_mos_fast_rc (MHz) |
+|----------|-------|-----------|---------------------------------|-------------------------------------|
+| VCO wiring | 10 fF | 1 fF | 18.6 | 13.4 |
+| Coil's own capacitance | from the coil table | 1 fF (the model's Cox is 11 % over Magic's, *spiral_pgs: spiral over a patterned ground shield*, section 6) | 18.6 | 13.4 |
+| Pair leads | 20 pH | 10 pH | 65.7 | 58.8 |
+| Bank leads | half the listed run | a third to two thirds of it | 16.0 | 19.3 |
+| Sum | | | 119.1 | 104.8 |
+
+The sum exceeds the 50 MHz between the targets and the specification at both edges, and the chosen design's own bands add only 5.6 MHz and 6.0 MHz beyond the targets. The pair's leads dominate: on a 0.78 nH coil, 10 pH is 1.3 % of L. The allowances can be held only once the VCO's leads are drawn and listed in its manifest, so that the spiral model adds them (design review S2), and this is written on the band rows.
+
+## 9. Attempts
+
+Four runs of the study were recorded, each at commit 98801d7 on the same data, with one plan key set on the command line. None closes every target.
+
+| Attempt | Command | Chosen | Least margin at slow | Least swing at slow (mV) | Fast swing (mV) | Kvco (MHz/V) | Misses |
+|---------|---------|--------|----------------------|--------------------------|-----------------|--------------|--------|
+| 1. Fixed tail | `study -set trims_ma 0` | 32 gates at 0.25, capbank_4b_m35, xpair_2x8_w2, mirror_2x70, 0.782 nH | 1.175 | 336.3 | 977.4 | 200.0 to 437.3 | Kvco at slow and slow_cold, margin, swing at slow, device at fast |
+| 2. Tail trimmed by the code (the plan) | `study` | section 1 | 1.216 | 364.2 | 866.1 | 200.1 to 456.1 | Kvco at slow and slow_cold, margin, device at fast |
+| 3. Device limit left to amplitude control | `study -set device_swing_max_mv 100000` | 32 gates at 0.25, capbank_4b_m35, xpair_2x8_w2, mirror_2x70 with 20 uA per step, 0.782 nH | 1.223 | 369.8 | 977.4 | 200.0 to 437.3 | Kvco at slow and slow_cold, margin |
+| 4. Coupling of 1500 fF a side | `study -set coupling_ff 1500` | 32 gates at 0.25, capbank_4b_m35, xpair_2x8_w2, mirror_2x48 with 40 uA per step, 8 um coil at 0.766 nH | 0.966 | 260.7 | 618.2 | 225.4 to 555.1 | margin, swing at slow |
+
+Attempt 3 shows that the margin stays at 1.22 even with the fast swing left free, so the margin is out of reach inside this search whatever the window. Attempt 4 meets every Kvco target with a larger share of the varactor's change, but that share's capacitance pushes the bands onto the 8 um coil (Q 7.7 at slow at 0.766 nH), and the margin falls to 0.97. The pair's capacitance, the varactor's and the bank's off-state capacitance compete for the same 1/L budget, and the coil's Q at slow falls with it (design review U5). The best figures are those of attempt 2, the plan, and they are written on the VCO's rows in `signoff/pending`.
+
+## 10. Checks
+
+The study oscillator `benches/tune/osc.sp` was re-run on the chosen parts at tt (`signoff sim signoff/tune.toml tune_osc --corner tt --samples 0`, commit a295836): the extracted xpair_2x8_w2 on an ideal 3.249 mA tail (mirror_2x60 at tt at code 8 with its trim), four extracted varpair_s1_n8 behind ideal 250 fF a side each at 0.25 of vdd, 184.69 fF for the bank at code 8 with the buffer, wiring and coil capacitance, and an ideal 0.783 nH coil with its loss at the coil's Q of 13.45. Each transient now starts from a fresh operating point (`reset`), because a second transient in one session can start from the first one's last state. `tclsh sizing/tune_study.tcl compare sizing/tune/osc_tt.txt tt` then gives the figures below.
+
+| Figure | Oscillator | Study | Difference | Limit |
+|--------|------------|-------|------------|-------|
+| f at VCTRL 0.4 V (GHz) | 9.9727 | 9.9416 | -0.312 % | 3 % |
+| f at VCTRL 0.6 V (GHz) | 10.0442 | 10.0126 | -0.315 % | 3 % |
+| Kvco (MHz/V) | 357.87 | 355.22 | -0.741 % | 15 %, same sign |
+
+The start-up compare of section 6 is the second simulation of the margin and the tank conductance. At one point the study's conductance was also worked by hand, on the test plan: w 100 fF / 50 + w 20.497 fF x 600/644 / 40 + 1 / (14 w 1.224 nH) = 1.0844 mS at 10 GHz, which the study gives exactly (`tests/tune_study.test`, 13.1). The coil table matches the drawn coil's AC figures within 0.23 % in Q and 0.18 % in L (`tests/coil_table.test`), and the window script's current and swing at 1.65 V match a hand interpolation (`tests/window.test`, 1.1 and 1.3).
+
+## 11. Frequency against VCTRL at tt
 
 The table gives f in GHz for every code at tt in 0.05 V steps of VCTRL (design review R14). It shows no ripple between the 0.2 V points.
 
 | Code | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 | 0.50 | 0.55 | 0.60 | 0.65 | 0.70 | 0.75 | 0.80 | 0.85 | 0.90 | 0.95 | 1.00 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 10.193 | 10.209 | 10.226 | 10.244 | 10.265 | 10.286 | 10.308 | 10.332 | 10.355 | 10.379 | 10.402 | 10.425 | 10.448 | 10.469 | 10.489 | 10.507 | 10.525 |
-| 1 | 10.131 | 10.146 | 10.163 | 10.181 | 10.201 | 10.222 | 10.244 | 10.267 | 10.290 | 10.313 | 10.337 | 10.359 | 10.381 | 10.402 | 10.421 | 10.440 | 10.457 |
-| 2 | 10.070 | 10.085 | 10.101 | 10.119 | 10.139 | 10.159 | 10.181 | 10.204 | 10.226 | 10.249 | 10.272 | 10.294 | 10.316 | 10.336 | 10.355 | 10.373 | 10.390 |
-| 3 | 10.010 | 10.025 | 10.041 | 10.059 | 10.078 | 10.098 | 10.119 | 10.142 | 10.164 | 10.187 | 10.209 | 10.231 | 10.252 | 10.272 | 10.291 | 10.309 | 10.325 |
-| 4 | 9.952 | 9.966 | 9.982 | 9.999 | 10.018 | 10.038 | 10.059 | 10.081 | 10.103 | 10.126 | 10.148 | 10.169 | 10.190 | 10.210 | 10.228 | 10.245 | 10.262 |
-| 5 | 9.894 | 9.908 | 9.924 | 9.941 | 9.959 | 9.979 | 10.000 | 10.021 | 10.043 | 10.065 | 10.087 | 10.108 | 10.128 | 10.148 | 10.166 | 10.183 | 10.199 |
-| 6 | 9.837 | 9.851 | 9.867 | 9.883 | 9.902 | 9.921 | 9.941 | 9.963 | 9.984 | 10.006 | 10.027 | 10.048 | 10.068 | 10.087 | 10.105 | 10.122 | 10.137 |
-| 7 | 9.782 | 9.795 | 9.811 | 9.827 | 9.845 | 9.864 | 9.884 | 9.905 | 9.926 | 9.947 | 9.969 | 9.989 | 10.009 | 10.028 | 10.045 | 10.062 | 10.077 |
-| 8 | 9.729 | 9.743 | 9.758 | 9.774 | 9.792 | 9.811 | 9.830 | 9.851 | 9.872 | 9.893 | 9.914 | 9.934 | 9.953 | 9.972 | 9.989 | 10.005 | 10.020 |
-| 9 | 9.675 | 9.689 | 9.703 | 9.719 | 9.737 | 9.755 | 9.775 | 9.795 | 9.816 | 9.836 | 9.857 | 9.877 | 9.896 | 9.914 | 9.931 | 9.947 | 9.962 |
-| 10 | 9.622 | 9.635 | 9.650 | 9.666 | 9.683 | 9.701 | 9.720 | 9.740 | 9.760 | 9.781 | 9.801 | 9.821 | 9.839 | 9.857 | 9.874 | 9.890 | 9.904 |
-| 11 | 9.570 | 9.583 | 9.597 | 9.613 | 9.630 | 9.648 | 9.667 | 9.686 | 9.706 | 9.726 | 9.746 | 9.766 | 9.784 | 9.802 | 9.818 | 9.834 | 9.848 |
-| 12 | 9.520 | 9.532 | 9.546 | 9.562 | 9.578 | 9.596 | 9.615 | 9.634 | 9.654 | 9.673 | 9.693 | 9.712 | 9.730 | 9.748 | 9.764 | 9.779 | 9.793 |
-| 13 | 9.469 | 9.482 | 9.495 | 9.510 | 9.527 | 9.544 | 9.563 | 9.582 | 9.601 | 9.620 | 9.640 | 9.659 | 9.677 | 9.694 | 9.710 | 9.725 | 9.738 |
-| 14 | 9.420 | 9.432 | 9.445 | 9.460 | 9.476 | 9.494 | 9.512 | 9.530 | 9.550 | 9.569 | 9.588 | 9.606 | 9.624 | 9.641 | 9.657 | 9.671 | 9.685 |
-| 15 | 9.371 | 9.383 | 9.396 | 9.411 | 9.427 | 9.444 | 9.462 | 9.480 | 9.499 | 9.518 | 9.537 | 9.555 | 9.572 | 9.589 | 9.605 | 9.619 | 9.632 |
+| 0 | 10.324 | 10.341 | 10.359 | 10.378 | 10.398 | 10.418 | 10.440 | 10.461 | 10.483 | 10.504 | 10.525 | 10.545 | 10.565 | 10.583 | 10.600 | 10.617 | 10.632 |
+| 1 | 10.239 | 10.256 | 10.273 | 10.292 | 10.311 | 10.331 | 10.352 | 10.373 | 10.394 | 10.415 | 10.435 | 10.455 | 10.474 | 10.492 | 10.509 | 10.525 | 10.539 |
+| 2 | 10.156 | 10.172 | 10.189 | 10.207 | 10.226 | 10.246 | 10.266 | 10.286 | 10.307 | 10.327 | 10.347 | 10.366 | 10.385 | 10.402 | 10.418 | 10.434 | 10.448 |
+| 3 | 10.075 | 10.091 | 10.107 | 10.125 | 10.144 | 10.163 | 10.183 | 10.203 | 10.223 | 10.242 | 10.262 | 10.280 | 10.298 | 10.315 | 10.331 | 10.346 | 10.361 |
+| 4 | 9.995 | 10.011 | 10.027 | 10.044 | 10.062 | 10.081 | 10.100 | 10.120 | 10.139 | 10.158 | 10.177 | 10.195 | 10.213 | 10.229 | 10.245 | 10.260 | 10.274 |
+| 5 | 9.918 | 9.933 | 9.949 | 9.966 | 9.983 | 10.002 | 10.021 | 10.040 | 10.059 | 10.077 | 10.096 | 10.114 | 10.131 | 10.147 | 10.162 | 10.177 | 10.190 |
+| 6 | 9.843 | 9.857 | 9.873 | 9.889 | 9.906 | 9.924 | 9.942 | 9.961 | 9.980 | 9.998 | 10.016 | 10.033 | 10.050 | 10.066 | 10.081 | 10.095 | 10.108 |
+| 7 | 9.769 | 9.783 | 9.798 | 9.814 | 9.831 | 9.849 | 9.867 | 9.885 | 9.903 | 9.921 | 9.938 | 9.955 | 9.972 | 9.987 | 10.002 | 10.015 | 10.028 |
+| 8 | 9.700 | 9.714 | 9.729 | 9.745 | 9.761 | 9.778 | 9.796 | 9.814 | 9.831 | 9.849 | 9.866 | 9.883 | 9.898 | 9.914 | 9.928 | 9.941 | 9.954 |
+| 9 | 9.630 | 9.643 | 9.658 | 9.673 | 9.689 | 9.706 | 9.723 | 9.740 | 9.758 | 9.775 | 9.792 | 9.808 | 9.823 | 9.838 | 9.852 | 9.865 | 9.877 |
+| 10 | 9.560 | 9.573 | 9.587 | 9.602 | 9.618 | 9.635 | 9.651 | 9.668 | 9.685 | 9.702 | 9.718 | 9.734 | 9.750 | 9.764 | 9.778 | 9.790 | 9.802 |
+| 11 | 9.493 | 9.505 | 9.519 | 9.534 | 9.549 | 9.565 | 9.582 | 9.598 | 9.615 | 9.631 | 9.647 | 9.663 | 9.678 | 9.692 | 9.705 | 9.718 | 9.729 |
+| 12 | 9.426 | 9.438 | 9.452 | 9.466 | 9.481 | 9.497 | 9.513 | 9.529 | 9.546 | 9.562 | 9.577 | 9.593 | 9.607 | 9.621 | 9.634 | 9.646 | 9.658 |
+| 13 | 9.361 | 9.373 | 9.387 | 9.401 | 9.415 | 9.431 | 9.446 | 9.462 | 9.478 | 9.494 | 9.509 | 9.524 | 9.538 | 9.552 | 9.565 | 9.577 | 9.588 |
+| 14 | 9.297 | 9.309 | 9.322 | 9.336 | 9.350 | 9.365 | 9.381 | 9.396 | 9.412 | 9.427 | 9.442 | 9.457 | 9.471 | 9.484 | 9.496 | 9.508 | 9.519 |
+| 15 | 9.235 | 9.247 | 9.259 | 9.273 | 9.287 | 9.302 | 9.317 | 9.332 | 9.347 | 9.362 | 9.377 | 9.391 | 9.405 | 9.418 | 9.430 | 9.441 | 9.452 |
 
-## 7. Check against a study oscillator
+## 12. A kit model hazard at 125 C
 
-The study was checked at one point against a transient of a study oscillator (`benches/tune/osc.sp`, run as `signoff sim signoff/tune.toml tune_osc --corner tt --samples 0`, on the sources of commit 9abb33e before they were committed). It is a bench for the study, not a signed-off block: the extracted xpair_2x16 on an ideal 2.75 mA tail, the extracted varpair_s2_n20 behind ideal 500 fF coupling capacitors a side per row and 50 kOhm bias resistors at 0.30 of vdd, an ideal capacitor of 177.24 fF for the bank at code 8 and the estimates, and 0.76 nH of ideal coil with a loss resistor for a tank Q of 10. It runs 15 ns at a 0.5 ps maximum step at VCTRL 0.4 V and 0.6 V, and reads the frequency from the zero crossings and the swing from the crest of tankp over the last 3 ns. `tclsh sizing/tune_study.tcl compare sizing/tune/osc_tt.txt tt` then computes the study's figures at the same code, VCTRL and swing, with the oscillator's fixed capacitor in place of the bank.
+The kit's sg13_hv_svaricap holds its well-to-substrate diode with a junction potential of 0.1 V. At 125 C ngspice scales that potential below zero, and any transient with the cathode 0.3 V or more above the substrate stops at its first step (architecture 2.5). AC analysis is not affected, so the start-up bench runs at every corner, while the window bench and the study oscillator run at fast and tt only.
 
-| Figure | Oscillator | Study | Difference | Limit |
-|--------|------------|-------|------------|-------|
-| Swing at 0.4 V (mV) | 371.1 | set to the oscillator's | | |
-| f at VCTRL 0.4 V (GHz) | 9.8092 | 9.7898 | -0.198 % | 3 % |
-| f at VCTRL 0.6 V (GHz) | 9.8922 | 9.8719 | -0.206 % | 3 % |
-| Kvco (MHz/V) | 415.0 | 410.7 | -1.043 % | 15 %, same sign |
+## 13. Tests
 
-The study's varactor is the 8-gate table scaled to 40 gates, while the oscillator holds the drawn 40-gate pair, so the check also covers that scaling. A run of the same oscillator at a 0.25 ps maximum step gave frequencies 0.083 % lower and a Kvco 0.2 % lower, on the schematic at 1.1 nH during its development. The cases of `tests/tune_study.test` hold the comparison just past each tolerance (3.1 % in frequency at either end, 15.1 % in Kvco, a Kvco of the wrong sign) and just inside.
-
-## 8. A kit model hazard at 125 C
-
-The kit's sg13_hv_svaricap holds its well-to-substrate diode with a junction potential of 0.1 V. At 125 C ngspice scales that potential below zero, the diode's capacitance reads nan, and any transient with the cathode 0.3 V or more above the substrate stops at its first step ("Timestep too small", on the diode). AC analysis is not affected. The large-signal bench ties the substrate pin to the cathode, which leaves the gate current unchanged (the diode hangs on the cathode source) and changed the AC capacitance by 1.6e-8 relative at slow. The VCO cannot do that, so its transients at slow and fast_hot_low (both 125 C) will meet this with VCTRL at 0.3 V or more, and the study oscillator was run at tt only.
-
-## 9. Tests
-
-`tests/tune_study.test` drives the study's picks on hand-made frequency tables: Kvco just past each limit (199.9 and 600.1 MHz/V) and just inside, an overlap of 29.9 % and 30.1 %, band edges at 9.501 GHz and 10.499 GHz, the worst Kvco and the least overlap at the first and at the last code, bands out of code order, a 16-code table worked by hand, a table of 15 codes and missing, garbled and nan inputs, which fail. `tests/tune_data.test` drives the data runner with a stand-in `signoff`.
+`tests/tune_study.test` drives the study's figures on hand-made tables: band ends just past 9.45 GHz and 10.55 GHz in each direction, a margin of 1.49 and 1.51, a swing of 349 mV and 351 mV at slow, a fast swing just past the device limit, Kvco and overlap just past the targets, a gap between bands, a tail window open and empty, the least margin at the first and at the last code, the tank's conductance and margin by hand, covering bands ranked above others in both orders, the binding corner of the allowances in both orders, missing and garbled pair, mirror and coil tables, tails past the tables (counted and left out), plan settings from the command line, and the start-up compare just past and inside its 10 % in conductance and margin. The cases of the specification's rows (Kvco 199.9 and 600.1 MHz/V, overlap 29.9 % and 30.1 %, band edges at 9.501 GHz and 10.499 GHz) and of the oscillator compare stay as they were. `tests/window.test` and `tests/coil_table.test` hold the window script and the coil table, and `tests/tune_data.test` the pair and mirror kinds of the data runner.

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The pair is the fine tuning element of the VCO tank. Each svaricap is a MOS varactor in its own n-well: two interleaved combs of poly gates over one n+ diffusion, which is the cathode. The gates of one comb are G1 and face tankp, those of the other comb are G2 and face tankn, and all cathodes are one net, `w`, driven by VCTRL. In the VCO the gates are coupled to the tank through MIM capacitors and biased through rppd resistors at a gate level that the tuning study fixes (doc/tuning.md), so the C-V transition lies inside the 0.2 V to 1.0 V control range. As VCTRL rises the gate-to-cathode voltage falls, the capacitance falls and the frequency rises.
+The pair is the fine tuning element of the VCO tank. Each svaricap is a MOS varactor in its own n-well: two interleaved combs of poly gates over one n+ diffusion, which is the cathode. The gates of one comb are G1 and face tankp, those of the other comb are G2 and face tankn, and all cathodes are one net, `w`, driven by VCTRL. In the VCO the gates are coupled to the tank through MIM capacitors and biased through rppd resistors at a gate level that the band plan fixes (*tuning: band plan of the VCO*), so the C-V transition lies inside the 0.2 V to 1.0 V control range. As VCTRL rises the gate-to-cathode voltage falls, the capacitance falls and the frequency rises.
 
 A pair may be split into segments, each with its own gate pins, so that each segment can be biased at its own level. Every segment is one row of two svaricaps, the right one the mirror image of the left, so the gates of G1 and those of G2 each have their centroid on the row's centre.
 
@@ -22,7 +22,7 @@ Two test instances are signed off against hand-written schematics. Each varactor
 | varpair_s1_n8  | 1        | 8 (2 x Nx 4)             | 2       | 16.8 x 9.0    |
 | varpair_s2_n20 | 2        | 20 (2 x Nx 10)           | 4       | 30.0 x 15.8   |
 
-varpair_s2_n20 is the size that the tuning study chose for the VCO (doc/tuning.md): 40 gates a side at one gate level, which the VCO gets by joining the gate pins of both rows. varpair_s1_n8 is the unit whose measured C-V the study scales.
+varpair_s2_n20 is the size that the first tuning study chose for the VCO: 40 gates a side at one gate level, which the VCO gets by joining the gate pins of both rows. The joint band plan now takes 32 gates a side at 0.25 of vdd (*tuning: band plan of the VCO*, section 1), which its benches build from four varpair_s1_n8. varpair_s1_n8 is the unit whose measured C-V the study scales.
 
 ## 2. Layout
 
@@ -47,7 +47,7 @@ Both instances are signed off on their own netlists, named as their `extracted` 
 
 ## 4. Figures
 
-The benches drive the gates in antiphase about their DC level at 10 GHz and take the differential capacitance and Q on the gate port. `varpair_cv` is an AC analysis with the cathode swept from 0 V to 1.2 V in 0.05 V steps, and `varpair_lscv` the same sweep with 0.3, 0.6 and 0.9 V zero-to-peak on each gate, the capacitance taken as the fundamental of the gate current over whole periods divided by the drive. The post script `benches/varpair/cv.tcl` prints, from each table, the capacitance at 0.2 V and 1.0 V, the largest and smallest local slope between them and the ratio of the steepest to the shallowest 0.2 V segment. varpair_s1_n8 has its gates at 0 V, as in design review T3, and varpair_s2_n20 at 0.30 of vdd, its level in the VCO. For the tuning study `varpair_cv` and `varpair_lscv` also sweep the gates of varpair_s1_n8 from -1.6 V to 1.0 V against a cathode at 0.6 V. The large-signal bench ties the substrate pin to the cathode, because of a kit model hazard at 125 C (doc/tuning.md, section 8).
+The benches drive the gates in antiphase about their DC level at 10 GHz and take the differential capacitance and Q on the gate port. `varpair_cv` is an AC analysis with the cathode swept from 0 V to 1.2 V in 0.05 V steps, and `varpair_lscv` the same sweep with 0.3, 0.6 and 0.9 V zero-to-peak on each gate, the capacitance taken as the fundamental of the gate current over whole periods divided by the drive. The post script `benches/varpair/cv.tcl` prints, from each table, the capacitance at 0.2 V and 1.0 V, the largest and smallest local slope between them and the ratio of the steepest to the shallowest 0.2 V segment. varpair_s1_n8 has its gates at 0 V, as in design review T3, and varpair_s2_n20 at 0.30 of vdd, its level in the VCO. For the tuning study `varpair_cv` and `varpair_lscv` also sweep the gates of varpair_s1_n8 from -1.6 V to 1.0 V against a cathode at 0.6 V. The large-signal bench ties the substrate pin to the cathode, because of a kit model hazard at 125 C (*tuning: band plan of the VCO*, section 12).
 
 The figures below come from `signoff run signoff/primitives.toml --only spec,faults`, run on the sources of commit 9abb33e before they were committed, on the own extracted netlists. Capacitances are in fF.
 
