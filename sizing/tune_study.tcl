@@ -176,61 +176,62 @@ proc tune_study::read_capbank {path cell codes} {
     return [dict create capacitance $capacitance quality $quality source [dict get $bench source]]
 }
 
+# Points of one swept table, in rising x
+# pattern captures the x of each figure's name in thousandths, and point
+# is a lambda that takes the name, value and captured text, then the
+# table's path and figures and any extra words, and gives the rest of
+# the point.
+proc tune_study::sweep {path figures pattern point what args} {
+    set points {}
+    dict for {name value} $figures {
+        if {![regexp $pattern $name -> text]} {
+            continue
+        }
+        lappend points [list [expr {[scan $text %d] * 1e-3}] \
+            {*}[apply $point $name $value $text $path $figures {*}$args]]
+    }
+    if {[llength $points] < 2} {
+        error "$path: $what"
+    }
+    return [lsort -real -index 0 $points]
+}
+
 # Pair admittance at 10 GHz against tail current, per cell
-# Each cell keeps a list of {current_ma c_farad g_siemens vtail_v} in
-# rising current.
+# Each cell keeps a list of {current_ma c_farad g_siemens vtail_v}.
 proc tune_study::read_pair {path cells} {
     set bench   [read_bench $path "pair table"]
     set figures [dict get $bench figures]
 
     set pairs {}
     foreach cell $cells {
-        set points {}
-        dict for {name value} $figures {
-            if {![regexp "^cdiff_ff_${cell}_i(\[0-9\]+)\$" $name -> microamps]} {
-                continue
-            }
-            set tag i$microamps
-            set g     [need $path $figures gdiff_ms_${cell}_$tag]
-            set vtail [need $path $figures vtail_v_${cell}_$tag]
+        dict set pairs $cell [sweep $path $figures "^cdiff_ff_${cell}_i(\[0-9\]+)\$" [list {name value text path figures cell} {
+            set g     [need $path $figures gdiff_ms_${cell}_i$text]
+            set vtail [need $path $figures vtail_v_${cell}_i$text]
             if {$value <= 0} {
                 error "$path: $name is $value, not a capacitance"
             }
             if {$g >= 0} {
-                error "$path: gdiff_ms_${cell}_$tag is $g, so the pair gives no negative conductance"
+                error "$path: gdiff_ms_${cell}_i$text is $g, so the pair gives no negative conductance"
             }
-            lappend points [list [expr {[scan $microamps %d] * 1e-3}] [expr {$value * 1e-15}] \
-                [expr {$g * 1e-3}] $vtail]
-        }
-        if {[llength $points] < 2} {
-            error "$path: $cell needs two tail currents or more"
-        }
-        dict set pairs $cell [lsort -real -index 0 $points]
+            list [expr {$value * 1e-15}] [expr {$g * 1e-3}] $vtail
+        } tune_study] "$cell needs two tail currents or more" $cell]
     }
     return [dict create cells $pairs source [dict get $bench source]]
 }
 
-# Mirror output current against output voltage, per mirror
+# Mirror output current in mA against output voltage, per mirror
 proc tune_study::read_mirror {path mirrors} {
     set bench   [read_bench $path "mirror table"]
     set figures [dict get $bench figures]
 
     set table {}
     foreach mirror $mirrors {
-        set points {}
-        dict for {name value} $figures {
-            if {![regexp "^iout_ma_v(\[0-9\]+)_${mirror}\$" $name -> millivolts]} {
-                continue
-            }
+        dict set table $mirror [sweep $path $figures "^iout_ma_v(\[0-9\]+)_${mirror}\$" [list {name value text path figures} {
             if {$value <= 0} {
                 error "$path: $name is $value, not an output current"
             }
-            lappend points [list [expr {[scan $millivolts %d] * 1e-3}] $value]
-        }
-        if {[llength $points] < 2} {
-            error "$path: $mirror needs two output voltages or more"
-        }
-        dict set table $mirror [lsort -real -index 0 $points]
+            list $value
+        } tune_study] "$mirror needs two output voltages or more"]
     }
     return [dict create mirrors $table source [dict get $bench source]]
 }
@@ -782,10 +783,10 @@ proc tune_study::table_figures {table {bounds ""}} {
     variable codes
     variable vctrl_mv
     variable chord_mv
-    variable limits
-    if {$bounds ne ""} {
-        set limits $bounds
+    if {$bounds eq ""} {
+        set bounds $tune_study::limits
     }
+    set limits $bounds
 
     # Kvco over 0.2 V chords
     set kvco_min Inf
@@ -1479,6 +1480,8 @@ proc tune_study::study {plan data} {
     }
     set margin_top    [expr {1e3 * ([dict get $plan targets band_high] - [dict get $limits band_high])}]
     set margin_bottom [expr {1e3 * ([dict get $limits band_low] - [dict get $plan targets band_low])}]
+    lappend lines [figure allowance_margin_top_mhz    %.1f $margin_top]
+    lappend lines [figure allowance_margin_bottom_mhz %.1f $margin_bottom]
     lappend lines [figure allowance_held %d [expr {[dict get $shifts top_sum] <= $margin_top
                                                     && [dict get $shifts bottom_sum] <= $margin_bottom}]]
 

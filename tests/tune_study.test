@@ -810,6 +810,18 @@ test tune-12.1 {allowance shifts by hand} -body {
         [format %.2f [dict get $shifts top_sum]] [dict get $shifts bottom_corner]
 } -result {19.74 50.00 69.74 tt}
 
+# The targets sit 50 MHz outside the specification's band at each edge,
+# and scoring a corner against the targets leaves the specification's
+# own limits as they were.
+test tune-12.4 {edge margins between targets and specification} -body {
+    set before $tune_study::limits
+    set run [run_study study -plan $plan -data $cases]
+    tune_study::table_figures [dict get [tune_study::frequency_table [margin_setup [lrepeat 16 -6e-3]]] table] \
+        [dict get $case_plan targets]
+    list [values $run {allowance_margin_top_mhz allowance_margin_bottom_mhz}] \
+        [expr {$tune_study::limits eq $before}]
+} -result {{50.0 50.0} 1}
+
 test tune-12.2 {binding edge corner picked in either order} -body {
     set high [dict create band_low 9.40 band_high 10.70]
     set low  [dict create band_low 9.30 band_high 10.60]
