@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# textfile.tcl   Whole text of a required input file
+# textfile.tcl   Input files, run logs and the commit of outputs
 # ------------------------------------------------------------------
 
 namespace eval textfile {}
@@ -29,4 +29,18 @@ proc textfile::run_log {arguments} {
         return [file join $::env(SIGNOFF_DIR) run.log]
     }
     return ""
+}
+
+# Commit of the work tree at root, and whether the given paths under it
+# hold changes
+# Untracked files count, because a new bench is untracked until it is
+# committed. A tree that git cannot read fails.
+proc textfile::commit {root paths} {
+    if {[catch {exec git -C $root rev-parse --short HEAD} head]} {
+        error "git rev-parse failed: $head"
+    }
+    if {[catch {exec git -C $root status --porcelain -- {*}$paths} changes]} {
+        error "git status failed: $changes"
+    }
+    return [list $head [expr {[string trim $changes] ne ""}]]
 }

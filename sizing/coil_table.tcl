@@ -400,17 +400,12 @@ proc coil_table::compute {geometries corners folder shield} {
 
 proc coil_table::source_line {} {
     variable root
-    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
-        fail "cannot name the commit: $commit"
+    if {[catch {textfile::commit $root {models layout/spiral sizing/coil_table.tcl
+            sizing/coil_grid.tcl signoff}} state]} {
+        fail "cannot name the commit: $state"
     }
-    if {[catch {exec git -C $root status --porcelain -- models layout/spiral sizing/coil_table.tcl \
-            sizing/coil_grid.tcl signoff} changes]} {
-        fail "cannot read the work tree's state: $changes"
-    }
-    if {[string trim $changes] ne ""} {
-        append commit " with uncommitted changes"
-    }
-    return $commit
+    lassign $state commit dirty
+    return [expr {$dirty ? "$commit with uncommitted changes" : $commit}]
 }
 
 proc coil_table::table_lines {command geometries shield results} {

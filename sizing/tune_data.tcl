@@ -78,6 +78,8 @@ namespace eval tune_data {
     variable watched {layout cells benches signoff}
 }
 
+source [file join [file dirname [file normalize [info script]]] .. checks textfile.tcl]
+
 proc tune_data::kind_field {kind field} {
     variable kinds
     return [dict get $kinds $kind $field]
@@ -204,20 +206,10 @@ proc tune_data::command {kind bench corner schematic} {
 }
 
 # Commit of the sources, with -dirty for changes under the watched folders
-# Untracked files count, because a new bench is untracked until it is
-# committed.
 proc tune_data::commit {} {
     variable watched
-    if {[catch {exec git rev-parse --short HEAD} head]} {
-        error "git rev-parse failed: $head"
-    }
-    if {[catch {exec git status --porcelain -- {*}$watched} changes]} {
-        error "git status failed: $changes"
-    }
-    if {[string trim $changes] ne ""} {
-        append head -dirty
-    }
-    return $head
+    lassign [textfile::commit [pwd] $watched] head dirty
+    return [expr {$dirty ? "$head-dirty" : $head}]
 }
 
 # Kinds that share their benches, in the order chosen

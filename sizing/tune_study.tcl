@@ -281,10 +281,16 @@ proc tune_study::read_coils {path corners} {
     return [dict create families $families source [dict get $bench source]]
 }
 
-# Inputs of one corner, with the coil table that serves every corner
-proc tune_study::load_corner {plan folder corner} {
-    set data [read_corner $folder $corner $plan]
-    dict set data coils [read_coils [file join $folder coils.txt] [dict get $plan corners]]
+# Inputs of every corner, each with the one coil table that serves them
+proc tune_study::load_data {plan folder {corners ""}} {
+    if {$corners eq ""} {
+        set corners [dict get $plan corners]
+    }
+    set coils [read_coils [file join $folder coils.txt] [dict get $plan corners]]
+    set data {}
+    foreach corner $corners {
+        dict set data $corner [dict merge [read_corner $folder $corner $plan] [dict create coils $coils]]
+    }
     return $data
 }
 
@@ -318,7 +324,8 @@ proc tune_study::interpolate {points x column what} {
     set last  [lindex $points end 0]
     set slack [expr {0.1 * ($last - $first)}]
     if {$x < $first - $slack || $x > $last + $slack} {
-        error [format "%s at %g lies outside the table's %g to %g" $what $x $first $last]
+        return -code error -errorcode {TUNE_STUDY OUTSIDE} \
+            [format "%s at %g lies outside the table's %g to %g" $what $x $first $last]
     }
     set index 0
     while {$index < [llength $points] - 2 && $x > [lindex $points $index+1 0]} {
@@ -671,13 +678,11 @@ proc tune_study::operating_point {setup code vctrl {swing ""} {tally ""}} {
         lappend biased [list $scale $vgw $series $diff]
     }
 
+    set losses [list $bank_c $bank_q $bank_lead $q_var $coil_q $coil_ac]
     set frequency 10e9
     set varactor  [varactor_tank $biased]
     for {set pass 0} {$pass < 3} {incr pass} {
-        set omega [expr {2.0 * $pi * $frequency}]
-        set bank  [expr {$bank_c / (1.0 - $omega * $omega * $bank_lead * $bank_c)}]
-        set conductance [expr {$omega * $bank / $bank_q + $omega * [varactor_loss $biased] / $q_var
-                               + 1.0 / ($coil_q * $omega * $coil_ac)}]
+        lassign [tank_loss [expr {2.0 * $pi * $frequency}] $biased {*}$losses] bank conductance
         if {$swing eq ""} {
             set amplitude [expr {$tail / ($pi * $conductance)}]
             if {$amplitude > $swing_max} {
@@ -701,11 +706,15 @@ proc tune_study::operating_point {setup code vctrl {swing ""} {tally ""}} {
     }
 
     # Tank conductance at 10 GHz, where start-up margin is defined
-    set omega [expr {2.0 * $pi * 10e9}]
-    set bank  [expr {$bank_c / (1.0 - $omega * $omega * $bank_lead * $bank_c)}]
-    set reference [expr {$omega * $bank / $bank_q + $omega * [varactor_loss $biased] / $q_var
-                         + 1.0 / ($coil_q * $omega * $coil_ac)}]
+    lassign [tank_loss [expr {2.0 * $pi * 10e9}] $biased {*}$losses] bank reference
     return [list $frequency $amplitude $conductance $reference]
+}
+
+# Bank C behind its lead, and the tank's conductance, at one omega
+proc tune_study::tank_loss {omega biased bank_c bank_q bank_lead q_var coil_q coil_ac} {
+    set bank [expr {$bank_c / (1.0 - $omega * $omega * $bank_lead * $bank_c)}]
+    return [list $bank [expr {$omega * $bank / $bank_q + $omega * [varactor_loss $biased] / $q_var
+                              + 1.0 / ($coil_q * $omega * $coil_ac)}]]
 }
 
 # Differential C of every segment behind its coupling capacitors
@@ -770,8 +779,8 @@ proc tune_study::frequency_table {setup {tally ""}} {
     }
     return [dict create table $table amp_se_mv [expr {$least * 1e3}] \
                 amp_max_mv [expr {$greatest * 1e3}] margin $margin margin_code $margin_code \
-                g_max_ms [expr {$conductance_max * 1e3}] tail_ma [expr {$tail_max * 1e3}] \
-                tail_low_ma [expr {[lindex [dict get $setup tails] 0] * 1e3}]]
+                g_max_ms [expr {$conductance_max * 1e3}] tail_greatest_ma [expr {$tail_max * 1e3}] \
+                tail_least_ma [expr {[lindex [dict get $setup tails] 0] * 1e3}]]
 }
 
 # ------------------------------------------------------------------
@@ -995,16 +1004,16 @@ proc tune_study::candidates {plan family} {
 proc tune_study::score_terms {plan corner figures} {
     set targets [dict get $plan targets]
     set terms [dict create \
-        kvco_min  [expr {log(max([dict get $figures kvco_min], 1.0) / [dict get $targets kvco_min])}] \
-        kvco_max  [expr {log([dict get $targets kvco_max] / max([dict get $figures kvco_max], 1.0))}] \
-        overlap   [expr {log(max([dict get $figures overlap], 0.1) / [dict get $targets overlap])}] \
-        band_low  [expr {log([dict get $targets band_low] / [dict get $figures band_low])}] \
-        band_high [expr {log([dict get $figures band_high] / [dict get $targets band_high])}] \
-        margin    [expr {log(max([dict get $figures margin], 1e-3) / [dict get $targets margin])}]]
+        kvco_min  [expr {log(max([dict get $figures kvco_min], 1.0) / double([dict get $targets kvco_min]))}] \
+        kvco_max  [expr {log(double([dict get $targets kvco_max]) / max([dict get $figures kvco_max], 1.0))}] \
+        overlap   [expr {log(max([dict get $figures overlap], 0.1) / double([dict get $targets overlap]))}] \
+        band_low  [expr {log(double([dict get $targets band_low]) / [dict get $figures band_low])}] \
+        band_high [expr {log(double([dict get $figures band_high]) / [dict get $targets band_high])}] \
+        margin    [expr {log(max([dict get $figures margin], 1e-3) / double([dict get $targets margin]))}]]
     set amplitude [dict get $targets [expr {$corner eq "slow" ? "amplitude_slow" : "amplitude"}]]
-    dict set terms amplitude [expr {log(max([dict get $figures amp_se_mv], 1e-3) / $amplitude)}]
+    dict set terms amplitude [expr {log(max([dict get $figures amp_se_mv], 1e-3) / double($amplitude))}]
     if {$corner eq "fast"} {
-        dict set terms device [expr {log([dict get $plan device_swing_max_mv]
+        dict set terms device [expr {log(double([dict get $plan device_swing_max_mv])
                                          / [dict get $figures amp_max_mv])}]
     }
     # A gap between bands inside covered ends is scored apart, since the
@@ -1028,7 +1037,7 @@ proc tune_study::assess {plan data candidate} {
         set count  {}
         set result [frequency_table $setup count]
         set figures [table_figures [dict get $result table] [dict get $plan targets]]
-        foreach key {amp_se_mv amp_max_mv margin margin_code g_max_ms tail_ma tail_low_ma table} {
+        foreach key {amp_se_mv amp_max_mv margin margin_code g_max_ms tail_least_ma tail_greatest_ma table} {
             dict set figures $key [dict get $result $key]
         }
         dict set figures coil_l_nh [expr {[dict get $setup coil_l] * 1e9}]
@@ -1121,6 +1130,20 @@ proc tune_study::assess_centred {plan data candidate} {
     return [assess $plan $data $candidate]
 }
 
+# Assessment of one candidate, or "" for one whose tail lies past the
+# measured tables, which is counted in skipped with its reason
+proc tune_study::attempt {command key skipped_name} {
+    upvar 1 $skipped_name skipped
+    if {[catch {uplevel 1 $command} assessment options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ne {TUNE_STUDY OUTSIDE}} {
+            return -options $options $assessment
+        }
+        dict incr skipped "$key: $assessment"
+        return ""
+    }
+    return $assessment
+}
+
 # Joint grid of pair, mirror, bank, varactor and coil family
 # The tail trim only moves swing and margin, so it is tried afterwards on
 # the best candidate of every pair and mirror.
@@ -1137,17 +1160,12 @@ proc tune_study::search {plan data} {
                         foreach coil [dict get $plan coil_families] {
                             set candidate [dict merge $varactor [dict create pair $pair \
                                 mirror $mirror bank $bank coil $coil trim_ma 0.0]]
-                            # A tail past the measured tables is no candidate,
-                            # and is counted with its reason.
-                            if {[catch {assess_centred $plan $data $candidate} assessment]} {
-                                if {![string match "* lies outside the table's *" $assessment]} {
-                                    error $assessment
-                                }
-                                dict incr skipped "$pair $mirror: $assessment"
+                            set key "$pair $mirror"
+                            set assessment [attempt {assess_centred $plan $data $candidate} $key skipped]
+                            if {$assessment eq ""} {
                                 continue
                             }
                             incr count
-                            set key "$pair $mirror"
                             if {![dict exists $leaders $key]
                                     || [better $assessment [dict get $leaders $key]]} {
                                 dict set leaders $key $assessment
@@ -1169,11 +1187,8 @@ proc tune_study::search {plan data} {
             }
             set candidate [dict get $leader candidate]
             dict set candidate trim_ma $trim
-            if {[catch {assess $plan $data $candidate} assessment]} {
-                if {![string match "* lies outside the table's *" $assessment]} {
-                    error $assessment
-                }
-                dict incr skipped "$key: $assessment"
+            set assessment [attempt {assess $plan $data $candidate} $key skipped]
+            if {$assessment eq ""} {
                 continue
             }
             incr count
@@ -1322,8 +1337,8 @@ proc tune_study::corner_lines {prefix assessment} {
         lappend lines [figure ${stem}margin        %.3f [dict get $figures margin]]
         lappend lines [figure ${stem}margin_code   %d   [dict get $figures margin_code]]
         lappend lines [figure ${stem}g_max_ms      %.3f [dict get $figures g_max_ms]]
-        lappend lines [figure ${stem}tail_ma       %.3f [dict get $figures tail_low_ma]]
-        lappend lines [figure ${stem}tail_max_ma   %.3f [dict get $figures tail_ma]]
+        lappend lines [figure ${stem}tail_ma       %.3f [dict get $figures tail_least_ma]]
+        lappend lines [figure ${stem}tail_max_ma   %.3f [dict get $figures tail_greatest_ma]]
         lappend lines [figure ${stem}coil_q        %.2f [dict get $figures coil_q]]
     }
     return $lines
@@ -1333,20 +1348,20 @@ proc tune_study::corner_lines {prefix assessment} {
 # Amplitude window and allowances
 # ------------------------------------------------------------------
 
-# Tail current that the swing target needs at slow, and the current at
-# which the swing at fast reaches the device-voltage limit
+# Window of the candidate's tail, scaled as a whole
 # The swing is the tail over pi G wherever it is not held at the ceiling,
-# so both bounds scale the candidate's own tail.
+# so the least swing at slow asks for the tail scaled by target / swing,
+# and the greatest at fast allows it scaled by limit / swing. The window
+# is open when some scale meets both, and both bounds are given as the
+# tail at code 0 at slow.
 proc tune_study::window {plan assessment} {
-    set pi [expr {acos(-1.0)}]
     set slow [dict get $assessment corners slow]
     set fast [dict get $assessment corners fast]
-    set low  [expr {$pi * [dict get $plan targets amplitude_slow] * [dict get $slow g_max_ms] * 1e-3}]
-    set high [expr {[dict get $fast tail_low_ma] * [dict get $plan device_swing_max_mv]
-                    / [dict get $fast amp_max_mv]}]
-    set open [expr {[dict get $slow tail_low_ma] >= $low && [dict get $fast tail_ma] <= $high}]
-    return [dict create low $low high $high slow [dict get $slow tail_low_ma] \
-                fast [dict get $fast tail_ma] open $open]
+    set need  [expr {double([dict get $plan targets amplitude_slow]) / [dict get $slow amp_se_mv]}]
+    set allow [expr {double([dict get $plan device_swing_max_mv]) / [dict get $fast amp_max_mv]}]
+    set tail  [dict get $slow tail_least_ma]
+    return [dict create low [expr {$tail * $need}] high [expr {$tail * $allow}] \
+                slow $tail fast [dict get $fast tail_least_ma] open [expr {$allow >= $need}]]
 }
 
 # Edge shift of every allowance at the band's binding ends
@@ -1409,16 +1424,11 @@ proc tune_study::allowance_shifts {plan data assessment} {
 # ------------------------------------------------------------------
 
 # Commit of the study's own sources, for the header of its output
+# The data folder is left out, as the study's own output lands there.
 proc tune_study::source_commit {} {
     variable here
-    if {[catch {exec git -C $here rev-parse --short HEAD} commit]} {
-        return "outside a git work tree"
-    }
-    # The data folder is left out, as the study's own output lands there.
-    if {[catch {exec git -C $here status --porcelain -- . ../checks ../models :!tune} changes]} {
-        return "at commit $commit"
-    }
-    if {$changes ne ""} {
+    lassign [textfile::commit $here {. ../checks ../models :!tune}] commit dirty
+    if {$dirty} {
         return "at commit $commit with uncommitted changes in sizing, checks or models"
     }
     return "at commit $commit"
@@ -1460,11 +1470,12 @@ proc tune_study::study {plan data} {
     # Amplitude window
     if {"slow" in [dict get $plan corners] && "fast" in [dict get $plan corners]} {
         set window [window $plan $best]
-        lappend lines [figure window_i_low_ma     %.3f [dict get $window low]]
         lappend lines [figure window_tail_slow_ma %.3f [dict get $window slow]]
-        lappend lines [figure window_i_high_ma    %.3f [dict get $window high]]
         lappend lines [figure window_tail_fast_ma %.3f [dict get $window fast]]
+        lappend lines [figure window_i_low_ma     %.3f [dict get $window low]]
+        lappend lines [figure window_i_high_ma    %.3f [dict get $window high]]
         lappend lines [figure window_open         %d   [dict get $window open]]
+        lappend lines "# window currents are the tail at code 0 at slow, scaled to meet the swing target there and the device limit at fast"
     } else {
         lappend lines "# no amplitude window, as the plan lacks the slow or the fast corner"
     }
@@ -1547,7 +1558,7 @@ proc tune_study::compare {plan folder path corner} {
         }
     }
 
-    set data      [load_corner $plan $folder $corner]
+    set data      [dict get [load_data $plan $folder $corner] $corner]
     set candidate [dict get $plan design]
     dict set candidate inductance_nh [dict get $osc l_nh]
 
@@ -1630,7 +1641,7 @@ proc tune_study::startup {plan folder path corner} {
         error "$path: itail_ma must be above zero"
     }
 
-    set data      [load_corner $plan $folder $corner]
+    set data      [dict get [load_data $plan $folder $corner] $corner]
     set candidate [dict get $plan design]
     lassign [pair_at [dict get $data pair] [dict get $candidate pair] $tail] pair_c pair_g
     # The bench joins the bank to the tank with no lead.
@@ -1722,11 +1733,7 @@ proc tune_study::main {arguments} {
         switch -- $command {
             study {
                 set plan [read_plan $plan_path $settings]
-                set data {}
-                foreach corner [dict get $plan corners] {
-                    dict set data $corner [load_corner $plan $folder $corner]
-                }
-                set lines [study $plan $data]
+                set lines [study $plan [load_data $plan $folder]]
             }
             evaluate {
                 set lines [evaluate [lindex $positional 0]]

@@ -38,8 +38,9 @@ set tune_folder [file join $scratch sizing tune]
 set bin         [file join $scratch bin]
 
 file delete -force $scratch
-file mkdir [file join $scratch sizing] $bin
+file mkdir [file join $scratch sizing] [file join $scratch checks] $bin
 file copy $script $tree_script
+file copy [file join [file dirname $here] checks textfile.tcl] [file join $scratch checks]
 
 # Fake signoff
 # The plan in its folder gives, for each bench, the case of its run.log,
@@ -105,6 +106,9 @@ exit 0
 # A file of changes in its folder makes the watched folders dirty.
 set fake_git {#!@TCLSH@
 set bin [file dirname [file normalize [info script]]]
+if {[lindex $argv 0] eq "-C"} {
+    set argv [lrange $argv 2 end]
+}
 switch -- [lindex $argv 0] {
     rev-parse {
         puts 0a1b2c3

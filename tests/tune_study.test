@@ -567,6 +567,15 @@ test tune-10.5 {Kvco and overlap just past the targets miss} -body {
         [missed tt kvco_max 559.9] [missed tt overlap 39.9] [missed tt overlap 40.1]
 } -result {kvco_min {} kvco_max {} overlap {}}
 
+# Whole numbers, as a plan or a table may give them, are divided as
+# reals: a Kvco of 600 MHz/V against 560 misses by log(560/600).
+test tune-10.12 {score terms of whole numbers are the same as of reals} -body {
+    set whole [tune_study::score_terms $case_plan tt [corner_case kvco_max 600 kvco_min 210]]
+    set real  [tune_study::score_terms $case_plan tt [corner_case kvco_max 600.0 kvco_min 210.0]]
+    list [format %.4f [dict get $whole kvco_max]] [format %.4f [dict get $whole kvco_min]] \
+        [expr {$whole eq $real}]
+} -result {-0.0690 -0.0465 1}
+
 test tune-10.6 {a gap between bands misses coverage, a short end only its end} -body {
     list [missed tt covered 0] [missed tt covered 0 band_low 9.46]
 } -result {coverage band_low}
@@ -581,25 +590,30 @@ test tune-10.11 {covering bands rank first, then the nearer band or the greater 
         [tune_study::better $wide $covering] [tune_study::better $covering $wide]
 } -result {1 0 1 0 1 0}
 
-# Window from two corners: 350 mV at slow over pi G of 4 mS needs
-# 4.3982 mA, and 2.5 mA swinging 600 mV at fast reaches 900 mV at
-# 3.75 mA.
-proc window_case {slow_tail fast_tail} {
-    set slow [corner_case g_max_ms 4.0 tail_low_ma $slow_tail tail_ma $slow_tail]
-    set fast [corner_case amp_max_mv 600 tail_low_ma $fast_tail tail_ma $fast_tail]
+# Window of a tail of 4.0 mA at code 0 at slow: the least swing there
+# asks for the tail scaled by 350 / swing, and the greatest swing at fast
+# allows it scaled by 900 / swing (the case plan's device limit).
+proc window_case {slow_swing fast_swing} {
+    set slow [corner_case amp_se_mv $slow_swing tail_least_ma 4.0 tail_greatest_ma 4.6]
+    set fast [corner_case amp_max_mv $fast_swing tail_least_ma 4.4 tail_greatest_ma 5.0]
     set window [tune_study::window $::case_plan [dict create corners [dict create slow $slow fast $fast]]]
     return [lmap key {low high open} {format %.4f [dict get $window $key]}]
 }
 
-test tune-10.7 {tail window open and empty} -body {
-    list [window_case 4.5 2.5] [window_case 4.3 2.5]
-} -result {{4.3982 3.7500 1.0000} {4.3982 3.7500 0.0000}}
+# 4.0 x 350 / 400 = 3.5 mA and 4.0 x 900 / 600 = 6.0 mA. At a slow swing
+# of 350 mV the scale needed is 1, and a fast swing of 899 mV and 901 mV
+# allows 1.0011 and 0.9989 of it.
+test tune-10.7 {tail window open, just open and just empty} -body {
+    list [window_case 400 600] [window_case 350 899] [window_case 350 901]
+} -result {{3.5000 6.0000 1.0000} {4.0000 4.0044 1.0000} {4.0000 3.9956 0.0000}}
 
-test tune-10.8 {tail above the fast bound closes the window} -body {
-    set slow [corner_case g_max_ms 4.0 tail_low_ma 4.5 tail_ma 4.5]
-    set fast [corner_case amp_max_mv 950 tail_low_ma 2.5 tail_ma 2.6]
-    dict get [tune_study::window $case_plan [dict create corners [dict create slow $slow fast $fast]]] open
-} -result 0
+# A tail that swings only 300 mV at slow misses the target, but scaled by
+# 7/6 it meets it while the fast swing stays under the limit, so the
+# window is open. The reverse case, a tail too strong at fast and weak at
+# slow, has none.
+test tune-10.8 {window open for a mis-scaled tail, empty when the bounds cross} -body {
+    list [window_case 300 600] [window_case 300 800]
+} -result {{4.6667 6.0000 1.0000} {4.6667 4.5000 0.0000}}
 
 # Setup of one corner for the margin cases: every code alike but for the
 # pair's conductance

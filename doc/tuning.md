@@ -96,7 +96,7 @@ The window bench `benches/tune/window.sp` (`signoff sim signoff/tune.toml tune_w
 
 |Vgs| and |Vds| are equal and set the peak, and |Vgd| is twice the swing. The pair reaches 1.65 V at 2.861 mA and 778.7 mV at VCTRL 1.0 V, and at 3.025 mA and 775.0 mV at 0.2 V, so the search holds the fast swing to 775.0 mV.
 
-At code 15, where the tank loses most at both corners, its conductance is 2.847 mS at slow and 1.412 mS at fast. The swing target at slow then needs pi x 350 mV x 2.847 mS = 3.130 mA, and the rating at fast allows pi x 775 mV x 1.412 mS = 3.438 mA, so a tail may rise by at most 9.8 % from slow to fast. A tail that held its value over the corners would fit. The chosen mirror, however, gives 11 % under its ratio at slow, where the tail node sits at 0.22 V and its output device has left saturation, and 4 % over it at fast, so with the trim the tail at code 15 rises by 14.5 % (3.257 mA to 3.729 mA) and the window is empty. At code 0 the study gives the same verdict (3.130 mA needed at slow against 2.800 mA allowed at fast), and so does the bench: 2.861 mA at fast against the 3.134 mA that the fixed tail of attempt 1 needs at slow.
+At code 15, where the tank loses most at both corners, its conductance is 2.847 mS at slow and 1.412 mS at fast. The swing target at slow then needs pi x 350 mV x 2.847 mS = 3.130 mA, and the rating at fast allows pi x 775 mV x 1.412 mS = 3.438 mA, so a tail may rise by at most 9.8 % from slow to fast. A tail that held its value over the corners would fit. The chosen mirror, however, gives 11 % under its ratio at slow, where the tail node sits at 0.22 V and its output device has left saturation, and 4 % over it at fast, so with the trim the tail at code 15 rises by 14.5 % (3.257 mA to 3.729 mA) and the window is empty. The study states the window on the candidate's tail scaled as a whole, as its tail at code 0 at slow: 2.554 mA or more meets 350 mV at slow, and 2.378 mA or less keeps the fast swing under 775 mV, so no scale of this tail fits. The bench gives the same verdict at fast: 2.861 mA at code 0 against the 3.134 mA that the fixed tail of attempt 1 needs at slow.
 
 The trim moves current from the high-Q codes to the low-Q ones of one corner, and it raised the least swing at slow to 364 mV against 336 mV for the best fixed tail (section 9). The spread that empties the window lies between corners, in the tank's Q and in the mirror's headroom at slow. A tail source that keeps its current with 0.2 V across it, or amplitude control, which architecture 2.3 names as the next remedy, belongs to the VCO's bias network.
 
