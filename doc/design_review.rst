@@ -275,7 +275,7 @@ effort of the fix.
      - The sizing targets use 1.5, segment offsets stay off the 0.2 V grid,
        and the design notes plot f against VCTRL at 0.05 V steps.
      - Covered in part. The band plan (*tuning: band plan of the VCO*,
-       section 11, commit c19e9c2) tabulates f against VCTRL at 0.05 V
+       section 11, commit b0b2b5e) tabulates f against VCTRL at 0.05 V
        steps for every code at tt, and the study's offset scheme keeps
        every segment 0.03 V off the 0.2 V grid at each corner's vdd. Open,
        step 6 (the full-form tune run on the VCO).
@@ -465,7 +465,7 @@ and T5 is covered in part by the spiral of step 5.
        the VCO is drawn.
      - medium
      - The C-V bench and the tuning study run at all seven corners.
-     - Covered by the band plan at all seven corners at commit c19e9c2,
+     - Covered by the band plan at all seven corners at commit b0b2b5e,
        with the coil's Q of each corner from the spiral model: the
        greatest Kvco sits at fast_mos_slow_rc (456.1 MHz/V) and the least
        at slow (200.1 MHz/V) (*tuning: band plan of the VCO*, section 5).
@@ -522,7 +522,7 @@ step 10.
        slow_mos_fast_rc, run outside CI) to 2.007 at the seven corners
        (doc/capbank.md, section 4). ``sizing/tune/CELL_CORNER.txt`` holds the three
        instances' tables. The joint band plan on them (*tuning: band plan of
-       the VCO*, section 5, commit c19e9c2) covers 9.45 GHz to 10.55 GHz at every
+       the VCO*, section 5, commit b0b2b5e) covers 9.45 GHz to 10.55 GHz at every
        corner with 63 % overlap or more, but its allowances exceed the
        50 MHz edge margin (section 8), so the band rows stay open.
    * - U2
@@ -558,7 +558,7 @@ step 10.
      - One joint search over coil, pair width, tail, bank and varactor,
        with three recorded attempts and the best figure on the band rows
        if it does not close.
-     - Covered. ``sizing/tune/study.txt`` (commit c19e9c2) searched 1748
+     - Covered. ``sizing/tune/study.txt`` (commit b0b2b5e) searched 1748
        candidates over four pairs of 1.5 um or wider fingers, three
        mirrors, two banks, twelve varactors and six coil families, with
        four attempts in *tuning: band plan of the VCO*, section 9. Pairs over 16 um a side

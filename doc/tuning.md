@@ -14,7 +14,7 @@ The chosen design is listed below. Its name in `sizing/tune/study.txt` is `singl
 | Bank | capbank_4b_m35 |
 | Varactor | 32 gates a side of sg13_hv_svaricap at 0.25 of vdd, behind 1000 fF of MIM a side |
 
-The figures come from `tclsh sizing/tune_study.tcl study` at commit c19e9c2, whose whole output is `sizing/tune/study.txt`.
+The figures come from `tclsh sizing/tune_study.tcl study` at commit b0b2b5e, whose whole output is `sizing/tune/study.txt`.
 
 ## 2. Inputs
 
@@ -116,7 +116,7 @@ The sum exceeds the 50 MHz between the targets and the specification at both edg
 
 ## 9. Attempts
 
-Four runs of the study were recorded, each at commit 98801d7 on the same data, with one plan key set on the command line. None closes every target. The fix of commit c19e9c2, after which the study prints its edge margins, changed none of the figures below (the plan's run gave the same output at both commits but for the two new lines).
+Four runs of the study were recorded, each at commit 98801d7 on the same data, with one plan key set on the command line. None closes every target. The later commits c19e9c2 (the edge margins printed) and b0b2b5e (the window judged on the tail scaled as a whole) changed none of the figures below; the plan's run gave the same output at all three commits but for those lines.
 
 | Attempt | Command | Chosen | Least margin at slow | Least swing at slow (mV) | Fast swing (mV) | Kvco (MHz/V) | Misses |
 |---------|---------|--------|----------------------|--------------------------|-----------------|--------------|--------|
