@@ -1528,16 +1528,21 @@ proc tune_study::evaluate {path} {
     return $lines
 }
 
-# Study frequency at the oscillator's own L, fixed C and swing
-proc tune_study::compare {plan folder path corner} {
-    variable codes
-
+# A bench compare needs the plan's design and one of its corners
+proc tune_study::check_design {plan corner} {
     if {![dict exists $plan design]} {
         error "plan has no design to compare"
     }
     if {$corner ni [dict get $plan corners]} {
         error "corner $corner is not in the plan"
     }
+}
+
+# Study frequency at the oscillator's own L, fixed C and swing
+proc tune_study::compare {plan folder path corner} {
+    variable codes
+
+    check_design $plan $corner
     set figures [read_prefixed $path "oscillator output" osc_]
     set osc {}
     foreach name {code vctrl_lo_v vctrl_hi_v f_ghz_lo f_ghz_hi amp_se_mv_lo amp_se_mv_hi
@@ -1628,12 +1633,7 @@ proc tune_study::compare {plan folder path corner} {
 proc tune_study::startup {plan folder path corner} {
     variable codes
 
-    if {![dict exists $plan design]} {
-        error "plan has no design to compare"
-    }
-    if {$corner ni [dict get $plan corners]} {
-        error "corner $corner is not in the plan"
-    }
+    check_design $plan $corner
     set bench   [read_bench $path "start-up bench output"]
     set figures [dict get $bench figures]
     set tail    [need $path $figures itail_ma]

@@ -809,6 +809,29 @@ test tune-13.5 {plan settings from the command line replace keys and are checked
         [dict get $short code] [string match {usage: *} [dict get $short errors]]
 } -result {0 1 1 1 1 1 1 1}
 
+# The commit stamp of the study's output, in a scratch repository and in
+# a folder outside any work tree, both in the system's temporary folder
+test tune-13.6 {commit stamp clean, with changes, and outside a work tree} -setup {
+    set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    set repository [file join $base tune_study_repository_[pid]]
+    set outside    [file join $base tune_study_outside_[pid]]
+    file mkdir $repository $outside
+    exec git -C $repository init -q
+    exec git -C $repository -c user.name=test -c user.email=test@localhost commit -q --allow-empty -m start
+    set head [exec git -C $repository rev-parse --short HEAD]
+} -body {
+    set clean [textfile::commit $repository .]
+    set channel [open [file join $repository added.txt] w]
+    puts $channel one
+    close $channel
+    set changed [textfile::commit $repository .]
+    set failed [catch {textfile::commit $outside .} message]
+    list [expr {$clean eq [list $head 0]}] [expr {$changed eq [list $head 1]}] $failed \
+        [string match {git rev-parse failed: *} $message]
+} -cleanup {
+    file delete -force $repository $outside
+} -result {1 1 1 1}
+
 # ------------------------------------------------------------------
 # Allowances
 # ------------------------------------------------------------------
