@@ -11,10 +11,11 @@ namespace eval tune_data {
     # Each kind names its configuration, its bench and the figure names
     # it keeps, and writes sizing/tune/KIND_CORNER.txt. A kind with codes
     # needs each of its stems with every code from 0, one with cells and
-    # currents needs STEM_CELL_iCURRENT for each of them, and one with
-    # neither needs its names as they stand. The three banks share one
-    # bench. The mirror kind keeps the three tail mirrors and leaves out
-    # mirror_1x8, which the VCO doesn't use.
+    # currents needs STEM_CELL_iCURRENT for each of them, one with mirrors
+    # and voltages needs STEM_MIRROR and iout_ma_vVOLTAGE_MIRROR for each
+    # of them, and one with none of these needs its names as they stand.
+    # The three banks share one bench. The mirror kind keeps the three
+    # tail mirrors and leaves out mirror_1x8, which the VCO doesn't use.
     variable kinds {
         capbank_4b_m35 {
             config  signoff/primitives_crossings.toml
@@ -44,7 +45,7 @@ namespace eval tune_data {
             needed   {cdiff_ff gdiff_ms vtail_v}
             codes    0
             cells    {xpair_2x16 xpair_2x8_w2 xpair_2x16_w15 xpair_2x16_w2 xpair_2x24_w2}
-            currents {2000 2500 3000 3500 4000}
+            currents {500 1000 1500 2000 2500 3000 3500 4000}
         }
         varactor {
             config  signoff/primitives_crossings.toml
@@ -54,20 +55,15 @@ namespace eval tune_data {
             codes   0
         }
         mirror {
-            config  signoff/primitives_crossings.toml
-            bench   ratio
-            keep    {^ratio_err_pct_mirror_2x(48|60|70)$ ^iout_ma_v[0-9]+_mirror_2x(48|60|70)$
-                     ^vref_mirror_2x(48|60|70)$}
-            needed  {vref_mirror_2x48 ratio_err_pct_mirror_2x48
-                     iout_ma_v0200_mirror_2x48 iout_ma_v0300_mirror_2x48 iout_ma_v0400_mirror_2x48
-                     iout_ma_v0500_mirror_2x48 iout_ma_v0600_mirror_2x48 iout_ma_v0700_mirror_2x48
-                     vref_mirror_2x60 ratio_err_pct_mirror_2x60
-                     iout_ma_v0200_mirror_2x60 iout_ma_v0300_mirror_2x60 iout_ma_v0400_mirror_2x60
-                     iout_ma_v0500_mirror_2x60 iout_ma_v0600_mirror_2x60 iout_ma_v0700_mirror_2x60
-                     vref_mirror_2x70 ratio_err_pct_mirror_2x70
-                     iout_ma_v0200_mirror_2x70 iout_ma_v0300_mirror_2x70 iout_ma_v0400_mirror_2x70
-                     iout_ma_v0500_mirror_2x70 iout_ma_v0600_mirror_2x70 iout_ma_v0700_mirror_2x70}
-            codes   0
+            config   signoff/primitives_crossings.toml
+            bench    ratio
+            keep     {^ratio_err_pct_mirror_2x(48|60|70)$ ^iout_ma_v[0-9]+_mirror_2x(48|60|70)$
+                      ^vref_mirror_2x(48|60|70)$}
+            needed   {vref ratio_err_pct}
+            codes    0
+            mirrors  {mirror_2x48 mirror_2x60 mirror_2x70}
+            voltages {0100 0150 0200 0250 0300 0350 0400 0450 0500 0550 0600 0650 0700
+                      0750 0800 0850 0900 0950 1000}
         }
     }
 
@@ -96,6 +92,18 @@ proc tune_data::needed_names {kind} {
                 foreach stem $needed {
                     lappend names ${stem}_${cell}_i$current
                 }
+            }
+        }
+        return $names
+    }
+    if {[dict exists $kinds $kind mirrors]} {
+        set names {}
+        foreach mirror [kind_field $kind mirrors] {
+            foreach stem $needed {
+                lappend names ${stem}_$mirror
+            }
+            foreach voltage [kind_field $kind voltages] {
+                lappend names iout_ma_v${voltage}_$mirror
             }
         }
         return $names

@@ -49,9 +49,10 @@ set ratios = ( 8 24 30 35 )
 * Quoted, as set reads an unquoted 1x8 as the number 1
 set sizes = ( "1x8" "2x48" "2x60" "2x70" )
 
-* Output voltages over the VCO's tail range, and their names in mV
-set tail_volts = ( 0.2 0.3 0.4 0.5 0.6 0.7 )
-set tail_names = ( "0200" "0300" "0400" "0500" "0600" "0700" )
+* Names in mV of the output voltages over the VCO's tail range, 0.1 V
+* to 1.0 V in 50 mV steps. The pair's tail node sits between 0.12 V (4 mA
+* at slow_cold) and 0.9 V (0.5 mA at fast) over the pair table.
+set tail_names = ( "0100" "0150" "0200" "0250" "0300" "0350" "0400" "0450" "0500" "0550" "0600" "0650" "0700" "0750" "0800" "0850" "0900" "0950" "1000" )
 
 * Reference drain voltages
 op
@@ -94,14 +95,14 @@ foreach k 1 2 3 4
   echo "iout_high_ma_mirror_$size = $&high"
   destroy all
 
-  * Output current at each tail voltage
-  foreach j 1 2 3 4 5 6
-    alter vout$size dc = $tail_volts[$j]
-    op
-    let iout_ma = -1000 * i(vout$size)
-    echo "iout_ma_v$tail_names[$j]_mirror_$size = $&iout_ma"
-    destroy all
+  * Output current at each tail voltage, one sweep over the range
+  dc vout$size 0.1 1.0 0.05
+  let iout_ma = -1000 * i(vout$size)
+  foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+    let point = iout_ma[$j - 1]
+    echo "iout_ma_v$tail_names[$j]_mirror_$size = $&point"
   end
+  destroy all
 end
 .endc
 .end

@@ -53,7 +53,7 @@ set num_threads=1
 set numdgt=8
 set cells = ( xpair_2x16 xpair_2x8_w2 xpair_2x16_w15 xpair_2x16_w2 xpair_2x24_w2 )
 
-foreach current 2000 2500 3000 3500 4000
+foreach current 500 1000 1500 2000 2500 3000 3500 4000
   let amps = $current * 1e-6
   foreach cell $cells
     alter it_$cell dc = $&amps

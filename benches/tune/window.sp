@@ -18,6 +18,8 @@ Xcell tankp tankn tail vss xpair_2x8_w2
 .ends study_pair
 
 * Bank code of capbank_4b_m35, its pins at 0 or vdd
+* The window is run at codes 0 and 15, each as its own run:
+* signoff sim signoff/tune.toml tune_window --at code=15 ...
 .param code     = 0
 
 * Varactor coupling per instance and side, bias resistors and gate level
@@ -28,10 +30,10 @@ Xcell tankp tankn tail vss xpair_2x8_w2
 * Buffer input, differential
 .param cbuf     = 10f
 
-* Tail currents: first, step and count
-.param ifirst   = 2.0m
+* Tail currents: first, step and count, 0.5 mA to 4.0 mA
+.param ifirst   = 0.5m
 .param istep    = 0.5m
-.param icount   = 5
+.param icount   = 8
 
 * VCTRL ends
 .param vlo      = 0.2
