@@ -213,7 +213,7 @@ foreach cell $bank_cells {
 }
 
 set pair_cells    {xpair_2x16 xpair_2x8_w2 xpair_2x16_w15 xpair_2x16_w2 xpair_2x24_w2}
-set pair_currents {2000 2500 3000 3500 4000}
+set pair_currents {500 1000 1500 2000 2500 3000 3500 4000}
 set pair_text     [expected_text $pair_words 0a1b2c3 pair {^(cdiff_ff|gdiff_ms|vtail_v)_xpair_[0-9a-z_]+_i[0-9]+ = }]
 
 set mirror_text [expected_text $mirror_words 0a1b2c3 mirror \
@@ -267,15 +267,15 @@ test tune_data-1.2 {a 16-code table holds both stems of every code and nothing e
         [lindex [split [string trim [tune_text capbank_4b_m45_tt.txt]] \n] end]
 } -result {1 {q_capbank_4b_m45_c15 = 2.74500000e+01}}
 
-test tune_data-1.3 {pair figures of five cells at five currents are written at full precision} -setup {
+test tune_data-1.3 {pair figures of five cells at eight currents are written at full precision} -setup {
     prepare {tune_pair_cap {run pair}}
 } -body {
     set run [run_tune -kind pair tt]
     list [dict get $run code] [dict get $run errors] \
-        [string match {sizing/tune/pair_tt.txt: 75 figures in * s} [dict get $run output]] \
+        [string match {sizing/tune/pair_tt.txt: 120 figures in * s} [dict get $run output]] \
         [tune_files] [expr {[tune_text pair_tt.txt] eq $pair_text}] \
         [lindex [split [tune_text pair_tt.txt] \n] 3]
-} -result {0 {} 1 pair_tt.txt 1 {vtail_v_xpair_2x16_i2000 = 3.77043485e-01}}
+} -result {0 {} 1 pair_tt.txt 1 {vtail_v_xpair_2x16_i500 = 5.57091409e-01}}
 
 test tune_data-1.4 {figures of post.log join those of run.log} -setup {
     prepare {tune_pair_cap {run pair_no_last post pair_post}}
@@ -375,17 +375,17 @@ test tune_data-1.14 {the pair table holds the three stems of every cell and curr
     run_tune -kind pair tt
     list [llength [table_names pair_tt.txt]] [expr {[lsort [table_names pair_tt.txt]] eq [pair_names]}] \
         [lindex [split [string trim [tune_text pair_tt.txt]] \n] end]
-} -result {75 1 {gdiff_ms_xpair_2x24_w2_i4000 = -7.1070471e+00}}
+} -result {120 1 {gdiff_ms_xpair_2x24_w2_i4000 = -7.0971263e+00}}
 
 test tune_data-1.15 {mirror table keeps the three tail mirrors and leaves out 1x8} -setup {
     prepare {ratio {run mirror}}
 } -body {
     set run [run_tune -kind mirror tt]
     list [dict get $run code] [dict get $run errors] \
-        [string match {sizing/tune/mirror_tt.txt: 24 figures in * s} [dict get $run output]] \
+        [string match {sizing/tune/mirror_tt.txt: 63 figures in * s} [dict get $run output]] \
         [calls] [tune_files] [expr {[tune_text mirror_tt.txt] eq $mirror_text}] \
         [lrange [table_names mirror_tt.txt] 0 4] [string match *1x8* [tune_text mirror_tt.txt]]
-} -result {0 {} 1 {{sim signoff/primitives_crossings.toml ratio --corner tt --samples 0}} mirror_tt.txt 1 {vref_mirror_2x48 ratio_err_pct_mirror_2x48 iout_ma_v0200_mirror_2x48 iout_ma_v0300_mirror_2x48 iout_ma_v0400_mirror_2x48} 0}
+} -result {0 {} 1 {{sim signoff/primitives_crossings.toml ratio --corner tt --samples 0}} mirror_tt.txt 1 {vref_mirror_2x48 ratio_err_pct_mirror_2x48 iout_ma_v0100_mirror_2x48 iout_ma_v0150_mirror_2x48 iout_ma_v0200_mirror_2x48} 0}
 
 test tune_data-1.16 {mirror table at a crossing corner} -setup {
     prepare {ratio {run mirror}}
@@ -394,7 +394,7 @@ test tune_data-1.16 {mirror table at a crossing corner} -setup {
     list [dict get $run code] [tune_files] \
         [lindex [split [tune_text mirror_fast_hot_low.txt] \n] 1] \
         [lsearch -inline [split [tune_text mirror_fast_hot_low.txt] \n] iout_ma_v0400_mirror_2x70*]
-} -result {0 mirror_fast_hot_low.txt {# from: signoff sim signoff/primitives_crossings.toml ratio --corner fast_hot_low --samples 0} {iout_ma_v0400_mirror_2x70 = 3.46148}}
+} -result {0 mirror_fast_hot_low.txt {# from: signoff sim signoff/primitives_crossings.toml ratio --corner fast_hot_low --samples 0} {iout_ma_v0400_mirror_2x70 = 3.46071}}
 
 # Figures wrong
 test tune_data-2.1 {code 15 of a 16-code bank missing fails} -setup {
@@ -419,13 +419,13 @@ test tune_data-2.4 {nan figure fails} -setup {
     prepare {tune_pair_cap {run pair_nan}}
 } -body {
     failure [run_tune -kind pair tt]
-} -result {1 {} {tune_data: build/signoff/spec/tune_pair_cap/tt/run.log:109: gdiff_ms_xpair_2x16_w2_i3500 is not a number: "nan"} {}}
+} -result {1 {} {tune_data: build/signoff/spec/tune_pair_cap/tt/run.log:210: gdiff_ms_xpair_2x16_w2_i3500 is not a number: "nan"} {}}
 
 test tune_data-2.5 {garbled figure fails} -setup {
     prepare {tune_pair_cap {run pair_garbled}}
 } -body {
     failure [run_tune -kind pair tt]
-} -result {1 {} {tune_data: build/signoff/spec/tune_pair_cap/tt/run.log:75: cdiff_ff_xpair_2x8_w2_i3000 is not a number: "3.46o523679e+01"} {}}
+} -result {1 {} {tune_data: build/signoff/spec/tune_pair_cap/tt/run.log:176: cdiff_ff_xpair_2x8_w2_i3000 is not a number: "3.44o221804e+01"} {}}
 
 test tune_data-2.6 {last cell at the last current missing fails} -setup {
     prepare {tune_pair_cap {run pair_no_last}}
@@ -479,7 +479,7 @@ test tune_data-2.14 {first cell at the first current missing fails} -setup {
     prepare {tune_pair_cap {run pair_no_first}}
 } -body {
     failure [run_tune -kind pair tt]
-} -result [list 1 {} "tune_data: $pair_words at tt: vtail_v_xpair_2x16_i2000 missing" {}]
+} -result [list 1 {} "tune_data: $pair_words at tt: vtail_v_xpair_2x16_i500 missing" {}]
 
 test tune_data-2.15 {a current past the last fails} -setup {
     prepare {tune_pair_cap {run pair_i4500}}
@@ -488,10 +488,10 @@ test tune_data-2.15 {a current past the last fails} -setup {
 } -result [list 1 {} "tune_data: $pair_words at tt: unexpected figure cdiff_ff_xpair_2x16_i4500" {}]
 
 test tune_data-2.16 {a current below the first fails} -setup {
-    prepare {tune_pair_cap {run pair_i1500}}
+    prepare {tune_pair_cap {run pair_i250}}
 } -body {
     failure [run_tune -kind pair tt]
-} -result [list 1 {} "tune_data: $pair_words at tt: unexpected figure vtail_v_xpair_2x16_i1500" {}]
+} -result [list 1 {} "tune_data: $pair_words at tt: unexpected figure vtail_v_xpair_2x16_i250" {}]
 
 test tune_data-2.17 {a cell that is not in the list fails} -setup {
     prepare {tune_pair_cap {run pair_other_cell}}
@@ -511,23 +511,23 @@ test tune_data-2.19 {tail current of one mirror missing fails} -setup {
     failure [run_tune -kind mirror tt]
 } -result [list 1 {} "tune_data: $mirror_words at tt: iout_ma_v0500_mirror_2x70 missing" {}]
 
-test tune_data-2.20 {tail current at a voltage past the six fails} -setup {
-    prepare {ratio {run mirror_v0800}}
+test tune_data-2.20 {tail current at a voltage past the nineteen fails} -setup {
+    prepare {ratio {run mirror_v1050}}
 } -body {
     failure [run_tune -kind mirror tt]
-} -result [list 1 {} "tune_data: $mirror_words at tt: unexpected figure iout_ma_v0800_mirror_2x60" {}]
+} -result [list 1 {} "tune_data: $mirror_words at tt: unexpected figure iout_ma_v1050_mirror_2x60" {}]
 
 test tune_data-2.21 {nan tail current fails} -setup {
     prepare {ratio {run mirror_nan}}
 } -body {
     failure [run_tune -kind mirror tt]
-} -result {1 {} {tune_data: build/signoff/spec/ratio/tt/run.log:74: iout_ma_v0400_mirror_2x60 is not a number: "nan"} {}}
+} -result {1 {} {tune_data: build/signoff/spec/ratio/tt/run.log:163: iout_ma_v0400_mirror_2x60 is not a number: "nan"} {}}
 
 test tune_data-2.22 {a log of the ratio bench before the tail currents fails} -setup {
     prepare {ratio {run mirror_old}}
 } -body {
     failure [run_tune -kind mirror tt]
-} -result [list 1 {} "tune_data: $mirror_words at tt: iout_ma_v0200_mirror_2x48 missing" {}]
+} -result [list 1 {} "tune_data: $mirror_words at tt: iout_ma_v0100_mirror_2x48 missing" {}]
 
 test tune_data-2.23 {a log with no figure of the tail mirrors fails} -setup {
     prepare {ratio {run no_figures}}
@@ -547,7 +547,7 @@ test tune_data-3.2 {output naming no run folder fails} -setup {
 } -body {
     set run [run_tune -kind pair tt]
     list {*}[lrange [failure $run] 0 1] \
-        [string match "tune_data: $pair_words named no run folder:\n*gdiff_ms_xpair_2x24_w2_i4000*-7.107" [dict get $run errors]] \
+        [string match "tune_data: $pair_words named no run folder:\n*gdiff_ms_xpair_2x24_w2_i4000*-7.097" [dict get $run errors]] \
         [tune_files]
 } -result {1 {} 1 {}}
 
