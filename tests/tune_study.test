@@ -716,6 +716,42 @@ test tune-11.4 {mirror and coil table faults fail} -body {
 } -result [list 1 "[file join $tables mirror_one.txt]: m needs two output voltages or more" \
     1 {no coil_a_q_tt} 1 {no coil}]
 
+# A table of the measured range, 0.5 mA to 4.0 mA in 0.5 mA steps, with
+# G -2 mS per mA. Its slack is a tenth of 3.5 mA, so points are refused
+# under 0.15 mA and over 4.35 mA. By hand: 0.51 mA gives -1.02 mS, 0.49
+# mA -0.98 mS, 0.151 mA -0.302 mS, 4.01 mA -8.02 mS, 4.349 mA -8.698 mS.
+test tune-11.9 {pair of the widened table just inside and just outside its range} -body {
+    set lines {}
+    foreach current {500 1000 1500 2000 2500 3000 3500 4000} {
+        lappend lines "cdiff_ff_p_i$current = 20" "gdiff_ms_p_i$current = [expr {-2.0 * $current / 1000}]" \
+            "vtail_v_p_i$current = [expr {0.7 - 0.1 * $current / 1000}]"
+    }
+    set pair [tune_study::read_pair [table_case pair_wide.txt "[join $lines \n]\n"] p]
+    set figures [lmap current {0.51 0.49 0.151 4.01 4.349} {
+        format %.4g [expr {1e3 * [lindex [tune_study::pair_at $pair p $current] 1]}]
+    }]
+    lappend figures [catch {tune_study::pair_at $pair p 0.149} low] [catch {tune_study::pair_at $pair p 4.351} high]
+    list $figures $low $high
+} -result {{-1.02 -0.98 -0.302 -8.02 -8.698 1 1} {p tail current (mA) at 0.149 lies outside the table's 0.5 to 4} {p tail current (mA) at 4.351 lies outside the table's 0.5 to 4}}
+
+# The case tables serve tt and, copied, slow, but for one file of slow.
+test tune-11.10 {a table folder with one corner's pair or mirror table missing fails} -body {
+    set results {}
+    foreach missing {pair_slow mirror_slow} {
+        set folder [broken_folder none ""]
+        foreach name {varactor capbank_case pair mirror} {
+            if {"${name}_slow" ne $missing} {
+                file copy [file join $folder ${name}_tt.txt] [file join $folder ${name}_slow.txt]
+            }
+        }
+        set tt_only [tune_study::load_data [tune_study::read_plan $plan] $folder tt]
+        catch {tune_study::load_data [tune_study::read_plan $plan] $folder {tt slow}} message
+        lappend results [dict keys $tt_only] [string map [list $folder FOLDER] $message]
+        file delete -force $folder
+    }
+    set results
+} -result {tt {no pair table at FOLDER/pair_slow.txt} tt {no mirror table at FOLDER/mirror_slow.txt}}
+
 # Every candidate of the case plan then lies past the pair table, so the
 # study has nothing left to choose from.
 test tune-11.5 {tail current outside the pair table leaves no candidate and fails} -setup {
