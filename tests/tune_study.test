@@ -720,7 +720,7 @@ test tune-11.4 {mirror and coil table faults fail} -body {
 # G -2 mS per mA. Its slack is a tenth of 3.5 mA, so points are refused
 # under 0.15 mA and over 4.35 mA. By hand: 0.51 mA gives -1.02 mS, 0.49
 # mA -0.98 mS, 0.151 mA -0.302 mS, 4.01 mA -8.02 mS, 4.349 mA -8.698 mS.
-test tune-11.9 {pair of the widened table just inside and just outside its range} -body {
+test tune-11.7 {pair of the widened table just inside and just outside its range} -body {
     set lines {}
     foreach current {500 1000 1500 2000 2500 3000 3500 4000} {
         lappend lines "cdiff_ff_p_i$current = 20" "gdiff_ms_p_i$current = [expr {-2.0 * $current / 1000}]" \
@@ -735,7 +735,7 @@ test tune-11.9 {pair of the widened table just inside and just outside its range
 } -result {{-1.02 -0.98 -0.302 -8.02 -8.698 1 1} {p tail current (mA) at 0.149 lies outside the table's 0.5 to 4} {p tail current (mA) at 4.351 lies outside the table's 0.5 to 4}}
 
 # The case tables serve tt and, copied, slow, but for one file of slow.
-test tune-11.10 {a table folder with one corner's pair or mirror table missing fails} -body {
+test tune-11.8 {a table folder with one corner's pair or mirror table missing fails} -body {
     set results {}
     foreach missing {pair_slow mirror_slow} {
         set folder [broken_folder none ""]
