@@ -191,7 +191,9 @@ The widest change of the three tails is 17.30 %, for mirror_2x70 at fast_hot_low
 
 ## 6. Tail current
 
-The band-plan search of the tuning study takes the tail current of each candidate tail at every corner from the ratio bench. With 100 uA into ref, the bench holds out at 0.2 V to 0.7 V in 0.1 V steps, the range of the VCO's tail node over the candidate pairs and corners, and prints the output current in mA (`iout_ma_v0300_mirror_2x60` and so on). `tclsh sizing/tune_data.tcl -kind mirror` runs `signoff sim signoff/primitives_crossings.toml ratio --corner NAME --samples 0` at the seven corners and writes `sizing/tune/mirror_CORNER.txt`, which also holds Vref and the ratio error of each tail. The extracted currents, from that command at commit cdc5fae, are listed below.
+The band-plan search of the tuning study takes the tail current of each candidate tail at every corner from the ratio bench. With 100 uA into ref, the bench sweeps out from 0.1 V to 1.0 V in one `.dc` analysis and prints the output current in mA every 50 mV (`iout_ma_v0300_mirror_2x60` and so on). That range holds the VCO's tail node over the candidate pairs, the corners and tail currents from 0.5 mA to 4.0 mA, which the pair table places between 0.12 V (4.0 mA in xpair_2x16 at slow_cold) and 0.9 V (0.5 mA at fast). `tclsh sizing/tune_data.tcl -kind mirror` runs `signoff sim signoff/primitives_crossings.toml ratio --corner NAME --samples 0` at the seven corners and writes `sizing/tune/mirror_CORNER.txt`, which also holds Vref and the ratio error of each tail.
+
+Up to commit cdc5fae the bench held out at 0.2 V to 0.7 V in 0.1 V steps, each point an operating point of its own. The extracted currents of that command at cdc5fae are listed below. The sweep of commit 30a658c gives the same currents at those six voltages within 0.10 % (mirror_2x70 at 0.4 V at fast_hot_low), which is ngspice's relative tolerance.
 
 | Corner           | Tail | 0.2 V (mA) | 0.3 V (mA) | 0.4 V (mA) | 0.5 V (mA) | 0.6 V (mA) | 0.7 V (mA) |
 |------------------|------|------------|------------|------------|------------|------------|------------|
@@ -230,3 +232,51 @@ Mismatch adds a spread at each corner. The 3-sigma spread at tt of the current a
 The spread at 0.3 V and 0.5 V differs from that at 0.4 V by less than 0.1 point.
 
 The bench was checked by hand at one point. At tt mirror_2x60 has a ratio error of 0.0415 % at Vref = 0.4329 V, so it must carry 30 x 100 uA x 1.000415 = 3.0012 mA at that voltage. Linear interpolation between its printed currents at 0.4 V and 0.5 V (2.9659 mA and 3.0698 mA) gives 3.0001 mA there, 0.04 % low. The schematic shows the same 0.04 % between the interpolated and the exact current, which is the curvature of the output characteristic over 0.1 V.
+
+### 6.1 Wider tail range
+
+A trimmed tail runs well under 2 mA at the fast and typical corners, where the tail node rises toward 0.9 V, and the largest tail at slow_cold pulls the node near 0.1 V. The table below gives the currents at the ends of the swept range, from `tclsh sizing/tune_data.tcl -kind mirror` at commit 30a658c (`sizing/tune/mirror_CORNER.txt`).
+
+| Corner           | Tail | 0.10 V (mA) | 0.15 V (mA) | 0.80 V (mA) | 0.90 V (mA) | 1.00 V (mA) |
+|------------------|------|-------------|-------------|-------------|-------------|-------------|
+| tt               | 2x48 | 1.673       | 2.020       | 2.667       | 2.727       | 2.784       |
+| tt               | 2x60 | 2.081       | 2.519       | 3.333       | 3.408       | 3.479       |
+| tt               | 2x70 | 2.416       | 2.933       | 3.887       | 3.975       | 4.058       |
+| slow             | 2x48 | 1.430       | 1.843       | 2.601       | 2.651       | 2.697       |
+| slow             | 2x60 | 1.778       | 2.297       | 3.251       | 3.312       | 3.370       |
+| slow             | 2x70 | 2.064       | 2.671       | 3.791       | 3.863       | 3.931       |
+| fast             | 2x48 | 1.837       | 2.090       | 2.740       | 2.810       | 2.876       |
+| fast             | 2x60 | 2.286       | 2.608       | 3.424       | 3.511       | 3.593       |
+| fast             | 2x70 | 2.655       | 3.039       | 3.993       | 4.095       | 4.191       |
+| slow_cold        | 2x48 | 1.769       | 2.017       | 2.647       | 2.715       | 2.778       |
+| slow_cold        | 2x60 | 2.202       | 2.517       | 3.308       | 3.392       | 3.472       |
+| slow_cold        | 2x70 | 2.559       | 2.933       | 3.858       | 3.956       | 4.049       |
+| fast_hot_low     | 2x48 | 1.481       | 1.905       | 2.673       | 2.724       | 2.771       |
+| fast_hot_low     | 2x60 | 1.841       | 2.374       | 3.341       | 3.404       | 3.462       |
+| fast_hot_low     | 2x70 | 2.137       | 2.760       | 3.896       | 3.970       | 4.038       |
+| slow_mos_fast_rc | 2x48 | 1.644       | 1.987       | 2.626       | 2.686       | 2.742       |
+| slow_mos_fast_rc | 2x60 | 2.045       | 2.478       | 3.282       | 3.356       | 3.426       |
+| slow_mos_fast_rc | 2x70 | 2.374       | 2.885       | 3.828       | 3.914       | 3.996       |
+| fast_mos_slow_rc | 2x48 | 1.704       | 2.055       | 2.709       | 2.770       | 2.827       |
+| fast_mos_slow_rc | 2x60 | 2.120       | 2.563       | 3.385       | 3.461       | 3.533       |
+| fast_mos_slow_rc | 2x70 | 2.461       | 2.984       | 3.948       | 4.037       | 4.120       |
+
+Above 0.7 V the output keeps rising with its drain voltage, and at 1.0 V mirror_2x48 at fast gives 19.8 % over its ratio. A tail whose node rises by 0.5 V between a large and a small trim code therefore does not scale with the code alone, and the study must read the current at the node's own voltage, as it does.
+
+### 6.2 Saturation edge
+
+The output device leaves saturation where its Vds falls to the model's own Vdsat (`vdss` of the PSP model). The study bench `benches/tune/mirror_knee.sp` sweeps each tail's output from 0.1 V to 1.0 V in 10 mV steps on the schematics, with 100 uA into ref, and reads the output voltage and current at that point. The three tails share the reference's current density, so their output devices reach Vdsat at one voltage for each corner. The knee is set by temperature more than by process, 0.16 V at -40 C and 0.26 V at 125 C.
+
+The table below gives the knee and the current there, from `signoff sim signoff/tune.toml tune_mirror_knee --corner NAME --schematic --samples 0` at commit 5eefcba (kept in `sizing/tune/mirror_knee.txt`). The last column lists the pairs whose tail node falls under the knee within 0.5 mA to 4.0 mA, with the tail current at which it does, from `tclsh sizing/mirror_knee.tcl` at commit c96b77a on the pair tables of commit 30a658c. Above that current the tail gives less than its ratio and falls faster as the node drops further.
+
+| Corner           | Knee (V) | 2x48 (mA) | 2x60 (mA) | 2x70 (mA) | Pairs under the knee, from tail current |
+|------------------|----------|-----------|-----------|-----------|-----------------------------------------|
+| tt               | 0.197    | 2.158     | 2.697     | 3.147     | none                                    |
+| slow             | 0.257    | 2.219     | 2.774     | 3.236     | xpair_2x16 2.23 mA, xpair_2x8_w2 2.50 mA, xpair_2x16_w15 3.56 mA |
+| fast             | 0.160    | 2.117     | 2.646     | 3.087     | none                                    |
+| slow_cold        | 0.161    | 2.044     | 2.556     | 2.981     | xpair_2x16 3.23 mA, xpair_2x8_w2 3.66 mA |
+| fast_hot_low     | 0.255    | 2.282     | 2.853     | 3.329     | none                                    |
+| slow_mos_fast_rc | 0.197    | 2.124     | 2.655     | 3.097     | none                                    |
+| fast_mos_slow_rc | 0.196    | 2.192     | 2.740     | 3.197     | none                                    |
+
+The first band plan's pair, xpair_2x8_w2, runs its tail mirror out of saturation at slow above 2.50 mA and at slow_cold above 3.66 mA. At tt, fast and the crossing corners every pair keeps its tail node above the knee up to 4.0 mA. The knees hold for 100 uA into ref. A tail fed with another reference current runs its output device at another current density and reaches Vdsat at another voltage, so the bench is run again at that reference once the bias cell sets it.
