@@ -51,7 +51,7 @@ set sizes = ( "1x8" "2x48" "2x60" "2x70" )
 
 * Names in mV of the output voltages over the VCO's tail range, 0.1 V
 * to 1.0 V in 50 mV steps. The pair's tail node sits between 0.12 V (4 mA
-* at slow_cold) and 0.9 V (0.5 mA at fast) over the pair table.
+* at slow_cold) and 0.77 V (0.5 mA at fast) over the pair table.
 set tail_names = ( "0100" "0150" "0200" "0250" "0300" "0350" "0400" "0450" "0500" "0550" "0600" "0650" "0700" "0750" "0800" "0850" "0900" "0950" "1000" )
 
 * Reference drain voltages
