@@ -40,6 +40,8 @@ At each code and VCTRL point the swing and frequency are iterated three times fr
 
 The tail is the mirror's output at the pair's tail voltage, plus the trim per code step. The start-up margin is -G_pair / G_tank at 10 GHz (architecture 2.1), with G_pair from the pair table at the tail current of each code and G_tank the losses of the bank, the varactor and the coil. It is taken at every code and VCTRL point of every corner, and the least is reported with its code.
 
+The study is `sizing/tune_study.tcl`, which holds the grids, the plan's checks and the commands, and sources its parts: the readers of the part tables and their interpolation from `sizing/tune_tables.tcl`, the tank and oscillator model from `sizing/tune_tank.tcl`, the candidate grid, scoring, ranking, amplitude window and allowances from `sizing/tune_search.tcl`, and the printed figures from `sizing/tune_report.tcl`.
+
 ## 4. Search
 
 The grid holds 4 pairs, 3 mirrors, 2 banks, 12 varactors (32 to 56 gates, 0.25 to 0.35 of vdd) and 6 coil families (widths of 5 um to 15 um, two turns). In each family the coil's L is set to centre the bands on the target range at every corner, and its Q and capacitance are interpolated between the family's tabulated coils. The best candidate of every pair and mirror is then tried with a tail trimmed by 20 uA and 40 uA per code step, so the low-Q codes get more current. 1748 candidates were assessed, and 4 whose tail fell past the pair table were counted and left out.
