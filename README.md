@@ -41,7 +41,7 @@ Two commands are used, from the project root.
 | `make`      | Builds every layout and netlist from source into `build/`, then runs `signoff run` on `signoff/primitives.toml` and `signoff/vco.toml`. It fails when either run ends in SIGNOFF FAIL or SIGNOFF ERROR. |
 | `make test` | Runs the unit tests, which need no built file, and ends with a line `N passed, N failed`. |
 
-`make layout` builds the GDS and Magic views alone, with the spiral leaves (`layout/spiral/spiral.py`, run by `klayout -zz`), the own netlists of the varicap cells (`layout/ownnet.py`) and of the spiral cells (`models/spiral.tcl`, from the shield check's output), `make cells` writes the bank schematics `cells/capbank_*.spice` from the tiler's slot plan (`layout/capbank_cells.tcl`), and `make sizing` runs the sizing sweeps on schematic devices, outside CI. The band plan runs outside CI as `tclsh sizing/tune_study.tcl study`, on data files in `sizing/tune` that `tclsh sizing/tune_data.tcl` makes with `signoff sim` and that `tclsh sizing/coil_table.tcl table` makes from the spiral model. Its study benches run as `signoff sim signoff/tune.toml BENCH --corner NAME --samples 0` (`tune_osc`, `tune_startup` and `tune_window`), and `tclsh sizing/tune_study.tcl compare`, `tclsh sizing/tune_study.tcl startup` and `tclsh sizing/window.tcl` read their output. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`. The coil's resistance is checked against a filament solution of its cross-section (`models/filament.py`, run by `$PYTHON_EXE`) as `tclsh models/spiral.tcl resistance COIL`, which `make test` runs on both signed-off coils and the coil table's widest and narrowest geometries. The crossing corners of the specification are run outside CI, one bench and corner at a time, as `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME --samples 0`.
+`make layout` builds the GDS and Magic views alone, with the spiral leaves (`layout/spiral/spiral.py`, run by `klayout -zz`), the own netlists of the varicap cells (`layout/ownnet.py`) and of the spiral cells (`models/spiral.tcl`, from the shield check's output), `make cells` writes the bank schematics `cells/capbank_*.spice` from the tiler's slot plan (`layout/capbank_cells.tcl`), and `make sizing` runs the sizing sweeps on schematic devices, outside CI. The band plan runs outside CI as `tclsh sizing/tune_study.tcl study`, on data files in `sizing/tune` that `tclsh sizing/tune_data.tcl` makes with `signoff sim` and that `tclsh sizing/coil_table.tcl table` makes from the spiral model. The study is split into `sizing/tune_tables.tcl`, `sizing/tune_tank.tcl`, `sizing/tune_search.tcl` and `sizing/tune_report.tcl`, which `sizing/tune_study.tcl` sources. Its study benches run as `signoff sim signoff/tune.toml BENCH --corner NAME --samples 0` (`tune_osc`, `tune_startup`, `tune_window` with `--at code=N`, and `tune_mirror_knee` with `--schematic`), and `tclsh sizing/tune_study.tcl compare`, `tclsh sizing/tune_study.tcl startup`, `tclsh sizing/window.tcl` and `tclsh sizing/mirror_knee.tcl` read their output. The VCO's floorplan is a procedure of the parts' outlines, `layout/blocks/vco_floorplan.tcl`, whose `design` command prints the placement and tank leads of the band plan's chosen design. `.ci/run` installs what it needs, runs `make test`, then `make`, and prints `signoff/pending`. The coil's resistance is checked against a filament solution of its cross-section (`models/filament.py`, run by `$PYTHON_EXE`) as `tclsh models/spiral.tcl resistance COIL`, which `make test` runs on both signed-off coils and the coil table's widest and narrowest geometries. The crossing corners of the specification are run outside CI, one bench and corner at a time, as `signoff sim signoff/primitives_crossings.toml BENCH --corner NAME --samples 0`.
 
 The project's own checks that need built files run inside `signoff run` as command benches (the crossing symmetry of the pair and the bank, the guard-ring check of every ringed instance and the shield check of every shielded spiral), so a failing own check fails `make`.
 
