@@ -73,11 +73,14 @@ dict set plan trims_ma {0 0.02 0.04}
 dict set plan headroom_v 0.3
 
 # Single-ended swing at the fast corner at which the pair reaches 1.65 V
-# From the window bench on the chosen parts at fast, code 0, the lesser
-# of its two VCTRL ends (tclsh sizing/window.tcl on
-# sizing/tune/window_fast.txt). The crest of Vgs and Vds is vdd plus the
-# swing less the tail node's dip, so it follows the swing.
-dict set plan device_swing_max_mv 775.0
+# From the window bench on the chosen parts at fast, the least over
+# codes 0 and 15 and the two VCTRL ends, at code 15 and 0.2 V (tclsh
+# sizing/window.tcl on sizing/tune/window_fast_c0.txt and
+# window_fast_c15.txt). The first plan took 775 mV from code 0 alone on
+# the coil before its revision (sizing/tune/window_fast.txt). The crest
+# of Vgs and Vds is vdd plus the swing less the tail node's dip, so it
+# follows the swing.
+dict set plan device_swing_max_mv 779.6
 
 # ------------------------------------------------------------------
 # Bank
