@@ -577,6 +577,14 @@ proc tiler::capbank {name args} {
                              [expr {$bar_left + $bar_width}] [expr {$tankp_y + $half_bar}]]
     dict set pins tankn [mt::snap_box m7 [expr {$bar_right - $bar_width}] [expr {$tankn_y - $half_bar}] \
                              $bar_right [expr {$tankn_y + $half_bar}]]
+
+    # bars that carry the tank pins, which a bus may join anywhere
+    set pin_bars [dict create]
+    foreach net {tankp tankn} bar_y [list $tankp_y $tankn_y] {
+        dict set pin_bars $net [mt::snap_box m7 $bar_left [expr {$bar_y - $half_bar}] \
+                                    $bar_right [expr {$bar_y + $half_bar}]]
+    }
+
     lassign [dict get $block_result vdd] layer x1 y1 x2 y2
     dict set pins vdd [mt::snap_box $layer [expr {$x1 + $first_x}] $y1 [expr {$x2 + $first_x}] $y2]
     lassign [dict get $p_ring outer] x1 y1 x2 y2
@@ -600,6 +608,7 @@ proc tiler::capbank {name args} {
         cell    $name \
         bbox    [dict get $p_ring outer] \
         pins    $pins \
+        bars    $pin_bars \
         rings   [list $p_ring] \
         columns $columns \
         slots   [dict get $plan slots] \
