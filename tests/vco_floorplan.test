@@ -103,6 +103,20 @@ test vco_floorplan-1.8 {the coupling MIM estimate holds its 250 fF at the kit's 
     format %.1f [expr {$area * 1e15 * $side * $side + 0.04 * 4.0 * $side}]
 } -result 250.1
 
+test vco_floorplan-1.9 {the reader takes the bank's bars, each holding its tank pin} -body {
+    set outline [vco_floorplan::read_manifest [file join $cases capbank_4b_m35.manifest]]
+    list [dict get $outline bars] [dict get $outline pins tankn]
+} -result {{tankp {m7 -29.9 21.925 29.9 26.325} tankn {m7 -29.9 15.425 29.9 19.825}}\
+{m7 25.5 15.425 29.9 19.825}}
+
+test vco_floorplan-1.10 {a garbled bars entry fails} -body {
+    lmap name {bad_bar bar_off_pin bars_odd} {
+        failure {vco_floorplan::read_manifest [file join $cases $name.manifest]}
+    }
+} -match glob -result {{*bar tankp: "29.9o0" is no number}\
+{*pin tankn m7 25.5 15.425 29.9 19.825 does not lie on its bar m7 -29.900 -5.475 29.900 -1.075}\
+{*bars is no list of named boxes}}
+
 # ------------------------------------------------------------------
 # Coil outline
 # ------------------------------------------------------------------
@@ -140,19 +154,38 @@ test vco_floorplan-2.2 {an odd turn count fails in the model's own check} -body 
 } -match glob -result {*odd number of turns (3)}
 
 # ------------------------------------------------------------------
+# Orientations
+# ------------------------------------------------------------------
+
+# The box {1 2 3 7} as Magic 8.3's getcell places a cell holding it at
+# the origin in each orientation, moved here by 10 and 20 um. Magic's 90
+# turns clockwise, taking x and y to y and -x.
+test vco_floorplan-2.3 {a pin box turned each way, against Magic's own placement} -body {
+    set outline [dict create cell leaf bbox {0 0 4 8} pins {a {m2 1 2 3 7}}]
+    lmap orientation {0 h v 180 90 270 90h 90v} {
+        lrange [dict get [vco_floorplan::placed $outline $orientation 10 20] pins a] 1 end
+    }
+} -result {{11 22 13 27} {7 22 9 27} {11 13 13 18} {7 13 9 18}\
+{12 17 17 19} {3 21 8 23} {3 17 8 19} {12 21 17 23}}
+
+test vco_floorplan-2.4 {an orientation Magic has no name for fails} -body {
+    failure {vco_floorplan::placed [dict create bbox {0 0 1 1} pins {}] r90 0 0}
+} -result {orientation "r90" is none of 0 h v 180 90 270 90h 90v}
+
+# ------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------
 
 test vco_floorplan-3.1 {every part is placed, the pair under the coil and the bias on its tail side} -body {
     set floorplan [case_floorplan]
     set placements [dict get $floorplan placements]
-    set rail [dict get $floorplan rails x]
+    set spine_end [dict get $floorplan bus ends right]
     lassign [dict get $placements pair bbox] - - - pair_top
     lassign [dict get $placements bias bbox] bias_left
     list [dict size $placements] [dict get $placements pair orientation] \
         [format %.3f [expr {[lindex [dict get $placements coil bbox] 1] - $pair_top}]] \
-        [expr {$bias_left > $rail}] [dict get $placements bank orientation]
-} -result {25 h 0.600 1 v}
+        [expr {$bias_left > $spine_end}] [dict get $placements bank orientation]
+} -result {25 h 0.600 1 270}
 
 test vco_floorplan-3.2 {a missing outline fails} -body {
     failure {vco_floorplan::floorplan [dict remove [case_parts] bank] -varactors 4}
@@ -174,14 +207,55 @@ test vco_floorplan-3.5 {the bias forced onto the pair fails, naming both} -body 
 
 test vco_floorplan-3.6 {the bias forced to just the clearance under the coil passes} -body {
     set bias [dict get [case_floorplan] placements bias]
-    set placed [case_floorplan -place [list bias [list [dict get $bias x] [dict get $bias y] 0]]]
+    set placed [case_floorplan -place [list bias [list [dict get $bias x] -27.8 0]]]
     format %.3f [expr {-5.0 - [lindex [dict get $placed placements bias bbox] 3]}]
 } -result 0.600
 
 test vco_floorplan-3.7 {the bias 5 nm closer fails} -body {
     set bias [dict get [case_floorplan] placements bias]
-    failure {case_floorplan -place [list bias [list [dict get $bias x] [expr {[dict get $bias y] + 0.005}] 0]]}
+    failure {case_floorplan -place [list bias [list [dict get $bias x] -27.795 0]]}
 } -result {outlines coil and bias are 0.595 um apart, under the 0.6 um clearance}
+
+# Two of the four rows each side, the first row's top under the coil
+# and each half 0.6 um clear of the coil's lead on its side
+test vco_floorplan-3.8 {the varactor halves sit either side of the pair, under the coil} -body {
+    set placements [dict get [case_floorplan] placements]
+    lmap name {cp0 cn1 cp2 cn3} {
+        lassign [dict get $placements $name bbox] x0 y0 x1 y1
+        list [format %.3f $x0] [format %.3f $y1]
+    }
+} -result {{-85.220 -5.600} {-33.060 -20.260} {18.000 -5.600} {70.160 -20.260}}
+
+test vco_floorplan-3.9 {a part the bus does not enter, nearer the bus than the clearance, fails} -body {
+    set placements [dict create bias [dict create bbox {0 0 1 1}]]
+    list [failure {vco_floorplan::check_bus $placements {spine {1.595 0 3 1}} {}}] \
+        [failure {vco_floorplan::check_bus $placements {spine {1.6 0 3 1}} {}}] \
+        [failure {vco_floorplan::check_bus $placements {spine {1.5 0 3 1}} bias}]
+} -result {{outline bias is 0.595 um from the bus's spine, under the 0.6 um clearance} passed passed}
+
+# Turned, the bars run down the feed and end 15.2 um inside the ring;
+# flat, the feed must cross 120.7 um of the bank to reach them
+test vco_floorplan-3.10 {the bank takes the orientation of the shortest feed, whichever is tried first} -body {
+    set floorplan [case_floorplan]
+    set bus  [dict get $floorplan bus]
+    set bank [dict get [case_parts] bank]
+    set top  [dict get $bus bank_top]
+    set from [dict get $bus spine_y]
+    set turned [vco_floorplan::bank_orientation $bank $top $from 270]
+    set flat   [vco_floorplan::bank_orientation $bank $top $from 0]
+    list [dict get [vco_floorplan::bank_orientation $bank $top $from {0 270}] orientation] \
+        [dict get [vco_floorplan::bank_orientation $bank $top $from {270 0}] orientation] \
+        [format %.3f [dict get $turned feed]] [format %.3f [dict get $flat feed]] \
+        [expr {[dict get $turned feed] < [dict get $flat feed]}] \
+        [dict get [vco_floorplan::bank_orientation $bank $top $from] orientation] \
+        [format %.3f [dict get $bus feed]]
+} -result {270 270 27.050 138.045 1 270 27.050}
+
+test vco_floorplan-3.11 {a bank outline with no bars fails} -body {
+    set parts [case_parts]
+    dict set parts bank [dict remove [dict get $parts bank] bars]
+    failure {vco_floorplan::floorplan $parts -varactors 4}
+} -result {outline of bank gives no bars of its tank nets}
 
 # ------------------------------------------------------------------
 # Leads
@@ -206,6 +280,7 @@ test vco_floorplan-4.2 {each group's L and R are the sums of its runs} -body {
     set floorplan [case_floorplan]
     set worst 0.0
     dict for {group sums} [dict get $floorplan groups] {
+        if {[llength [dict get $sums parallel]]} continue
         set l 0.0
         set r 0.0
         foreach name [dict get $sums runs] {
@@ -216,47 +291,78 @@ test vco_floorplan-4.2 {each group's L and R are the sums of its runs} -body {
         set worst [expr {max($worst, abs($l - [dict get $sums l]) / $l, abs($r - [dict get $sums r slow]) / $r)}]
     }
     list [dict keys [dict get $floorplan groups]] [expr {$worst < 1e-12}]
-} -result {{pair_leads bank_bus varactor_bus buffer_tap} 1}
+} -result {{pair_leads bank_bus varactor_left varactor_right varactor_bus buffer_tap} 1}
 
-# The runs leave out the mutual terms between pieces that are not each
-# other's partner (the two turns, a turn and the far rail), which the
-# model's sum over the whole path keeps. On this bus they come to about
-# 6 %, so 10 % holds it.
-test vco_floorplan-4.3 {the bank bus against the model's sum over the same path} -body {
+# The bank's path drawn by hand: each lead down to its spine strip, the
+# second crossing under the first's on TopMetal1, then each strip in to
+# the trunk, down past the crossing under the lower strip, and in to its
+# bar's centre and down to the bar's end. The floorplan's drawn path must
+# give the greenhouse sum of these segments. The runs' sum leaves out the
+# coupling of each run with the next, which on runs only one to two strip
+# pitches long comes to about a third of the whole here.
+test vco_floorplan-4.3 {the bank bus against the model's sum over its drawn path} -body {
     set floorplan [case_floorplan]
-    set rails [dict get $floorplan rails]
-    set bank  [dict get $floorplan placements bank]
-    set pins  [vco_floorplan::placed [dict get [case_parts] bank] [dict get $bank orientation] \
-        [dict get $bank x] [dict get $bank y]]
-    lassign [vco_floorplan::centre $pins tankp] pin_x
-    set pin_y [lindex [vco_floorplan::middle $pins {tankp tankn}] 1]
-    set pair_y [expr {-[dict get [lead $floorplan pair_leads] length]}]
-    set lead_x 12.3
-    set x [dict get $rails x]
-    set y [dict get $rails turn_y]
-    set w [dict get $rails width]
-    set points [list [list -$lead_x $pair_y TopMetal1] [list -$lead_x $y TopMetal2] \
-        [list -$x $y TopMetal2] [list -$x $pin_y TopMetal2] [list $pin_x $pin_y]]
+    set bus [dict get $floorplan bus]
+    dict with bus {}
+    set w  $width
+    set s  $spacing
+    set tx [expr {($w + $s) / 2.0}]
+    set upper [expr {$spine_top - $w / 2.0}]
+    set lower [expr {$spine_top - 1.5 * $w - $s}]
+    set turn  [expr {$spine_bottom - $s}]
+    lassign $join - end_y
+    set first  [list [list -$lead_x $node_y $w TopMetal2] [list -$lead_x $upper $w TopMetal2] \
+        [list -$tx $upper $w TopMetal2] [list -$tx [expr {$spine_top - $w}] $w TopMetal1] \
+        [list -$tx $turn 4.4 TopMetal2] [list -3.25 $turn 4.4 TopMetal2] [list -3.25 $end_y]]
+    set second [list [list $lead_x $node_y $w TopMetal2] [list $lead_x [expr {$spine_top + $s}] $w TopMetal1] \
+        [list $lead_x [expr {$spine_top - $w - $s}] $w TopMetal2] [list $lead_x $lower $w TopMetal2] \
+        [list $tx $lower $w TopMetal2] [list $tx $turn 4.4 TopMetal2] [list 3.25 $turn 4.4 TopMetal2] \
+        [list 3.25 $end_y]]
     set path {}
-    foreach start [lrange $points 0 end-1] stop [lrange $points 1 end] {
-        lassign $start x1 y1 layer
-        lassign $stop  x2 y2
-        lappend path [list $x1 $y1 $x2 $y2 $w $layer A]
-    }
-    foreach piece [lreverse $path] {
-        lassign $piece x1 y1 x2 y2 width layer
-        lappend path [list [expr {-$x2}] $y2 [expr {-$x1}] $y1 $width $layer B]
+    foreach points [list $first $second] half {A B} {
+        set pieces {}
+        foreach start [lrange $points 0 end-1] stop [lrange $points 1 end] {
+            lassign $start x1 y1 width layer
+            lassign $stop  x2 y2
+            if {$half eq "A"} {
+                lappend pieces [list $x1 $y1 $x2 $y2 $width $layer A]
+            } else {
+                lappend pieces [list $x2 $y2 $x1 $y1 $width $layer B]
+            }
+        }
+        lappend path {*}$pieces
     }
     set whole [dict get [spiral::greenhouse $path] ldiff]
+    set drawn [dict get $floorplan groups bank_bus path_l]
     set runs  [dict get $floorplan groups bank_bus l]
-    expr {abs($runs / $whole - 1.0) < 0.10}
-} -result 1
+    list [expr {abs($drawn / $whole - 1.0) < 1e-9}] [format %.1f [expr {$whole * 1e12}]] \
+        [expr {$runs / $whole > 0.6 && $runs / $whole < 0.75}]
+} -result {1 32.3 1}
 
 test vco_floorplan-4.4 {the pair leads run from y = 0 to the pair's pins, at the coil's own pitch} -body {
     set run [lead [case_floorplan] pair_leads]
     list [dict get $run layer] [format %.3f [dict get $run length]] [dict get $run width] \
         [format %.3f [dict get $run spacing]]
 } -result {TopMetal1 7.050 10.2 14.400}
+
+# The drop from the tank node carries the whole group's current and the
+# two mirrored feeds half each, so the group is the drop and the feeds in
+# parallel, L_feed / 2 for equal feeds
+test vco_floorplan-4.5 {the varactor halves' equivalent L and R by hand} -body {
+    set floorplan [case_floorplan]
+    set drop  [lead $floorplan node_drop]
+    set left  [lead $floorplan varactor_left_feed]
+    set right [lead $floorplan varactor_right_feed]
+    set l1 [dict get $left l]
+    set l2 [dict get $right l]
+    set hand  [expr {[dict get $drop l] + $l1 * $l2 / ($l1 + $l2)}]
+    set half  [expr {[dict get $drop l] + $l1 / 2.0}]
+    set r_hand [expr {[dict get $drop r tt] + [dict get $left r tt] / 2.0}]
+    set group [dict get $floorplan groups varactor_bus]
+    list [format %.3f [expr {$l1 * 1e12}]] [expr {abs($l1 - $l2) < 1e-18}] \
+        [format %.3f [expr {$hand * 1e12}]] [expr {abs([dict get $group l] - $hand) < 1e-18}] \
+        [expr {abs($half - $hand) < 1e-18}] [expr {abs([dict get $group r tt] - $r_hand) < 1e-12}]
+} -result {25.533 1 22.932 1 1 1}
 
 # ------------------------------------------------------------------
 # Command line
