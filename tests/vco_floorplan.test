@@ -234,7 +234,14 @@ test vco_floorplan-3.9 {a part the bus does not enter, nearer the bus than the c
 } -result {{outline bias is 0.595 um from the bus's spine, under the 0.6 um clearance} passed passed}
 
 # Turned, the bars run down the feed and end 15.2 um inside the ring;
-# flat, the feed must cross 120.7 um of the bank to reach them
+# flat, the feed must cross 120.7 um of the bank to reach them. By hand:
+# the spine's line lies at the pair's bottom, -13.4 um, less the 0.6 um
+# clearance, a 4.4 um strip and half the 2.1 um space, -19.45 um. The
+# spine's bottom, -24.9 um, now lies above the lower varactor rows, so
+# the bank's top is their bottom, -34.32 um, less 0.6 um, -34.92 um, and
+# the trunk 15.47 um. Turned, the join is 15.2 um inside the bank,
+# 30.67 um in all; flat, it is the bars' mean centre line, 147.07 um
+# less 20.875 um, 126.195 um inside, 141.665 um in all.
 test vco_floorplan-3.10 {the bank takes the orientation of the shortest feed, whichever is tried first} -body {
     set floorplan [case_floorplan]
     set bus  [dict get $floorplan bus]
@@ -249,7 +256,7 @@ test vco_floorplan-3.10 {the bank takes the orientation of the shortest feed, wh
         [expr {[dict get $turned feed] < [dict get $flat feed]}] \
         [dict get [vco_floorplan::bank_orientation $bank $top $from] orientation] \
         [format %.3f [dict get $bus feed]]
-} -result {270 270 27.050 138.045 1 270 27.050}
+} -result {270 270 30.670 141.665 1 270 30.670}
 
 test vco_floorplan-3.11 {a bank outline with no bars fails} -body {
     set parts [case_parts]
@@ -293,13 +300,17 @@ test vco_floorplan-4.2 {each group's L and R are the sums of its runs} -body {
     list [dict keys [dict get $floorplan groups]] [expr {$worst < 1e-12}]
 } -result {{pair_leads bank_bus varactor_left varactor_right varactor_bus buffer_tap} 1}
 
-# The bank's path drawn by hand: each lead down to its spine strip, the
-# second crossing under the first's on TopMetal1, then each strip in to
-# the trunk, down past the crossing under the lower strip, and in to its
-# bar's centre and down to the bar's end. The floorplan's drawn path must
-# give the greenhouse sum of these segments. The runs' sum leaves out the
-# coupling of each run with the next, which on runs only one to two strip
-# pitches long comes to about a third of the whole here.
+# The bank's path drawn by hand: each 10.2 um lead down to its 4.4 um
+# spine strip, the second crossing under the first's on TopMetal1, then
+# each strip in to the trunk, down past the crossing under the lower
+# strip to the bank's edge, and on down its bar to the bar's end. The
+# trunk's strips, 4.4 um at 2.1 um, lie on the bars' centre lines at
+# +-3.25 um, so no jog to the bars remains. The floorplan's drawn path
+# must give the greenhouse sum of these segments, 30.8 pH, taken by
+# spiral::greenhouse over this path at the hand figures of 3.10 (32.3 pH
+# on the 10.2 um spine). The runs' sum leaves out the coupling of each
+# run with the next, which on runs only a few strip pitches long comes to
+# about a third of the whole here.
 test vco_floorplan-4.3 {the bank bus against the model's sum over its drawn path} -body {
     set floorplan [case_floorplan]
     set bus [dict get $floorplan bus]
@@ -309,15 +320,15 @@ test vco_floorplan-4.3 {the bank bus against the model's sum over its drawn path
     set tx [expr {($w + $s) / 2.0}]
     set upper [expr {$spine_top - $w / 2.0}]
     set lower [expr {$spine_top - 1.5 * $w - $s}]
-    set turn  [expr {$spine_bottom - $s}]
     lassign $join - end_y
-    set first  [list [list -$lead_x $node_y $w TopMetal2] [list -$lead_x $upper $w TopMetal2] \
+    set first  [list [list -$lead_x $node_y $lead_width TopMetal2] [list -$lead_x $upper $w TopMetal2] \
         [list -$tx $upper $w TopMetal2] [list -$tx [expr {$spine_top - $w}] $w TopMetal1] \
-        [list -$tx $turn 4.4 TopMetal2] [list -3.25 $turn 4.4 TopMetal2] [list -3.25 $end_y]]
-    set second [list [list $lead_x $node_y $w TopMetal2] [list $lead_x [expr {$spine_top + $s}] $w TopMetal1] \
-        [list $lead_x [expr {$spine_top - $w - $s}] $w TopMetal2] [list $lead_x $lower $w TopMetal2] \
-        [list $tx $lower $w TopMetal2] [list $tx $turn 4.4 TopMetal2] [list 3.25 $turn 4.4 TopMetal2] \
-        [list 3.25 $end_y]]
+        [list -$tx [expr {$spine_bottom - $s}] $w TopMetal2] [list -$tx $bank_top 4.4 TopMetal2] \
+        [list -$tx $end_y]]
+    set second [list [list $lead_x $node_y $lead_width TopMetal2] \
+        [list $lead_x [expr {$spine_top + $s}] $lead_width TopMetal1] \
+        [list $lead_x [expr {$spine_top - $w - $s}] $lead_width TopMetal2] [list $lead_x $lower $w TopMetal2] \
+        [list $tx $lower $w TopMetal2] [list $tx $bank_top 4.4 TopMetal2] [list $tx $end_y]]
     set path {}
     foreach points [list $first $second] half {A B} {
         set pieces {}
@@ -335,9 +346,9 @@ test vco_floorplan-4.3 {the bank bus against the model's sum over its drawn path
     set whole [dict get [spiral::greenhouse $path] ldiff]
     set drawn [dict get $floorplan groups bank_bus path_l]
     set runs  [dict get $floorplan groups bank_bus l]
-    list [expr {abs($drawn / $whole - 1.0) < 1e-9}] [format %.1f [expr {$whole * 1e12}]] \
+    list [format %.2f $tx] [expr {abs($drawn / $whole - 1.0) < 1e-9}] [format %.1f [expr {$whole * 1e12}]] \
         [expr {$runs / $whole > 0.6 && $runs / $whole < 0.75}]
-} -result {1 32.3 1}
+} -result {3.25 1 30.8 1}
 
 test vco_floorplan-4.4 {the pair leads run from y = 0 to the pair's pins, at the coil's own pitch} -body {
     set run [lead [case_floorplan] pair_leads]
@@ -347,7 +358,16 @@ test vco_floorplan-4.4 {the pair leads run from y = 0 to the pair's pins, at the
 
 # The drop from the tank node carries the whole group's current and the
 # two mirrored feeds half each, so the group is the drop and the feeds in
-# parallel, L_feed / 2 for equal feeds
+# parallel, L_feed / 2 for equal feeds. By hand, each pair is 2 (Ls - M):
+# Grover's bar, Ls = mu0 l / 2 pi (ln(2 l / (w + t)) + 0.50049
+# + (w + t) / 3 l), and two filaments at Greenhouse's distance D of the
+# bars, M = mu0 / 2 pi (l asinh(l / D) - sqrt(l^2 + D^2) + D), with
+# t = 3.0 um. A feed, 4.4 um strips 6.5 um apart (D = 6.230 um) over
+# 51.61 um, gives 25.993 pH; the drop, 10.2 um strips 24.6 um apart
+# (D = 24.237 um) over 12.4 um, from the tank node at -7.05 um to the
+# spine's line at -19.45 um, 6.127 pH; the group 6.127 + 25.993 / 2
+# = 19.124 pH. The same sums on the 10.2 um spine gave the 25.533 pH and
+# 22.932 pH this test held before.
 test vco_floorplan-4.5 {the varactor halves' equivalent L and R by hand} -body {
     set floorplan [case_floorplan]
     set drop  [lead $floorplan node_drop]
@@ -362,7 +382,44 @@ test vco_floorplan-4.5 {the varactor halves' equivalent L and R by hand} -body {
     list [format %.3f [expr {$l1 * 1e12}]] [expr {abs($l1 - $l2) < 1e-18}] \
         [format %.3f [expr {$hand * 1e12}]] [expr {abs([dict get $group l] - $hand) < 1e-18}] \
         [expr {abs($half - $hand) < 1e-18}] [expr {abs([dict get $group r tt] - $r_hand) < 1e-12}]
-} -result {25.533 1 22.932 1 1 1}
+} -result {25.993 1 19.124 1 1 1}
+
+# TM2.bR asks 5.0 um between TopMetal2 lines where one is wider than
+# 5.0 um and they run side by side over more than 50 um. Every tight run
+# keeps to 4.4 um strips, and the floorplan checks its own runs, so a bus
+# of 5.01 um strips fails at the first feed over 50 um, the left one at
+# 51.61 um. A run of 5.01 um strips over 50.1 um at 2.1 um lies just past
+# the rule, while 5.0 um strips, a 50.0 um run or a 5.0 um space each
+# keep within it.
+test vco_floorplan-4.6 {no tight run has strips wider than 5.0 um side by side over more than 50 um} -setup {
+    set kept $vco_floorplan::bus_width
+} -body {
+    set floorplan [case_floorplan]
+    set widths {}
+    set broken {}
+    foreach name {bank_trunk bank_entry varactor_left_feed varactor_right_feed buffer_spine} {
+        set run [lead $floorplan $name]
+        lappend widths [dict get $run width]
+        if {[dict get $run width] > 5.0 && [dict get $run length] > 50.0 && [dict get $run spacing] < 5.0} {
+            lappend broken $name
+        }
+    }
+    set corners [vco_floorplan::corners tt]
+    set trials {}
+    foreach {width length spacing} {5.01 50.1 2.1  5.0 50.1 2.1  5.01 50.0 2.1  5.01 50.1 5.0} {
+        set run [vco_floorplan::run trial spine "spine end" TopMetal2 $length $width $spacing 0.0 $corners]
+        lappend trials [failure {vco_floorplan::check_wide [list $run]}]
+    }
+    set vco_floorplan::bus_width 5.01
+    list $widths $broken [failure {vco_floorplan::check_wide [dict get $floorplan leads]}] {*}$trials \
+        [failure case_floorplan]
+} -cleanup {
+    set vco_floorplan::bus_width $kept
+} -result {{4.4 4.4 4.4 4.4 4.4} {} passed\
+{run trial: strips 5.010 um wide side by side over 50.100 um are 2.100 um apart,\
+under the 5 um TM2.bR asks beside a line wider than 5 um over more than 50 um} passed passed passed\
+{run varactor_left_feed: strips 5.010 um wide side by side over 51.610 um are 2.100 um apart,\
+under the 5 um TM2.bR asks beside a line wider than 5 um over more than 50 um}}
 
 # ------------------------------------------------------------------
 # Command line

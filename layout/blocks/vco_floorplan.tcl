@@ -16,11 +16,28 @@ namespace eval vco_floorplan {
     # (NW.f).
     variable clearance 0.6
 
+    # Strips of the tight runs, the spine, the bank's trunk, the varactor
+    # feeds and the buffer's spine, as wide as the bank's own tank bars.
+    # The pair leads and the drop from the tank node are the coil's own
+    # leads and keep its pin width.
+    variable bus_width 4.4
+
     # Space between the two strips of a tank run, the bank's own between
     # its bars, above TopMetal2's 2.0 um (TM2.b). The kit's recommended
-    # TM2.bR asks 5.0 um beside a strip wider than 5.0 um over more than
-    # 50 um, which the spine's 10.2 um strips exceed.
+    # TM2.bR asks 5.0 um beside a line wider than 5.0 um over more than
+    # 50 um. The tight runs meet it, as their 4.4 um strips are not wider
+    # than 5.0 um. No run wider than 5.0 um lies beside another over more
+    # than 50 um. The only wider TopMetal2 is the drop from the tank node,
+    # the coil's own leads 14.4 um apart, which reaches only from the
+    # pair's pins to the spine (12.4 um on the chosen design). The pair
+    # leads above it are TopMetal1, and the coil's turns lie in its IND
+    # region, where the rule is not checked.
     variable bus_spacing 2.1
+
+    # TM2.bR, from the kit's deck 5_25_topmetal2.drc
+    variable wide_width  5.0
+    variable wide_run    50.0
+    variable wide_space  5.0
 
     # Orientations as Magic's getcell takes them, each the matrix
     # {xx xy yx yy} that takes a cell's x and y into the parent. Magic's
@@ -359,9 +376,11 @@ proc vco_floorplan::check_bus {placements bus entered} {
 
 # Point where a feed from above joins both bars of a placed bank
 # Bars that run along the feed are joined at their top ends, between
-# them, and narrow the feed to their width and space. Bars lying across
-# it are joined on the middle of their common span, at the mean of their
-# centre lines, the second net crossing under the first's bar.
+# them, and give the feed their width and space, to the nanometre, as
+# the model takes strips side by side at Greenhouse's distance only when
+# their widths are exactly equal. Bars lying across the feed are joined
+# on the middle of their common span, at the mean of their centre lines,
+# the second net crossing under the first's bar.
 proc vco_floorplan::bar_join {shape} {
     lassign [dict get $shape tank] first second
     lassign [dict get $shape bars $first]  - ax0 ay0 ax1 ay1
@@ -370,8 +389,8 @@ proc vco_floorplan::bar_join {shape} {
         return [dict create along 1 \
             x       [expr {($ax0 + $ax1 + $bx0 + $bx1) / 4.0}] \
             y       [expr {min($ay1, $by1)}] \
-            width   [expr {min($ax1 - $ax0, $bx1 - $bx0)}] \
-            spacing [expr {max($bx0 - $ax1, $ax0 - $bx1)}] \
+            width   [expr {round(min($ax1 - $ax0, $bx1 - $bx0) * 1000.0) / 1000.0}] \
+            spacing [expr {round(max($bx0 - $ax1, $ax0 - $bx1) * 1000.0) / 1000.0}] \
             swapped [expr {$ax0 > $bx0}]]
     }
     return [dict create along 0 \
@@ -488,6 +507,28 @@ proc vco_floorplan::run {name from to layer length width spacing crossing corner
         spacing $spacing crossing $crossing l [dict get $pair l] squares [dict get $pair squares] r $r]
 }
 
+# Runs on TopMetal2 held to TM2.bR
+# Each run is taken on its own length. The spine's strips run on unbroken
+# past the axis, longer than any one of its runs, which the check would
+# have to count if they were wider than the rule's width.
+proc vco_floorplan::check_wide {leads} {
+    variable wide_width
+    variable wide_run
+    variable wide_space
+    foreach lead $leads {
+        set width   [dict get $lead width]
+        set length  [dict get $lead length]
+        set spacing [dict get $lead spacing]
+        if {[dict get $lead layer] ne "TopMetal2" || $width <= $wide_width + 1e-9
+                || $length <= $wide_run + 1e-9 || $spacing >= $wide_space - 1e-9} {
+            continue
+        }
+        fail [format "run %s: strips %.3f um wide side by side over %.3f um are %.3f um apart,\
+            under the %g um TM2.bR asks beside a line wider than %g um over more than %g um" \
+            [dict get $lead name] $width $length $spacing $wide_space $wide_width $wide_run]
+    }
+}
+
 # Sums of a group's runs in series, then of two runs in parallel
 # Two runs in parallel are combined as parallel L and parallel R, which
 # is exact while their ratios R/L match, as two mirrored halves' do.
@@ -574,6 +615,7 @@ proc vco_floorplan::path_l {segments} {
 # always hold the clearance above.
 proc vco_floorplan::floorplan {parts args} {
     variable clearance
+    variable bus_width
     variable bus_spacing
     set options [dict merge [dict create -clearance $clearance -varactors 2 -place {} \
         -corners {tt slow fast}] $args]
@@ -624,7 +666,7 @@ proc vco_floorplan::floorplan {parts args} {
     set lead_x [expr {([lindex [centre $coil LB] 0] - [lindex [centre $coil LA] 0]) / 2.0}]
     set lead_y [lindex [centre $coil LA] 1]
     lassign [dict get $coil pins LB] - bx0 - bx1
-    set bus  [expr {$bx1 - $bx0}]
+    set lead_width [expr {$bx1 - $bx0}]
     set roof [expr {[lindex [dict get $coil bbox] 1] - $space}]
 
     # Pair
@@ -641,13 +683,13 @@ proc vco_floorplan::floorplan {parts args} {
     # the lower strip.
     set node_y       [lindex [middle $pair $tank] 1]
     set spine_top    [expr {[lindex [dict get $pair bbox] 1] - $space}]
-    set spine_y      [expr {$spine_top - $bus - $bus_spacing / 2.0}]
-    set spine_bottom [expr {$spine_top - 2.0 * $bus - $bus_spacing}]
+    set spine_y      [expr {$spine_top - $bus_width - $bus_spacing / 2.0}]
+    set spine_bottom [expr {$spine_top - 2.0 * $bus_width - $bus_spacing}]
 
     # Varactor halves
     # The first half of the rows goes left of the pair and the rest right,
     # each half stacked down from the coil and clear of the lead beside it.
-    set inner  [expr {$lead_x + $bus / 2.0 + $space}]
+    set inner  [expr {$lead_x + $lead_width / 2.0 + $space}]
     set halves [dict create left {} right {}]
     set tops   [dict create left $roof right $roof]
     for {set index 0} {$index < $count} {incr index} {
@@ -692,11 +734,13 @@ proc vco_floorplan::floorplan {parts args} {
     apply $put bank bank [dict get $feed orientation] [dict get $feed x] [dict get $feed y]
 
     # Bus outline
-    set trunk_half  [expr {$bus_spacing / 2.0 + $bus}]
+    set trunk_half  [expr {$bus_spacing / 2.0 + $bus_width}]
     set coil_bottom [lindex [dict get $coil bbox] 1]
     set bus_boxes [dict create \
-        lead_a [list [expr {-$lead_x - $bus / 2.0}] $spine_top [expr {-$lead_x + $bus / 2.0}] $coil_bottom] \
-        lead_b [list [expr {$lead_x - $bus / 2.0}] $spine_top [expr {$lead_x + $bus / 2.0}] $coil_bottom] \
+        lead_a [list [expr {-$lead_x - $lead_width / 2.0}] $spine_top \
+                    [expr {-$lead_x + $lead_width / 2.0}] $coil_bottom] \
+        lead_b [list [expr {$lead_x - $lead_width / 2.0}] $spine_top \
+                    [expr {$lead_x + $lead_width / 2.0}] $coil_bottom] \
         spine  [list [dict get $ends left] $spine_bottom [dict get $ends right] $spine_top] \
         trunk  [list -$trunk_half $bank_top $trunk_half $spine_bottom]]
 
@@ -770,8 +814,8 @@ proc vco_floorplan::floorplan {parts args} {
     # drop to the spine and the trunk from it each hold one crossing, a
     # strip's width and a space either side, the trunk's as far as it
     # reaches before the bank's edge and the rest in the bank's entry.
-    set lead_spacing [expr {2.0 * $lead_x - $bus}]
-    set crossing     [expr {$bus + 2.0 * $bus_spacing}]
+    set lead_spacing [expr {2.0 * $lead_x - $lead_width}]
+    set crossing     [expr {$bus_width + 2.0 * $bus_spacing}]
     set bank         [dict get $placements bank]
     set join         [bar_join $bank]
     set bank_edge    [lindex [dict get $bank bbox] 3]
@@ -783,16 +827,16 @@ proc vco_floorplan::floorplan {parts args} {
         set entry_width   [dict get $join width]
         set entry_spacing [dict get $join spacing]
     } else {
-        set entry_width   $bus
+        set entry_width   $bus_width
         set entry_spacing $bus_spacing
     }
     set leads [list \
         [run pair_leads "coil LA LB" "pair [join $tank]" TopMetal1 [expr {$lead_y - $node_y}] \
-            $bus $lead_spacing 0.0 $corners] \
+            $lead_width $lead_spacing 0.0 $corners] \
         [run node_drop "tank node" "spine" TopMetal2 [expr {$node_y - $spine_y}] \
-            $bus $lead_spacing [expr {min($crossing, $node_y - $spine_y)}] $corners] \
+            $lead_width $lead_spacing [expr {min($crossing, $node_y - $spine_y)}] $corners] \
         [run bank_trunk "spine" "bank edge" TopMetal2 $trunk_length \
-            $bus $bus_spacing $trunk_crossing $corners] \
+            $bus_width $bus_spacing $trunk_crossing $corners] \
         [run bank_entry "bank edge" "bank bars [join [dict get $bank tank]]" TopMetal2 $entry_length \
             $entry_width $entry_spacing $entry_crossing $corners]]
     set feed_x [dict create]
@@ -805,12 +849,14 @@ proc vco_floorplan::floorplan {parts args} {
         dict set feed_x $half [mean $xs]
         lappend leads [run varactor_${half}_feed "spine" \
             "coupling MIMs of rows [join [dict get $halves $half] {, }]" \
-            TopMetal2 [expr {abs([dict get $feed_x $half])}] $bus $bus_spacing 0.0 $corners]
+            TopMetal2 [expr {abs([dict get $feed_x $half])}] $bus_width $bus_spacing 0.0 $corners]
     }
     lappend leads \
-        [run buffer_spine "spine" "spine end" TopMetal2 [expr {abs($end_x)}] $bus $bus_spacing 0.0 $corners] \
+        [run buffer_spine "spine" "spine end" TopMetal2 [expr {abs($end_x)}] $bus_width $bus_spacing 0.0 \
+            $corners] \
         [run buffer_tap "spine end" "buffer [join $inputs]" TopMetal2 $tap_length $tap_width $bus_spacing \
             [expr {$tap_turned ? min($tap_width + 2.0 * $bus_spacing, $tap_length) : 0.0}] $corners]
+    check_wide $leads
 
     # Groups, each its whole path from the tank node
     # The varactor group's figure is the drop it shares, then its halves'
@@ -830,22 +876,26 @@ proc vco_floorplan::floorplan {parts args} {
     # which on runs only a few strip pitches long is a large part of the
     # whole. So each group also takes the loop L of its drawn path: the
     # centre lines of both strips, with their jogs and crossings.
-    set upper_y      [expr {$spine_top - $bus / 2.0}]
-    set lower_y      [expr {$spine_top - 1.5 * $bus - $bus_spacing}]
+    set upper_y      [expr {$spine_top - $bus_width / 2.0}]
+    set lower_y      [expr {$spine_top - 1.5 * $bus_width - $bus_spacing}]
     set under_top    [expr {$spine_top + $bus_spacing}]
-    set under_bottom [expr {$spine_top - $bus - $bus_spacing}]
-    set lead_first   [list [list -$lead_x $lead_y $bus TopMetal1] [list -$lead_x $node_y $bus TopMetal1]]
-    set lead_second  [list [list $lead_x $lead_y $bus TopMetal1] [list $lead_x $node_y $bus TopMetal1]]
-    set drop_first   [list [list -$lead_x $node_y $bus TopMetal2] [list -$lead_x $upper_y $bus TopMetal2]]
-    set drop_second  [list [list $lead_x $node_y $bus TopMetal2] [list $lead_x $under_top $bus TopMetal1] \
-        [list $lead_x $under_bottom $bus TopMetal2] [list $lead_x $lower_y $bus TopMetal2]]
+    set under_bottom [expr {$spine_top - $bus_width - $bus_spacing}]
+    set lead_first   [list [list -$lead_x $lead_y $lead_width TopMetal1] \
+        [list -$lead_x $node_y $lead_width TopMetal1]]
+    set lead_second  [list [list $lead_x $lead_y $lead_width TopMetal1] \
+        [list $lead_x $node_y $lead_width TopMetal1]]
+    set drop_first   [list [list -$lead_x $node_y $lead_width TopMetal2] \
+        [list -$lead_x $upper_y $bus_width TopMetal2]]
+    set drop_second  [list [list $lead_x $node_y $lead_width TopMetal2] \
+        [list $lead_x $under_top $lead_width TopMetal1] [list $lead_x $under_bottom $lead_width TopMetal2] \
+        [list $lead_x $lower_y $bus_width TopMetal2]]
     set paths [dict create pair_leads [drawn $lead_first $lead_second 1.0]]
 
     # bank, each strip jogging to its bar once its crossing is past
     lassign [dict get $bank tank] first_net second_net
     lassign [dict get $bank bars $first_net]  - fx0 fy0 fx1 fy1
     lassign [dict get $bank bars $second_net] - sx0 sy0 sx1 sy1
-    set offset [expr {($bus + $bus_spacing) / 2.0}]
+    set offset [expr {($bus_width + $bus_spacing) / 2.0}]
     set turn_y [expr {min($bank_edge, $spine_bottom - $bus_spacing)}]
     if {[dict get $join along]} {
         set first_x  [expr {($fx0 + $fx1 < $sx0 + $sx1 ? -1 : 1) * $offset}]
@@ -858,13 +908,13 @@ proc vco_floorplan::floorplan {parts args} {
     }
     set second_x [expr {-$first_x}]
     set first [concat $drop_first [list \
-        [list $first_x $upper_y $bus TopMetal2] \
-        [list $first_x [expr {$spine_top - $bus}] $bus TopMetal1] \
-        [list $first_x [expr {$spine_bottom - $bus_spacing}] $bus TopMetal2] \
+        [list $first_x $upper_y $bus_width TopMetal2] \
+        [list $first_x [expr {$spine_top - $bus_width}] $bus_width TopMetal1] \
+        [list $first_x [expr {$spine_bottom - $bus_spacing}] $bus_width TopMetal2] \
         [list $first_x $turn_y $entry_width TopMetal2] \
         [list [lindex $first_end 0] $turn_y $entry_width TopMetal2] $first_end]]
     set second [concat $drop_second [list \
-        [list $second_x $lower_y $bus TopMetal2] \
+        [list $second_x $lower_y $bus_width TopMetal2] \
         [list $second_x $turn_y $entry_width TopMetal2] \
         [list [lindex $second_end 0] $turn_y $entry_width TopMetal2] $second_end]]
     dict set paths bank_bus [drawn $first $second 1.0]
@@ -874,8 +924,8 @@ proc vco_floorplan::floorplan {parts args} {
     set feeds {}
     foreach half {left right} {
         set x [dict get $feed_x $half]
-        set first  [list [list -$lead_x $upper_y $bus TopMetal2] [list $x $upper_y]]
-        set second [list [list $lead_x $lower_y $bus TopMetal2] [list $x $lower_y]]
+        set first  [list [list -$lead_x $upper_y $bus_width TopMetal2] [list $x $upper_y]]
+        set second [list [list $lead_x $lower_y $bus_width TopMetal2] [list $x $lower_y]]
         dict set paths varactor_$half [concat $shared [drawn $first $second 1.0]]
         lappend feeds {*}[drawn $first $second 0.5]
     }
@@ -907,10 +957,10 @@ proc vco_floorplan::floorplan {parts args} {
     }
     dict set result leads  $leads
     dict set result groups $groups
-    dict set result bus [dict create width $bus spacing $bus_spacing lead_x $lead_x lead_y $lead_y \
-        node_y $node_y spine_top $spine_top spine_y $spine_y spine_bottom $spine_bottom \
-        bank_top $bank_top feed [dict get $feed feed] join [list [dict get $join x] [dict get $join y]] \
-        ends $ends boxes $bus_boxes]
+    dict set result bus [dict create width $bus_width spacing $bus_spacing lead_width $lead_width \
+        lead_x $lead_x lead_y $lead_y node_y $node_y spine_top $spine_top spine_y $spine_y \
+        spine_bottom $spine_bottom bank_top $bank_top feed [dict get $feed feed] \
+        join [list [dict get $join x] [dict get $join y]] ends $ends boxes $bus_boxes]
     dict set result paths $paths
     return $result
 }
