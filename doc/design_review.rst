@@ -597,8 +597,8 @@ step 10.
 
 The review of the band plan's outcome (the design review of the plan,
 section 7) found V1 to V9. The table below lists the findings that the
-revised coil model takes up. The others are open in the work orders of
-steps 6.1 to 6.3.
+revised coil model and the band plan's inputs take up. The others are
+open in the work orders of steps 6.1 to 6.3.
 
 .. list-table::
    :header-rows: 1
@@ -626,3 +626,45 @@ steps 6.1 to 6.3.
        VCO's coil (*spiral_pgs: spiral over a patterned ground shield*,
        section 4.2). ``signoff run signoff/primitives.toml`` at commit
        6497a8f gives Q 15.62 at slow, so ``q_spiral_pgs_vco`` is met.
+   * - V3
+     - The allowances were dominated by a guess, 66 MHz of 119 MHz at the
+       top edge from 20 pH of pair leads with 10 pH of doubt.
+     - high
+     - ``layout/blocks/vco_floorplan.tcl`` places the parts from their
+       outlines and returns each tank run with its loop L and R from the
+       spiral model's lead formula. On the first plan's design the pair
+       leads are 3.0 pH, the bank bus 30.8 pH and the varactor bus
+       25.9 pH along their drawn paths (*tuning: band plan of the VCO*, section 15.3).
+     - Partly covered. ``tests/vco_floorplan.test`` (missing and garbled
+       outlines, overlaps and a case just clear, one lead's L by hand, the
+       bank's orientation picked in either order, the varactor halves'
+       L by hand). The study's allowance table on the floorplan is open in
+       the next band plan, where the floorplan is evaluated for each
+       candidate.
+   * - V6
+     - The part tables stopped at 2.0 mA, where the trimmed tail starts.
+     - high
+     - The pair table runs 0.5 mA to 4.0 mA and the mirror table 0.1 V to
+       1.0 V at all seven corners (commit 30a658c), and the window bench
+       0.5 mA to 4.0 mA at codes 0 and 15 at fast and tt.
+     - Covered. ``tests/tune_data.test`` (both kinds on logs of the
+       widened benches, a current and a voltage past either end),
+       ``tests/tune_study.test`` 11.7 and 11.8 (a pair just inside and
+       just outside the new range, a folder missing one corner's table)
+       and the study's count of candidates left out, one of 1,752 against
+       four (*tuning: band plan of the VCO*, sections 15.1 and 15.5).
+   * - V7
+     - The floorplan depended on its own search, and the bias and buffer
+       work was sized for the first plan.
+     - medium
+     - The floorplan is a procedure of the parts' outlines, with the
+       buffer and bias cells as marked estimates, so the band plan can
+       call it for each candidate and the VCO assembly can place from it.
+       The study is split by concern for the next plan to extend, with
+       its output unchanged (*tuning: band plan of the VCO*, section
+       15.4).
+     - Partly covered. The floorplan's design command on the first plan's
+       design (section 15.3). The check of the chosen design's floorplan
+       against the one the search evaluated, and the bias cell's
+       amplitude branches, come with the next band plan and the VCO
+       schematic step.

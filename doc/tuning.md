@@ -170,7 +170,7 @@ The kit's sg13_hv_svaricap holds its well-to-substrate diode with a junction pot
 
 ## 13. Tests
 
-`tests/tune_study.test` drives the study's figures on hand-made tables: band ends just past 9.45 GHz and 10.55 GHz in each direction, a margin of 1.49 and 1.51, a swing of 349 mV and 351 mV at slow, a fast swing just past the device limit, Kvco and overlap just past the targets, a gap between bands, a tail window open and empty, the least margin at the first and at the last code, the tank's conductance and margin by hand, covering bands ranked above others in both orders, the binding corner of the allowances in both orders, missing and garbled pair, mirror and coil tables, tails past the tables (counted and left out), plan settings from the command line, and the start-up compare just past and inside its 10 % in conductance and margin. The cases of the specification's rows (Kvco 199.9 and 600.1 MHz/V, overlap 29.9 % and 30.1 %, band edges at 9.501 GHz and 10.499 GHz) and of the oscillator compare stay as they were. `tests/window.test` and `tests/coil_table.test` hold the window script and the coil table, and `tests/tune_data.test` the pair and mirror kinds of the data runner.
+`tests/tune_study.test` drives the study's figures on hand-made tables: band ends just past 9.45 GHz and 10.55 GHz in each direction, a margin of 1.49 and 1.51, a swing of 349 mV and 351 mV at slow, a fast swing just past the device limit, Kvco and overlap just past the targets, a gap between bands, a tail window open and empty, the least margin at the first and at the last code, the tank's conductance and margin by hand, covering bands ranked above others in both orders, the binding corner of the allowances in both orders, missing and garbled pair, mirror and coil tables, tails past the tables (counted and left out), plan settings from the command line, and the start-up compare just past and inside its 10 % in conductance and margin. The cases of the specification's rows (Kvco 199.9 and 600.1 MHz/V, overlap 29.9 % and 30.1 %, band edges at 9.501 GHz and 10.499 GHz) and of the oscillator compare stay as they were. `tests/window.test` and `tests/coil_table.test` hold the window script and the coil table, and `tests/tune_data.test` the pair and mirror kinds of the data runner. For the tables down to 0.5 mA, `tests/tune_study.test` 11.7 reads a pair at 0.51 mA and 0.49 mA, just inside the table's ends and inside its slack, and refuses 0.149 mA and 4.351 mA, just past the slack, all against hand figures, and 11.8 fails a table folder that lacks one corner's pair or mirror table. `tests/mirror_knee.test` holds the saturation-edge script of *mirror: lv NMOS tail current mirror*, section 6.2, and `tests/vco_floorplan.test` the floorplan of section 15.3.
 
 ## 14. The study on the revised coil
 
@@ -195,3 +195,86 @@ The study's best design moves to the 1:24 tail mirror with no code trim and a 0.
 | Allowances at the top and bottom edges | 119.1 MHz and 104.8 MHz | 118.9 MHz and 105.0 MHz | 50 MHz each |
 
 The higher Q does not narrow the spread between corners. The tank's greatest conductance over the codes still halves from slow to fast (1.967 mS against 1.015 mS, where the first plan had 2.847 mS against 1.412 mS), so the least tail for 350 mV at slow gives 973.6 mV at fast, and the tail window stays empty. The search spends the better Q on a smaller tail, which leaves the start-up margin at slow under 1.5 and the least Kvco under 220 MHz/V. The allowances are unchanged, because they come from the estimates of the leads and wiring, not from the coil. Each of these is a target of the next band plan, with the calibrated amplitude trim and the floorplan's leads.
+
+## 15. Inputs of the next band plan
+
+The next band plan trims the tail with a calibrated amplitude code, so the tail runs well under 2.0 mA at the fast and typical corners, and it takes the tank's leads from a floorplan in place of the 20 pH estimate. This section records those inputs and one run of the study on them. The plan is not closed here, and sections 1 to 11 remain the first band plan.
+
+### 15.1 Part tables
+
+The pair and mirror tables were re-measured down to the trimmed tail at all seven corners, by `tclsh sizing/tune_data.tcl -kind pair -kind mirror` at commit 30a658c (`sizing/tune/pair_CORNER.txt`, `sizing/tune/mirror_CORNER.txt`).
+
+| Table | First plan (commit cdc5fae) | Now (commit 30a658c) |
+|-------|-----------------------------|----------------------|
+| Pair C, G and tail voltage at 10 GHz | 2.0 mA to 4.0 mA, 0.5 mA steps | 0.5 mA to 4.0 mA, 0.5 mA steps |
+| Mirror output current | 0.2 V to 0.7 V, 0.1 V steps, one operating point each | 0.1 V to 1.0 V, 50 mV steps, one `.dc` sweep |
+
+Over the new range the pair's tail node sits between 0.12 V (4.0 mA in xpair_2x16 at slow_cold) and 0.77 V (0.5 mA in xpair_2x24_w2 at fast), inside the mirror table. At the points that both tables held, the pair's figures are unchanged and the mirror's currents agree within 0.10 %. The study extends a table by a tenth of its span, so it now reads tails from 0.15 mA to 4.35 mA. On the new tables it leaves out one candidate of 1,752 (xpair_2x24_w2 on mirror_2x70, at 4.353 mA), where the old tables left out four. Where the tail node falls under the mirror's saturation edge is given per pair and corner in *mirror: lv NMOS tail current mirror*, section 6.2. For the first plan's pair, xpair_2x8_w2, that happens above 2.50 mA at slow and above 3.66 mA at slow_cold, and at no current up to 4.0 mA at the other corners.
+
+### 15.2 Window bench
+
+The window bench now runs 0.5 mA to 4.0 mA at codes 0 and 15, as `signoff sim signoff/tune.toml tune_window --corner C --samples 0 --at code=N` at commit 30a658c, at fast and at tt (the hot corners stop its transients, section 12). The four outputs are kept as `sizing/tune/window_C_cN.txt`. The parts are the first plan's, on the revised coil model. The swing at VCTRL 0.2 V and the pair's peak device voltage at 1.65 V, from `tclsh sizing/window.tcl`, are listed below.
+
+| Corner, code | Swing at 0.5, 1.0, 2.0, 3.0, 4.0 mA (mV) | 1.65 V reached at (0.2 V end) | 1.65 V reached at (1.0 V end) |
+|--------------|------------------------------------------|-------------------------------|-------------------------------|
+| fast, 0      | 181, 381, 707, 1025, 1336                | 2.257 mA, 789.1 mV            | 2.139 mA, 792.2 mV            |
+| fast, 15     | 123, 303, 589, 861, 1129                 | 2.700 mA, 779.6 mV            | 2.605 mA, 781.3 mV            |
+| tt, 0        | 109, 305, 593, 861, 1127                 | 2.689 mA, 778.1 mV            | 2.556 mA, 781.2 mV            |
+| tt, 15       | no start, 208, 449, 664, 875             | 3.459 mA, 761.2 mV            | 3.358 mA, 763.0 mV            |
+
+Every run oscillates but the two at 0.5 mA at tt and code 15. From 1.0 mA up the differential swing of the last third of the window differs from the third before by 0.011 % or less. At 0.5 mA it differs by up to 1.2 % (tt, code 0), so the swings there have not settled. The plan's device-limit swing is now the least of the fast runs, 779.6 mV at code 15 and 0.2 V (`device_swing_max_mv`), where the first plan had 775 mV from code 0 on the coil before its revision. At tt the pair reaches 1.65 V at 761.2 mV. The study holds only the fast corner to the device limit, which the next plan must extend to tt, since its trimmed tail swings higher at tt than the first plan's.
+
+### 15.3 Floorplan
+
+The floorplan is `vco_floorplan::floorplan` in `layout/blocks/vco_floorplan.tcl`, a procedure of the parts' outlines and pins that returns each part's placement and every tank run with its layer, length, width and spacing to its partner. The L of each run is the spiral model's loop L of a lead pair (`spiral::lead_pair`), and its R the model's sheet at 10 GHz for the run's width at tt, slow and fast. Each group also carries the loop L of its whole drawn path with its jogs (`path_l`), which counts the coupling between its runs that the sum leaves out. Outlines come from the signed-off instances' manifests, and the coil's from the PCell arithmetic of the spiral model for its turns, width, space and diameter. The coupling MIMs, the gate resistors, the buffer and the bias cell are not signed off, so their outlines are estimates in `layout/blocks/vco_outlines.tcl`, each marked as such with its arithmetic from the kit.
+
+The coil sits with LA and LB on its bottom edge, and the pair hangs directly under them between the coil's leads. Under the pair a tight pair of TopMetal2 strips (4.4 um wide, 2.1 um apart) runs across both halves of the varactor, two rows on each side of the pair, directly under the coil. The bank is turned so that its TopMetal2 tank bars run up the axis toward the pair, and it is fed at their near end. The buffer sits left of the coil on a tap from the spine's end, and the bias cell right of the varactor's right half, off the tank bus. Every part keeps 0.6 um from every other and from the bus, and no TopMetal2 run wider than 5.0 um runs beside another over more than 50 um (TM2.bR).
+
+On the first plan's design (coil t2_w10p2 at 0.783 nH, 94.64 um across, xpair_2x8_w2, capbank_4b_m35, four varpair_s1_n8 with 250 fF coupling), `tclsh layout/blocks/vco_floorplan.tcl design` at commit ca62722 gives the runs below.
+
+| Run | From, to | Layer | Length (um) | Width (um) | Spacing (um) | L (pH) | R at tt (ohm) |
+|-----|----------|-------|-------------|------------|--------------|--------|---------------|
+| pair_leads | coil LA, LB to the pair | TopMetal1 | 7.050 | 10.2 | 14.4 | 3.039 | 0.041 |
+| node_drop | tank node to the spine | TopMetal2 | 12.400 | 10.2 | 14.4 | 6.127 | 0.059 |
+| bank_trunk | spine to the bank's edge | TopMetal2 | 15.470 | 4.4 | 2.1 | 6.961 | 0.133 |
+| bank_entry | bank's edge to its bars | TopMetal2 | 15.200 | 4.4 | 2.1 | 6.822 | 0.120 |
+| varactor_left_feed | spine to rows 0 and 1 | TopMetal2 | 51.610 | 4.4 | 2.1 | 25.993 | 0.408 |
+| varactor_right_feed | spine to rows 2 and 3 | TopMetal2 | 51.610 | 4.4 | 2.1 | 25.993 | 0.408 |
+| buffer_spine | spine to its end | TopMetal2 | 85.220 | 4.4 | 2.1 | 43.823 | 0.674 |
+| buffer_tap | spine's end to the buffer's inputs | TopMetal2 | 21.220 | 2.0 | 2.1 | 10.011 | 0.346 |
+
+The groups, each its path from the tank node, are listed below beside the first plan's estimate.
+
+| Group | Runs | L, sum of runs (pH) | L, drawn path (pH) | R at tt, slow, fast (ohm) | First plan |
+|-------|------|---------------------|--------------------|---------------------------|------------|
+| Pair leads | pair_leads | 3.039 | 3.039 | 0.041, 0.062, 0.029 | 20 pH, 10 pH allowance |
+| Bank bus | node_drop, bank_trunk, bank_entry | 19.910 | 30.775 | 0.312, 0.449, 0.233 | none beyond the bank's own listed leads |
+| Varactor bus | node_drop, the two feeds in parallel | 19.124 | 25.895 | 0.263, 0.376, 0.199 | none |
+| Buffer tap | node_drop, buffer_spine, buffer_tap | 59.961 | 69.260 | 1.080, 1.539, 0.815 | none |
+
+The pair leads come to 3.0 pH against the 20 pH estimate. With a fifth of that as its allowance (design review V3), the pair-lead allowance falls from 10 pH to 0.61 pH, which at f/2 x dL/L on the 0.80 nH tank moves the top edge by about 4 MHz in place of 66 MHz. The bank and varactor buses are new series elements of about 30 pH and 26 pH, which the study does not yet hold. At 10 GHz 30.8 pH raises the apparent C of a 200 fF bank by w^2 L C = 2.4 %. The next band plan evaluates the procedure for each candidate's own outlines and adds these runs to its tank. The estimates of the undrawn parts, and the buffer's place off the node because its 37 um x 43 um outline does not fit between the coil and the bank, are written in `layout/blocks/vco_outlines.tcl` and the procedure.
+
+### 15.4 Study split
+
+The study was split by concern into `sizing/tune_tables.tcl`, `sizing/tune_tank.tcl`, `sizing/tune_search.tcl` and `sizing/tune_report.tcl` (section 3), with every procedure moved as it stood. Before and after the split, `tclsh sizing/tune_study.tcl study` at commits 30a658c and d8bfe80 on the tables of 30a658c gave the same 471 lines apart from the commit in the first line, and both equal `sizing/tune/study_revised_coil.txt` apart from that line. On the coil table of the first plan (`sizing/tune/coils.txt` as it was before commit 616b4f5), the split study reproduces `sizing/tune/study.txt` apart from its first line. The runs with `-set trims_ma 0`, the oscillator compare and the start-up compare at every corner also gave the same output before and after.
+
+### 15.5 Study on the new inputs
+
+The study was run once on the new tables and the new device-limit swing, as `tclsh sizing/tune_study.tcl study` at commit d930cdd, and its output is `sizing/tune/study_wide_tables.txt`. The plan still carries the 20 pH pair-lead estimate, because the floorplan enters the study for each candidate in the next plan. The result is the design of section 14 with nearly the same figures.
+
+| Figure | Revised coil (commit 616b4f5) | New inputs (commit d930cdd) | Target |
+|--------|-------------------------------|-----------------------------|--------|
+| Chosen design | mirror_2x48, no code trim, 0.30 of vdd | the same | |
+| Start-up margin at slow | 1.436 | 1.443 | 1.5 or more |
+| Least Kvco (slow) | 216.64 MHz/V | 216.65 MHz/V | 220 MHz/V to 560 MHz/V |
+| Least swing (slow) | 356.5 mV | 359.7 mV | 350 mV or more |
+| Greatest swing at fast | 973.6 mV | 974.3 mV | 779.6 mV, where the pair reaches 1.65 V |
+| Tail window, least for the slow swing and most for the fast limit | 2.163 mA and 1.754 mA | 2.163 mA and 1.779 mA | open |
+| Allowances at the top and bottom edges | 118.9 MHz and 105.0 MHz | 118.9 MHz and 105.0 MHz | 50 MHz each |
+| Candidates searched, left out past the tables | 1,748 and 4 | 1,751 and 1 | |
+
+The wider tables change the chosen design's tail by less than 1 % and its margin by 0.007, because its tail of 2.2 mA to 2.5 mA lay inside the old tables. They matter for the trimmed tail of the next plan, which must stay under 2.14 mA at fast, where the pair reaches 1.65 V at code 0 (section 15.2). Of the allowances, 65.9 MHz at the top edge still comes from the 10 pH doubt of the pair-lead estimate.
+
+### 15.6 Start-up compare on the revised coil
+
+The start-up bench outputs of section 6 predate the coil's revision, and the study's start-up compare failed on them at every corner by 31 % to 37 % in tank conductance. The bench was run again on the first plan's design at every corner, as `signoff sim signoff/tune.toml tune_startup --corner C --samples 0` at commit 0542639, and its outputs replace `sizing/tune/startup_C.txt`. The study now agrees with it within 5.4 % in conductance and margin at every corner (`tclsh sizing/tune_study.tcl startup sizing/tune/startup_C.txt C`). The bench's least margin at slow is 1.697 for that design, against 1.198 on the coil before its revision.
