@@ -634,7 +634,8 @@ open in the work orders of steps 6.1 to 6.3.
        outlines and returns each tank run with its loop L and R from the
        spiral model's lead formula. On the first plan's design the pair
        leads are 3.0 pH, the bank bus 30.8 pH and the varactor bus
-       25.9 pH along their drawn paths (*tuning: band plan of the VCO*, section 15.3).
+       25.9 pH along their drawn paths (*tuning: band plan of the VCO*,
+       section 15.3).
      - Partly covered. ``tests/vco_floorplan.test`` (missing and garbled
        outlines, overlaps and a case just clear, one lead's L by hand, the
        bank's orientation picked in either order, the varactor halves'
