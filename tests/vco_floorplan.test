@@ -121,13 +121,12 @@ test vco_floorplan-1.10 {a garbled bars entry fails} -body {
 # Coil outline
 # ------------------------------------------------------------------
 
-# Needs make layout, which writes build/spiral_pgs_vco.manifest, and
-# fails without it.
+# The drawn cell's manifest is a copy of build/spiral_pgs_vco.manifest.
 test vco_floorplan-2.1 {the coil outline of coils.tcl's vco is the drawn cell's outline and pins} -body {
     set coils [spiral::read_coils [file join $root layout spiral coils.tcl]]
     dict with coils vco {}
     set outline [vco_floorplan::coil_outline $turns $width $space $diameter]
-    set drawn [vco_floorplan::read_manifest [file join $root build spiral_pgs_vco.manifest]]
+    set drawn [vco_floorplan::read_manifest [file join $cases spiral_pgs_vco.manifest]]
     set worst 0.0
     foreach {key} {bbox LA LB LC vss} {
         if {$key eq "bbox"} {
@@ -425,9 +424,9 @@ under the 5 um TM2.bR asks beside a line wider than 5 um over more than 50 um}}
 # Command line
 # ------------------------------------------------------------------
 
-# Needs make layout for the manifests of the chosen parts
+# On the copies of the chosen parts' manifests
 test vco_floorplan-5.1 {the design command prints figures only, with the pair leads beside the plan's} -body {
-    set output [exec [info nameofexecutable] $script design 2>@1]
+    set output [exec [info nameofexecutable] $script design -build $cases 2>@1]
     set odd 0
     set figures [dict create]
     foreach line [split $output \n] {
