@@ -14,6 +14,18 @@ proc tune_study::parse_number {path number name value} {
     return [expr {double($value)}]
 }
 
+# One "name = number" line added to the figures, or an error naming it
+proc tune_study::add_figure {figures path number line} {
+    if {![regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value]} {
+        error "$path:$number: cannot parse \"$line\""
+    }
+    if {[dict exists $figures $name]} {
+        error "$path:$number: $name printed twice"
+    }
+    dict set figures $name [parse_number $path $number $name $value]
+    return $figures
+}
+
 # Bench output, every line a comment or a figure
 # The comments above the first figure name the command and commit that
 # made the file, and are kept as its source, less any ruled banner.
@@ -36,13 +48,7 @@ proc tune_study::read_bench {path what} {
             }
             continue
         }
-        if {![regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value]} {
-            error "$path:$number: cannot parse \"$line\""
-        }
-        if {[dict exists $figures $name]} {
-            error "$path:$number: $name printed twice"
-        }
-        dict set figures $name [parse_number $path $number $name $value]
+        set figures [add_figure $figures $path $number $line]
     }
     if {![llength $source]} {
         error "$path: no comment naming the command that made it"
@@ -62,13 +68,7 @@ proc tune_study::read_prefixed {path what prefix} {
         if {![string match $prefix* $line]} {
             continue
         }
-        if {![regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value]} {
-            error "$path:$number: cannot parse \"$line\""
-        }
-        if {[dict exists $figures $name]} {
-            error "$path:$number: $name printed twice"
-        }
-        dict set figures $name [parse_number $path $number $name $value]
+        set figures [add_figure $figures $path $number $line]
     }
     return $figures
 }

@@ -75,13 +75,8 @@ proc vco_floorplan::fail {message} {
     return -code error -errorcode {FLOORPLAN} $message
 }
 
-proc vco_floorplan::number {value where} {
-    if {![string is double -strict $value] || [catch {expr {double($value)}} number]
-            || $number != $number || abs($number) > 1e300} {
-        fail "$where: \"$value\" is no number"
-    }
-    return $number
-}
+# Numbers are checked as the coil table checks its own
+interp alias {} vco_floorplan::number {} coil_table::number
 
 # ------------------------------------------------------------------
 # Outlines
@@ -1024,7 +1019,6 @@ proc vco_floorplan::design {arguments} {
     lassign [tune_study::coil_at $coils $family [expr {[dict get $design inductance_nh] * 1e-9}] tt] \
         inductance diameter
     lassign [family_coil $coils_path $family] turns width space
-    set diameter [expr {round($diameter / 0.01) * 0.01}]
 
     # Varactor instances and their coupling
     set gates 0

@@ -191,9 +191,9 @@ The widest change of the three tails is 17.30 %, for mirror_2x70 at fast_hot_low
 
 ## 6. Tail current
 
-The band-plan search of the tuning study takes the tail current of each candidate tail at every corner from the ratio bench. With 100 uA into ref, the bench sweeps out from 0.1 V to 1.0 V in one `.dc` analysis and prints the output current in mA every 50 mV (`iout_ma_v0300_mirror_2x60` and so on). That range holds the VCO's tail node over the candidate pairs, the corners and tail currents from 0.5 mA to 4.0 mA, which the pair table places between 0.12 V (4.0 mA in xpair_2x16 at slow_cold) and 0.77 V (0.5 mA in xpair_2x24_w2 at fast). `tclsh sizing/tune_data.tcl -kind mirror` runs `signoff sim signoff/primitives_crossings.toml ratio --corner NAME --samples 0` at the seven corners and writes `sizing/tune/mirror_CORNER.txt`, which also holds Vref and the ratio error of each tail.
+The band-plan search of the tuning study takes the tail current of each candidate tail at every corner from the ratio bench. With 100 uA into ref, the bench sweeps the output node from 0.1 V to 1.0 V in one `.dc` analysis and prints the output current in mA every 50 mV (`iout_ma_v0300_mirror_2x60` and so on). That range holds the VCO's tail node over the candidate pairs, the corners and tail currents from 0.5 mA to 4.0 mA, which the pair table places between 0.12 V (4.0 mA in xpair_2x16 at slow_cold) and 0.77 V (0.5 mA in xpair_2x24_w2 at fast). `tclsh sizing/tune_data.tcl -kind mirror` runs `signoff sim signoff/primitives_crossings.toml ratio --corner NAME --samples 0` at the seven corners and writes `sizing/tune/mirror_CORNER.txt`, which also holds Vref and the ratio error of each tail.
 
-Up to commit cdc5fae the bench held out at 0.2 V to 0.7 V in 0.1 V steps, each point an operating point of its own. The extracted currents of that command at cdc5fae are listed below. The sweep of commit 30a658c gives the same currents at those six voltages within 0.10 % (mirror_2x70 at 0.4 V at fast_hot_low), which is ngspice's relative tolerance.
+Up to commit cdc5fae the bench set the output node to 0.2 V to 0.7 V in 0.1 V steps, each point an operating point of its own. The extracted currents of that command at cdc5fae are listed below. The sweep of commit 30a658c gives the same currents at those six voltages within 0.10 % (mirror_2x70 at 0.4 V at fast_hot_low), which is ngspice's relative tolerance.
 
 | Corner           | Tail | 0.2 V (mA) | 0.3 V (mA) | 0.4 V (mA) | 0.5 V (mA) | 0.6 V (mA) | 0.7 V (mA) |
 |------------------|------|------------|------------|------------|------------|------------|------------|
