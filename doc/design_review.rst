@@ -148,13 +148,10 @@ effort of the fix.
      - Off plates are pulled to vdd and on plates to vss, with the code
        complements made inside the block. The worst voltage across an off
        switch at the fast corner is reported. S3 revises this bias.
-     - Covered for the bank by the capbank_swing rows of
-       ``signoff/primitives.toml`` on the three bank instances at every
-       corner: ``off_swing_*`` (large-signal plate capacitance within 2 % of
-       the small-signal one, every bit, each bit summed over its slices) and
-       ``off_switch_*`` (the off switch at least 0.2 V under its threshold),
-       with 0.95 V zero-to-peak on each tank node. At commit 08bfdda they
-       gave 0.21 % at most and a margin of 0.44 V at least.
+     - Covered for held codes only, by the capbank_swing rows
+       (``off_swing_*``, ``off_switch_*``) of ``signoff/primitives.toml`` at
+       every corner. After a code change, newly-off plates go below ground
+       until they have recharged (capacitor bank datasheet, section 1).
    * - R5
      - The MSB is eight slices, and a strap in one slice shorts an eighth of
        it. Codes 7 and 8 then become equal and their order depends on wiring,

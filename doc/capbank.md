@@ -4,9 +4,11 @@
 
 The bank is the coarse tuning element of the VCO tank. It is a set of unit slices, and bit k of the code owns 2^k of them, so the capacitance, the switches and every parasitic of a bit grow with its weight. A unit slice holds one cap_cmim from tankp to a bottom plate, its mirror image from tankn, and one sg13_lv_nmos switch between the two bottom plates. Each plate is a net of its slice alone and is biased through its own rppd resistor from the bit's bias node.
 
-When a bit is on, its code pin is at vdd, the switch conducts, and its bias node is at vss, so the plates sit at 0 V and the pair of MIMs is in series across the tank. When a bit is off, the switch gate is at 0 V and the bias node is at vmid, about vdd/2, made inside the block by an rppd divider. The plates then follow part of the tank swing around vmid, the share that the MIM takes against the plate's own capacitance. Their trough stays above ground, so the off switch never turns on and its junctions never forward-bias (design review R4), and their crest stays inside the 1.65 V rating of the kit's process specification, section 2.1 (design review S3).
+When a bit is on, its code pin is at vdd, the switch conducts, and its bias node is at vss, so the plates sit at 0 V and the pair of MIMs is in series across the tank. When a bit is off, the switch gate is at 0 V and the bias node is at vmid, about vdd/2, made inside the block by an rppd divider. The plates then follow part of the tank swing around vmid, the share that the MIM takes against the plate's own capacitance. Once the plates have settled at vmid, their trough stays above ground, so the off switch stays off and its junctions stay reverse-biased (design review R4). Their crest stays inside the 1.65 V rating of the kit's process specification, section 2.1 (design review S3).
 
 The bias node of each bit is the output of an inverter whose PMOS source and n-well are on vmid, so it is the complement of the code at half rail. Each inverter takes its input from the code pin and draws no static current. The divider draws about 10 uA from vdd at 1.2 V in the 3.5 um instances and 8 uA in capbank_4b_m45.
+
+After a code change or at power-up, a newly-off slice starts with its plates near 0 V and recharges them from the divider. Until then its plates go below ground on the tank's troughs, its switch conducts and its capacitance lags the code, so a frequency read after a code change must wait for the recharge. No run of the project has measured that wait.
 
 The bank's figure of merit is the on-to-off capacitance ratio of a slice, 1 + C_MIM / C_plate, where C_plate is everything on one bottom plate. At equal on capacitance a slice's step grows as 1 - 1/r, and every fF of plate that an off slice keeps is fixed capacitance that the band must carry.
 
